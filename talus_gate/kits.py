@@ -1,0 +1,52 @@
+# ---------------------------------------------------------------------------
+# kits.py : process kit facts used by the generators
+# ---------------------------------------------------------------------------
+
+import os
+from dataclasses import dataclass
+from pathlib import Path
+
+
+class KitError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Kit:
+    name: str
+    pdk: str
+    vdd: float
+    pfet: str
+    nfet: str
+    mim: str
+    model_lib: str
+    stdcell_spice: str
+    stdcell_prefix: str
+
+    def path(self, relative):
+        return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / self.pdk / relative
+
+
+KITS = {
+    "sky130": Kit(
+        name="sky130",
+        pdk="sky130A",
+        vdd=1.8,
+        pfet="sky130_fd_pr__pfet_01v8",
+        nfet="sky130_fd_pr__nfet_01v8",
+        mim="sky130_fd_pr__cap_mim_m3_1",
+        model_lib="libs.tech/combined/sky130.lib.spice",
+        stdcell_spice="libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice",
+        stdcell_prefix="sky130_fd_sc_hd__",
+    ),
+}
+
+
+def get_kit(name):
+    if name not in KITS:
+        known = ", ".join(sorted(KITS))
+        raise KitError(f"unknown kit '{name}' (known: {known})")
+    kit = KITS[name]
+    if not kit.path("").is_dir():
+        raise KitError(f"kit '{name}' is not installed: {kit.path('')} is missing")
+    return kit

@@ -1,0 +1,77 @@
+# ---------------------------------------------------------------------------
+# cli.py : talus-gate command line
+# ---------------------------------------------------------------------------
+
+import argparse
+import sys
+from pathlib import Path
+
+from . import benches, design, kits
+from .render import render
+
+CELL = "autozero_amp"
+
+
+class BuildError(RuntimeError):
+    pass
+
+
+def design_path(root, kit_name):
+    return Path(root) / "designs" / kit_name / f"{CELL}.toml"
+
+
+def render_views(root, kit_name, design_file=None):
+    """Every text view of the cell, rendered in memory before anything is written."""
+    kit = kits.get_kit(kit_name)
+    path = Path(design_file) if design_file else design_path(root, kit_name)
+    sized = design.load(path)
+    if sized["kit"] != kit_name:
+        raise design.DesignError(f"{path} is sized for kit '{sized['kit']}', not '{kit_name}'")
+    source = path.relative_to(root).as_posix() if path.is_absolute() and path.is_relative_to(root) else path.as_posix()
+    netlist = render(root, f"{CELL}.spice.j2", kit=kit, source=source,
+                     device=sized["device"], capacitor=sized["capacitor"])
+    views = {
+        f"{CELL}.spice": netlist,
+        "ac.spice": benches.ac_deck(root, sized, kit, source),
+    }
+    return kit, sized, views
+
+
+def build(root, kit_name, design_file=None, layout=True):
+    root = Path(root).resolve()
+    kit, sized, views = render_views(root, kit_name, design_file)
+    folder = root / "build" / kit_name
+    folder.mkdir(parents=True, exist_ok=True)
+    for name, text in views.items():
+        (folder / name).write_text(text)
+    written = [folder / name for name in views]
+    if layout:
+        from . import layout as drawing
+        written += drawing.write_layout(root, sized, kit, folder)
+    return written
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="talus-gate")
+    commands = parser.add_subparsers(dest="command", required=True)
+    build_command = commands.add_parser("build", help="render the netlist, benches and layout of a kit")
+    build_command.add_argument("--kit", required=True)
+    build_command.add_argument("--design", help="design file (default designs/KIT/autozero_amp.toml)")
+    build_command.add_argument("--no-layout", action="store_true", help="text views only")
+    args = parser.parse_args(argv)
+
+    try:
+        written = build(Path.cwd(), args.kit, args.design, layout=not args.no_layout)
+    except (kits.KitError, design.DesignError) as error:
+        print(f"talus-gate: {error}", file=sys.stderr)
+        return 2
+    except BuildError as error:
+        print(f"talus-gate: build failed: {error}", file=sys.stderr)
+        return 1
+    for path in written:
+        print(f"wrote {path.relative_to(Path.cwd().resolve())}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

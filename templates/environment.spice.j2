@@ -1,0 +1,31 @@
+* shared supply
+Vsupply vsupply 0 dc {vdd} ac 0
+Rsupply vsupply vsupply_r {{ bench.supply_r }}
+Lsupply vsupply_r vdd_shared {{ bench.supply_l }}
+Vsense vdd_shared vdd_cell dc 0
+
+* cell under test
+Xdut vdd_cell 0 in out fg ibias autozero_amp
+Cload out 0 {{ bench.cload }}
+
+* platform reference
+Iref vsupply nref dc {{ '{' }}{{ bench.ibias }}*bias_scale{{ '}' }}
+XMref nref nref 0 0 {{ kit.nfet }} w={{ bench.mirror_w }} l={{ bench.mirror_l }}
+XMsink ibias nref 0 0 {{ kit.nfet }} w={{ bench.mirror_w }} l={{ bench.mirror_l }}
+
+* logic block on the shared supply
+Vclock clock 0 {{ clock }}
+Xlogic vdd_shared 0 clock logic_block
+
+.subckt logic_block vpwr vgnd clock
+{%- for stage in range(logic.stages) %}
+Xdivide{{ stage + 1 }} {{ "clock" if stage == 0 else "q%d" % stage }} qn{{ stage + 1 }} vgnd vgnd vpwr vpwr q{{ stage + 1 }} qn{{ stage + 1 }} {{ kit.stdcell_prefix }}{{ logic.flop }}
+{%- endfor %}
+{%- for cell in logic.buffers %}
+Xbuffer{{ loop.index }} {{ "clock" if loop.first else "buffered%d" % (loop.index - 1) }} vgnd vgnd vpwr vpwr buffered{{ loop.index }} {{ kit.stdcell_prefix }}{{ cell }}
+{%- endfor %}
+Cbuffered buffered{{ logic.buffers | length }} vgnd {{ logic.load }}
+{%- for index in range(logic.decaps) %}
+Xdecap{{ index + 1 }} vgnd vgnd vpwr vpwr {{ kit.stdcell_prefix }}{{ logic.decap }}
+{%- endfor %}
+.ends logic_block

@@ -2,6 +2,8 @@
 # benches.py : testbench decks rendered from the design
 # ---------------------------------------------------------------------------
 
+from pathlib import Path
+
 from . import model
 from .render import render
 
@@ -41,8 +43,27 @@ def ac_deck(root, design, kit, source):
         source=source,
         bench=design["bench"],
         model=params,
-        sources=model.spice_sources(params, vloc="xdut.vloc"),
+        sources=model.spice_sources(params, vloc="xdut.vloc") + model.spice_equilibrium(params),
         logic=LOGIC[kit.name],
         clock="dc 0",
         search=search_window(kit),
     )
+
+
+def simulate_ac(root, sized, kit, folder, corner="tt", temp=27.0, vdd=None, bias_scale=1.0,
+                netlist=None, extra_lines=()):
+    """The ac bench on the schematic outside sign-off, for tests and the sizing loop."""
+    from . import ngspice
+    from .render import render as render_template
+
+    deck = ac_deck(root, sized, kit, "designs")
+    if extra_lines:
+        deck = deck.replace("\n.control\n", "\n" + "\n".join(extra_lines) + "\n\n.control\n", 1)
+    if netlist is None:
+        netlist = Path(folder) / "autozero_amp.spice"
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        netlist.write_text(render_template(root, "autozero_amp.spice.j2", kit=kit, source="designs",
+                                           device=sized["device"], capacitor=sized["capacitor"]))
+    head = ngspice.header(kit, netlist, deck, corner=corner, temp=temp, vdd=vdd,
+                          params={"bias_scale": bias_scale})
+    return ngspice.run(ngspice.assemble(deck, head), folder)

@@ -126,3 +126,9 @@ def spice_sources(params, fg="fg", out="out", vloc="vloc", hold_exponent="kexp",
         f"Btun 0 {fg} I = {tun}",
         f"Binj {fg} 0 I = {inj}",
     ]
+
+
+def spice_equilibrium(params, node="vout_expected"):
+    """Expected equilibrium output at the corner's bias, V(fg) at Vfg0."""
+    value = f"{params.vd0:g}+{params.vinj:g}*{params.alpha:g}*ln(bias_scale)"
+    return [f"Bexpected {node} 0 V = {value}"]

@@ -2,12 +2,13 @@
 # ngspice.py : batch runs of rendered decks outside sign-off
 # ---------------------------------------------------------------------------
 
+import math
 import os
 import re
 import subprocess
 from pathlib import Path
 
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 
 class SimulationError(RuntimeError):
@@ -85,9 +86,12 @@ def parse_figures(text):
         match = FIGURE.match(line)
         if match:
             try:
-                figures[match.group(1)] = float(match.group(2))
-            except ValueError as error:
-                raise SimulationError(f"unreadable figure line: {line!r}") from error
+                value = float(match.group(2))
+            except ValueError:
+                value = math.nan
+            if not math.isfinite(value):
+                raise SimulationError(f"unreadable figure line: {line!r}")
+            figures[match.group(1)] = value
     return figures
 
 

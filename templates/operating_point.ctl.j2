@@ -64,15 +64,15 @@ let held = $base_text + ($low + fraction) * {{ search.resolution }}
 alter @Vhold[dc] = held
 op
 let vsg = v(xdut.vloc) - v(fg)
+let out_pass1 = v(out)
 if v(out) < {{ search.out_floor }}
-  echo "error: out sits at $&v(out) V, below the range of the output stage"
+  echo "error: out sits at $&out_pass1 V, below the range of the output stage"
   quit 1
 end
 if v(out) > v(xdut.vloc) - {{ search.out_headroom }}
-  echo "error: out sits at $&v(out) V, above the range of the output stage"
+  echo "error: out sits at $&out_pass1 V, above the range of the output stage"
   quit 1
 end
-let out_pass1 = v(out)
 set out_pass1_text = "$&out_pass1"
 
 * pass 2: held through the choke, Vsg_q from pass 1
@@ -84,6 +84,8 @@ let isupply = i(Vsense) * 1e6
 let vibias = v(ibias)
 let vout = v(out)
 let vfg = v(fg)
+let shift = 1000 * abs(v(out) - v(vout_expected))
+set shift_text = "$&shift"
 set hold_text = "$&hold"
 set isupply_text = "$&isupply"
 set vibias_text = "$&vibias"

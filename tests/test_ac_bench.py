@@ -66,3 +66,41 @@ def test_no_zero_in_range_fails(tmp_path, root, sized, sky130):
 def test_zero_outside_the_output_range_fails(tmp_path, root, sized, sky130, vd0, side):
     with pytest.raises(ngspice.SimulationError, match=f"{side} the range"):
         benches.simulate_ac(root, shifted(sized, vd0=vd0), sky130, tmp_path)
+
+
+def test_bias_compliance_at_slow_cold_low_supply_high_bias(tmp_path, root, sized, sky130):
+    figures = benches.simulate_ac(root, sized, sky130, tmp_path, corner="ss", temp=-40.0,
+                                  vdd=1.62, bias_scale=1.2)
+    assert figures["vibias_v"] >= 0.2
+
+
+def net_current_with_fg_low(tmp_path, root, sized, sky130, typical, capped):
+    """Net floating-gate current with fg 0.3 V below its equilibrium and the
+    source term of Is/Is0 live, as at power-up with charge on the gate."""
+    from talus_gate import ngspice
+
+    deck = benches.ac_deck(root, sized, sky130, "designs")
+    if not capped:
+        deck = deck.replace(" > 0 ? 0 : ", " > 1e9 ? 0 : ")
+    body = deck[:deck.index("\n.control\n")]
+    held = typical["vfg_v"] - 0.3
+    control = (f"\n.control\nalter @Vkexp[dc] = 1\nalter @Vsgq[dc] = {typical['vsg_q_v']}\n"
+               f"alter @Vhold[dc] = {held}\nop\nlet net_fa = i(Vhold) * 1e15\nlet out_v = v(out)\n"
+               "echo \"net_fa = $&net_fa\"\necho \"out_v = $&out_v\"\n.endc\n.end\n")
+    netlist = tmp_path / "autozero_amp.spice"
+    netlist.write_text((root / "cells/sky130/autozero_amp.spice").read_text())
+    text = body + control
+    head = ngspice.header(sky130, netlist, text)
+    return ngspice.run(ngspice.assemble(text, head), tmp_path)
+
+
+def test_fg_low_recovers_by_tunnelling(tmp_path, root, sized, sky130, typical):
+    figures = net_current_with_fg_low(tmp_path, root, sized, sky130, typical, capped=True)
+    assert figures["out_v"] > 0.9
+    assert figures["net_fa"] > 0
+
+
+def test_uncapped_source_term_latches(tmp_path, root, sized, sky130, typical):
+    # The plan's first expression: Is/Is0 follows exp(Vsg) upward too
+    figures = net_current_with_fg_low(tmp_path, root, sized, sky130, typical, capped=False)
+    assert figures["net_fa"] < -10 * sized["model"]["itun0"] * 1e15

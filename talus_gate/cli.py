@@ -38,16 +38,26 @@ def render_views(root, kit_name, design_file=None):
 
 
 def build(root, kit_name, design_file=None, layout=True):
+    from . import layout as drawing
+
     root = Path(root).resolve()
     kit, sized, views = render_views(root, kit_name, design_file)
+    if layout:
+        try:
+            drawing.plan(sized)
+        except (KeyError, TypeError) as error:
+            raise design.DesignError(f"design cannot be laid out: {error!r}") from error
     folder = root / "build" / kit_name
     folder.mkdir(parents=True, exist_ok=True)
     for name, text in views.items():
         (folder / name).write_text(text)
     written = [folder / name for name in views]
     if layout:
-        from . import layout as drawing
-        written += drawing.write_layout(root, sized, kit, folder)
+        try:
+            gds = drawing.write_layout(root, sized, kit, folder)
+        except drawing.LayoutError as error:
+            raise BuildError(str(error)) from error
+        written += [folder / f"{CELL}.tcl", gds]
     return written
 
 

@@ -38,9 +38,10 @@ The findings of the first review are listed below.
      - ``tests/test_model.py::test_threshold_shift_read_in_the_same_run``
        (a 100 mV threshold shift seen in Vsg and Vsg_q together moves the
        equilibrium by less than 10 mV, where a fixed reference moves it by
-       more than 0.5 V). The sign-off row ``vout_shift_mv`` (at most 60 mV from
-       Vd0 + Vinj*alpha*ln(bias_scale)) at every locked corner and 30 mismatch
-       samples on the extracted layout.
+       more than 0.5 V). The sign-off rows ``vout_shift_mv_corners`` and
+       ``vout_shift_mv`` (at most 60 mV from Vd0 + Vinj*alpha*ln(bias_scale))
+       at every locked corner and on 30 mismatch samples of the extracted
+       layout.
    * - 2
      - The input step drives the SG13G2 output below the floor of M2 and M2c,
        and the response departs from equation (11) by more than the 5 % row.
@@ -59,7 +60,8 @@ The findings of the first review are listed below.
        (a held current of 0.99 % and 1.01 % of Itun0 is printed as such),
        ``test_no_zero_in_range_fails`` (Vd0 moved by 0.6 V) and
        ``test_zero_outside_the_output_range_fails`` (a zero just above and
-       just below the output range). The sign-off row ``hold_pct``.
+       just below the output range). The sign-off rows ``hold_pct`` (30
+       mismatch samples) and ``hold_pct_corners`` (every locked corner).
    * - 4
      - CI time on a 2-core machine, driven by the supply bench ringing on
        0.5 ohm and 1 nH.

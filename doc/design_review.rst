@@ -128,7 +128,9 @@ shortest simulation that shows it, on SKY130 at one corner of the schematic.
      - ``tests/test_model.py::test_source_ratio_capped_when_vsg_rises`` and
        ``test_out_at_vloc_recovers_by_tunnelling``;
        ``tests/test_ac_bench.py::test_fg_low_recovers_by_tunnelling`` and
-       ``test_uncapped_source_term_latches``. The capture range itself
+       ``test_uncapped_source_term_latches``. The sign-off row
+       ``fg_low_recovery_fa`` holds the net current into fg, with fg 0.3 V
+       below equilibrium, positive at every corner. The capture range itself
        belongs to the startup study (pending row ``study:startup``).
    * - 2
      - No bench prints V(ibias), and the corner that leaves the least

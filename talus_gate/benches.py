@@ -47,6 +47,7 @@ def ac_deck(root, design, kit, source):
         logic=LOGIC[kit.name],
         clock="dc 0",
         search=search_window(kit),
+        recovery=0.3,
     )
 
 

@@ -99,6 +99,13 @@ def test_fg_low_recovers_by_tunnelling(tmp_path, root, sized, sky130, typical):
     assert figures["out_v"] > 0.9
     assert figures["net_fa"] > 0
 
+    # the bench's own figure against this second run and the model's currents
+    params = model.Parameters.from_design(sized)
+    vfg = typical["vfg_v"] - 0.3
+    by_hand = model.net_current(params, vfg, figures["out_v"], 1.27, 1.0, 1.0, 27.0) * 1e15
+    assert figures["net_fa"] == pytest.approx(by_hand, rel=0.01)
+    assert typical["fg_low_net_fa"] == pytest.approx(figures["net_fa"], abs=0.1)
+
 
 def test_uncapped_source_term_latches(tmp_path, root, sized, sky130, typical):
     # The plan's first expression: Is/Is0 follows exp(Vsg) upward too

@@ -149,5 +149,27 @@ shortest simulation that shows it, on SKY130 at one corner of the schematic.
 4. CI time
 ==========
 
-The CI time is recorded in the closing note of the change that built the
-SKY130 cell, with the whole of ``.ci/run`` pinned to two cores.
+The whole of ``.ci/run`` was run once on a fresh clone of commit ``4d1e698``,
+pinned to two cores with ``taskset -c 0,1``, with an empty home folder and no
+other variables than PATH, PDK_ROOT and PDK. The times it printed are listed
+below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Time
+   * - pytest (55 tests)
+     - 56 s
+   * - sign-off spec check (45 runs of the ac bench on the extracted layout)
+     - 242 s
+   * - sign-off faults check (the doubled C2, 35 runs)
+     - 204 s
+   * - ``make test`` in all
+     - 504 s
+   * - ``.ci/run`` in all, with the Python packages installed
+     - 8 min 33 s
+
+The limit is 50 minutes on two cores. The supply bench, which the first review
+expected to dominate, is not built yet, so this time leaves it out. The later
+commit that added one operating point to the ac bench was not timed again.

@@ -161,9 +161,9 @@ below.
      - Time
    * - pytest (55 tests)
      - 56 s
-   * - sign-off spec check (45 runs of the ac bench on the extracted layout)
+   * - sign-off spec check (40 runs of the ac bench on the extracted layout)
      - 242 s
-   * - sign-off faults check (the doubled C2, 35 runs)
+   * - sign-off faults check (the doubled C2: rebuild, extraction and 30 runs)
      - 204 s
    * - ``make test`` in all
      - 504 s

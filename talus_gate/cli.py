@@ -47,6 +47,8 @@ def build(root, kit_name, design_file=None, layout=True):
             drawing.plan(sized)
         except (KeyError, TypeError) as error:
             raise design.DesignError(f"design cannot be laid out: {error!r}") from error
+        except drawing.LayoutError as error:
+            raise BuildError(f"design cannot be laid out: {error}") from error
     folder = root / "build" / kit_name
     folder.mkdir(parents=True, exist_ok=True)
     for name, text in views.items():

@@ -63,6 +63,17 @@ def test_garbled_design_writes_nothing(project_copy, damage, message):
     assert not (project_copy / "build").exists()
 
 
+def test_design_the_floor_plan_cannot_hold_writes_nothing(project_copy):
+    path = project_copy / "designs/sky130/autozero_amp.toml"
+    text = path.read_text()
+    start = text.index("[device.M1]")
+    path.write_text(text[:start] + text[start:].replace("count = 1", "count = 2", 1))
+    result = run_build(project_copy, "--kit", "sky130")
+    assert result.returncode == 1
+    assert "floor plan holds one M1, not 2" in result.stderr
+    assert not (project_copy / "build").exists()
+
+
 def test_alpha_out_of_range(sized):
     sized["model"]["alpha"] = 1.5
     with pytest.raises(design.DesignError, match="alpha"):

@@ -149,7 +149,7 @@ shortest simulation that shows it, on SKY130 at one corner of the schematic.
 4. CI time
 ==========
 
-The whole of ``.ci/run`` was run once on a fresh clone of commit ``4d1e698``,
+The whole of ``.ci/run`` was run on a fresh clone of commit ``45c09cf``,
 pinned to two cores with ``taskset -c 0,1``, with an empty home folder and no
 other variables than PATH, PDK_ROOT and PDK. The times it printed are listed
 below.
@@ -160,16 +160,15 @@ below.
    * - Step
      - Time
    * - pytest (55 tests)
-     - 56 s
+     - 55 s
    * - sign-off spec check (40 runs of the ac bench on the extracted layout)
-     - 242 s
+     - 266 s
    * - sign-off faults check (the doubled C2: rebuild, extraction and 30 runs)
-     - 204 s
+     - 233 s
    * - ``make test`` in all
-     - 504 s
+     - 556 s
    * - ``.ci/run`` in all, with the Python packages installed
-     - 8 min 33 s
+     - 9 min 25 s
 
 The limit is 50 minutes on two cores. The supply bench, which the first review
-expected to dominate, is not built yet, so this time leaves it out. The later
-commit that added one operating point to the ac bench was not timed again.
+expected to dominate, is not built yet, so this time leaves it out.

@@ -34,6 +34,11 @@ def search_window(kit):
     return dict(SEARCH, stop=round(kit.vdd, 3))
 
 
+def cell_netlist(root, design, kit, source):
+    return render(root, "autozero_amp.spice.j2", kit=kit, source=source,
+                  device=design["device"], capacitor=design["capacitor"])
+
+
 def ac_deck(root, design, kit, source):
     params = model.Parameters.from_design(design)
     return render(
@@ -55,7 +60,6 @@ def simulate_ac(root, sized, kit, folder, corner="tt", temp=27.0, vdd=None, bias
                 netlist=None, extra_lines=()):
     """The ac bench on the schematic outside sign-off, for tests and the sizing loop."""
     from . import ngspice
-    from .render import render as render_template
 
     deck = ac_deck(root, sized, kit, "designs")
     if extra_lines:
@@ -63,8 +67,7 @@ def simulate_ac(root, sized, kit, folder, corner="tt", temp=27.0, vdd=None, bias
     if netlist is None:
         netlist = Path(folder) / "autozero_amp.spice"
         Path(folder).mkdir(parents=True, exist_ok=True)
-        netlist.write_text(render_template(root, "autozero_amp.spice.j2", kit=kit, source="designs",
-                                           device=sized["device"], capacitor=sized["capacitor"]))
+        netlist.write_text(cell_netlist(root, sized, kit, "designs"))
     head = ngspice.header(kit, netlist, deck, corner=corner, temp=temp, vdd=vdd,
                           params={"bias_scale": bias_scale})
     return ngspice.run(ngspice.assemble(deck, head), folder)

@@ -7,7 +7,6 @@ import sys
 from pathlib import Path
 
 from . import benches, design, kits
-from .render import render
 
 CELL = "autozero_amp"
 
@@ -28,10 +27,8 @@ def render_views(root, kit_name, design_file=None):
     if sized["kit"] != kit_name:
         raise design.DesignError(f"{path} is sized for kit '{sized['kit']}', not '{kit_name}'")
     source = path.relative_to(root).as_posix() if path.is_absolute() and path.is_relative_to(root) else path.as_posix()
-    netlist = render(root, f"{CELL}.spice.j2", kit=kit, source=source,
-                     device=sized["device"], capacitor=sized["capacitor"])
     views = {
-        f"{CELL}.spice": netlist,
+        f"{CELL}.spice": benches.cell_netlist(root, sized, kit, source),
         "ac.spice": benches.ac_deck(root, sized, kit, source),
     }
     return kit, sized, views

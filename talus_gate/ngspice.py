@@ -109,7 +109,10 @@ def run(deck_text, folder, timeout=600):
     except subprocess.TimeoutExpired as error:
         raise SimulationError(f"ngspice timed out in {folder}") from error
     (folder / "run.log").write_text(result.stdout + result.stderr)
-    errors = [line for line in (result.stdout + result.stderr).splitlines() if line.startswith("error:")]
+    # ngspice goes on after most errors and still exits 0, so any error line
+    # voids the run, as it does in sign-off.
+    errors = [line.strip() for line in (result.stdout + result.stderr).splitlines()
+              if line.strip().lower().startswith("error")]
     if result.returncode != 0 or errors:
         detail = errors[0] if errors else f"exit code {result.returncode}"
         raise SimulationError(f"ngspice failed in {folder}: {detail}")

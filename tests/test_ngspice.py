@@ -52,6 +52,12 @@ def test_failed_run_raises(tmp_path):
         ngspice.run(deck, tmp_path)
 
 
+def test_ngspice_error_with_exit_zero_fails(tmp_path):
+    deck = "* deck\nV1 a 0 1\nR1 a 0 1k\n.control\nop\nlet x = nosuchvector + 1\necho \"x = 1\"\n.endc\n.end\n"
+    with pytest.raises(ngspice.SimulationError, match="(?i)error"):
+        ngspice.run(deck, tmp_path)
+
+
 def test_good_run_returns_figures(tmp_path):
     deck = "* deck\nV1 a 0 1\nR1 a 0 1k\n.control\nop\nlet i_ma = -i(V1)*1000\necho \"i_ma = $&i_ma\"\n.endc\n.end\n"
     assert ngspice.run(deck, tmp_path) == {"i_ma": pytest.approx(1.0)}

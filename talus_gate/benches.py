@@ -4,7 +4,7 @@
 
 from pathlib import Path
 
-from . import model
+from . import limits, model
 from .render import render
 
 LOGIC = {
@@ -30,8 +30,30 @@ SEARCH = {
 }
 
 
+# Sweep of the held fg for the output swing. The gain leaves its window within
+# 0.9 mV of the equilibrium at every locked corner on SKY130, so +/-4 mV
+# holds both edges, and 4 uV steps gave the same swing to 0.01 mV as 5 uV
+# steps over +/-10 mV.
+SWING = {
+    "span": 0.004,
+    "step": 4e-6,
+}
+
+
 def search_window(kit):
     return dict(SEARCH, stop=round(kit.vdd, 3))
+
+
+def swing_window(root, design, kit):
+    capacitor = design["capacitor"]
+    gain_min, gain_max = limits.gain_window(root, kit)
+    return {
+        "span": 0.004,
+        "step": SWING["step"],
+        "units": f"{capacitor['c1_units'] / capacitor['c2_units']:.9g}",
+        "gain_min_db": f"{gain_min:g}",
+        "gain_max_db": f"{gain_max:g}",
+    }
 
 
 def cell_netlist(root, design, kit, source):
@@ -53,6 +75,7 @@ def ac_deck(root, design, kit, source):
         clock="dc 0",
         search=search_window(kit),
         recovery=0.3,
+        swing=swing_window(root, design, kit),
     )
 
 

@@ -6,7 +6,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import benches, design, kits
+from . import benches, design, kits, limits
 
 CELL = "autozero_amp"
 
@@ -71,7 +71,7 @@ def main(argv=None):
 
     try:
         written = build(Path.cwd(), args.kit, args.design, layout=not args.no_layout)
-    except (kits.KitError, design.DesignError) as error:
+    except (kits.KitError, design.DesignError, limits.LimitsError) as error:
         print(f"talus-gate: {error}", file=sys.stderr)
         return 2
     except BuildError as error:

@@ -11,7 +11,7 @@ DEVICE_TYPES = {
     "M1": "pfet", "N0": "nfet", "M2": "nfet", "Nw": "nfet", "M2c": "nfet",
 }
 CAPACITOR_KEYS = ("unit_w", "unit_l", "c1_units", "c2_units", "bypass_w", "bypass_l")
-MODEL_KEYS = ("vx", "vinj", "alpha", "itun0", "iinj0", "vfg0", "vd0", "n")
+MODEL_KEYS = ("vx", "vinj", "alpha", "itun0", "iinj0", "vfg0", "vsd0", "n")
 BENCH_KEYS = ("ibias", "cload", "supply_r", "supply_l", "mirror_w", "mirror_l")
 
 
@@ -68,7 +68,7 @@ def check(design, source="design"):
 
     model = design.get("model", {})
     for key in MODEL_KEYS:
-        _number(model, key, f"{source}: [model]", positive=key not in ("vfg0", "vd0"))
+        _number(model, key, f"{source}: [model]", positive=key != "vfg0")
     if not 0 < model["alpha"] <= 1:
         raise DesignError(f"{source}: [model] alpha must lie in (0, 1]")
 

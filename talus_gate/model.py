@@ -23,7 +23,7 @@ class Parameters:
     itun0: float
     iinj0: float
     vfg0: float
-    vd0: float
+    vsd0: float
     n: float
 
     @classmethod
@@ -52,22 +52,29 @@ def tunnelling(params, vfg):
     return params.itun0 * math.exp((vfg - params.vfg0) / params.vx)
 
 
-def injection(params, vout, vsg, vsg_q, bias_scale, temp_c):
+# The drain term uses M1's own source-drain voltage. In the paper the source
+# sits on the supply, so the drain voltage to ground is the same thing there,
+# but here the source is vloc, which falls by about 0.28 V from the cold to
+# the hot corners. Hot-electron injection follows the field between channel
+# and drain, and a drain term against ground held the output near 0.6 V while
+# vloc fell, leaving M1 too little headroom at 125 C.
+
+def injection(params, vsd, vsg, vsg_q, bias_scale, temp_c):
     ratio = source_ratio(params, vsg, vsg_q, bias_scale, temp_c)
-    return params.iinj0 * ratio ** params.alpha * math.exp(-(vout - params.vd0) / params.vinj)
+    return params.iinj0 * ratio ** params.alpha * math.exp((vsd - params.vsd0) / params.vinj)
 
 
-def net_current(params, vfg, vout, vsg, vsg_q, bias_scale, temp_c):
-    return tunnelling(params, vfg) - injection(params, vout, vsg, vsg_q, bias_scale, temp_c)
+def net_current(params, vfg, vsd, vsg, vsg_q, bias_scale, temp_c):
+    return tunnelling(params, vfg) - injection(params, vsd, vsg, vsg_q, bias_scale, temp_c)
 
 
-def equilibrium_output(params, vfg, bias_scale, ratio=None):
-    """Output voltage at which injection equals tunnelling."""
+def equilibrium_vsd(params, vfg, bias_scale, ratio=None):
+    """Source-drain voltage of M1 at which injection equals tunnelling."""
     if ratio is None:
         ratio = bias_scale
     if ratio <= 0:
         raise ModelError("Is/Is0 must be positive")
-    return params.vd0 + params.vinj * (params.alpha * math.log(ratio) - (vfg - params.vfg0) / params.vx)
+    return params.vsd0 - params.vinj * (params.alpha * math.log(ratio) - (vfg - params.vfg0) / params.vx)
 
 
 # ---------------------------------------------------------------------------
@@ -119,16 +126,16 @@ def spice_sources(params, fg="fg", out="out", vloc="vloc", hold_exponent="kexp",
     # (Is/Is0)^alpha is written as one exponent, because pow() of a term that
     # underflows to zero stops ngspice while it steps towards a solution.
     source_term = f"{params.alpha:g}*({excess} > 0 ? 0 : {excess}/({params.n:g}*{ut}))"
-    drain_term = f"(v({out})-{params.vd0:g})/{params.vinj:g}"
+    drain_term = f"(v({vloc})-v({out})-{params.vsd0:g})/{params.vinj:g}"
     tun = f"{params.itun0:g}*exp((v({fg})-{params.vfg0:g})/{params.vx:g})"
-    inj = f"{params.iinj0:g}*pow(bias_scale,{params.alpha:g})*exp({source_term}-{drain_term})"
+    inj = f"{params.iinj0:g}*pow(bias_scale,{params.alpha:g})*exp({source_term}+{drain_term})"
     return [
         f"Btun 0 {fg} I = {tun}",
         f"Binj {fg} 0 I = {inj}",
     ]
 
 
-def spice_equilibrium(params, node="vout_expected"):
-    """Expected equilibrium output at the corner's bias, V(fg) at Vfg0."""
-    value = f"{params.vd0:g}+{params.vinj:g}*{params.alpha:g}*ln(bias_scale)"
+def spice_equilibrium(params, node="vsd_expected"):
+    """Expected source-drain voltage of M1 at the corner's bias, V(fg) at Vfg0."""
+    value = f"{params.vsd0:g}-{params.vinj:g}*{params.alpha:g}*ln(bias_scale)"
     return [f"Bexpected {node} 0 V = {value}"]

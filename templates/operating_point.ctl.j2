@@ -62,6 +62,7 @@ end
 let fraction = $low_current_text / ($low_current_text - $high_current_text)
 let held = $base_text + ($low + fraction) * {{ search.resolution }}
 alter @Vhold[dc] = held
+set held_text = "$&held"
 op
 let vsg = v(xdut.vloc) - v(fg)
 let out_pass1 = v(out)
@@ -84,12 +85,14 @@ let isupply = i(Vsense) * 1e6
 let vibias = v(ibias)
 let vout = v(out)
 let vfg = v(fg)
-let shift = 1000 * abs(v(out) - v(vout_expected))
+let shift = 1000 * abs(v(xdut.vloc) - v(out) - v(vsd_expected))
 set shift_text = "$&shift"
 set hold_text = "$&hold"
 set isupply_text = "$&isupply"
 set vibias_text = "$&vibias"
 set vout_text = "$&vout"
+let vloc = v(xdut.vloc)
+set vloc_text = "$&vloc"
 echo "vfg_v = $&vfg"
 let vsg_q = v(xdut.vloc) - v(fg)
 echo "vsg_q_v = $&vsg_q"

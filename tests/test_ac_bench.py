@@ -25,7 +25,7 @@ def shifted(sized, **changes):
 
 def test_first_pass_lands_on_the_computed_equilibrium(typical, sized):
     params = model.Parameters.from_design(sized)
-    expected = model.equilibrium_output(params, typical["vfg_v"], 1.0)
+    expected = typical["vloc_v"] - model.equilibrium_vsd(params, typical["vfg_v"], 1.0)
     assert abs(typical["vout_pass1_v"] - expected) < 1e-3
     assert typical["vout_dc_v"] == pytest.approx(typical["vout_pass1_v"], abs=1e-4)
 
@@ -44,7 +44,8 @@ def test_figures_against_hand_calculations(typical, sized):
 
     # supply current: 5.5 times Ibias, plus channel-length modulation
     assert typical["isupply_ua"] == pytest.approx(5.5 * 0.2, rel=0.10)
-    assert typical["vout_shift_mv"] == pytest.approx(1000 * abs(typical["vout_dc_v"] - 0.6), abs=1e-3)
+    vsd = typical["vloc_v"] - typical["vout_dc_v"]
+    assert typical["vsd_shift_mv"] == pytest.approx(1000 * abs(vsd - sized["model"]["vsd0"]), abs=0.01)
 
 
 @pytest.mark.parametrize("share", [0.99, 1.01])
@@ -57,15 +58,16 @@ def test_hold_resolves_either_side_of_one_percent(tmp_path, root, sized, sky130,
 
 
 def test_no_zero_in_range_fails(tmp_path, root, sized, sky130):
-    moved = shifted(sized, vd0=sized["model"]["vd0"] + 0.6)
+    # M1 would need more source-drain voltage than vloc gives
+    moved = shifted(sized, vsd0=sized["model"]["vsd0"] + 0.7)
     with pytest.raises(ngspice.SimulationError, match="no falling zero"):
         benches.simulate_ac(root, moved, sky130, tmp_path)
 
 
-@pytest.mark.parametrize("vd0, side", [(1.0, "above"), (0.15, "below")])
-def test_zero_outside_the_output_range_fails(tmp_path, root, sized, sky130, vd0, side):
+@pytest.mark.parametrize("vsd0, side", [(0.08, "above"), (0.93, "below")])
+def test_zero_outside_the_output_range_fails(tmp_path, root, sized, sky130, vsd0, side):
     with pytest.raises(ngspice.SimulationError, match=f"{side} the range"):
-        benches.simulate_ac(root, shifted(sized, vd0=vd0), sky130, tmp_path)
+        benches.simulate_ac(root, shifted(sized, vsd0=vsd0), sky130, tmp_path)
 
 
 def test_bias_compliance_at_slow_cold_low_supply_high_bias(tmp_path, root, sized, sky130):
@@ -86,6 +88,7 @@ def net_current_with_fg_low(tmp_path, root, sized, sky130, typical, capped):
     held = typical["vfg_v"] - 0.3
     control = (f"\n.control\nalter @Vkexp[dc] = 1\nalter @Vsgq[dc] = {typical['vsg_q_v']}\n"
                f"alter @Vhold[dc] = {held}\nop\nlet net_fa = i(Vhold) * 1e15\nlet out_v = v(out)\n"
+               "let vloc_v = v(xdut.vloc)\necho \"vloc_v = $&vloc_v\"\n"
                "echo \"net_fa = $&net_fa\"\necho \"out_v = $&out_v\"\n.endc\n.end\n")
     netlist = tmp_path / "autozero_amp.spice"
     netlist.write_text((root / "cells/sky130/autozero_amp.spice").read_text())
@@ -102,7 +105,8 @@ def test_fg_low_recovers_by_tunnelling(tmp_path, root, sized, sky130, typical):
     # the bench's own figure against this second run and the model's currents
     params = model.Parameters.from_design(sized)
     vfg = typical["vfg_v"] - 0.3
-    by_hand = model.net_current(params, vfg, figures["out_v"], 1.27, 1.0, 1.0, 27.0) * 1e15
+    vsd = figures["vloc_v"] - figures["out_v"]
+    by_hand = model.net_current(params, vfg, vsd, 1.27, 1.0, 1.0, 27.0) * 1e15
     assert figures["net_fa"] == pytest.approx(by_hand, rel=0.01)
     assert typical["fg_low_net_fa"] == pytest.approx(figures["net_fa"], abs=0.1)
 

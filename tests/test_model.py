@@ -9,7 +9,7 @@ import pytest
 from talus_gate import model
 
 PARAMS = model.Parameters(vx=1.0, vinj=0.25, alpha=0.9, itun0=50e-15, iinj0=50e-15,
-                          vfg0=0.0655, vd0=0.6, n=1.45)
+                          vfg0=0.0655, vsd0=0.45, n=1.45)
 
 
 # tau and equation (11)
@@ -66,19 +66,20 @@ def test_step_response_rejects_bad_tau():
 # currents
 
 def test_upward_output_step_lowers_injection():
+    # out up by 0.1 V is M1's source-drain voltage down by 0.1 V
     args = dict(vsg=1.0, vsg_q=1.0, bias_scale=1.0, temp_c=27.0)
-    at_rest = model.injection(PARAMS, PARAMS.vd0, **args)
-    stepped = model.injection(PARAMS, PARAMS.vd0 + 0.1, **args)
+    at_rest = model.injection(PARAMS, PARAMS.vsd0, **args)
+    stepped = model.injection(PARAMS, PARAMS.vsd0 - 0.1, **args)
     assert at_rest == pytest.approx(PARAMS.iinj0, rel=1e-12)
     assert stepped == pytest.approx(PARAMS.iinj0 * math.exp(-0.1 / 0.25), rel=1e-12)
 
 
 def test_equilibrium_is_a_zero_of_the_net_current():
     vfg = PARAMS.vfg0 + 0.02
-    vout = model.equilibrium_output(PARAMS, vfg, 0.8)
-    net = model.net_current(PARAMS, vfg, vout, 1.0, 1.0, 0.8, 27.0)
+    vsd = model.equilibrium_vsd(PARAMS, vfg, 0.8)
+    net = model.net_current(PARAMS, vfg, vsd, 1.0, 1.0, 0.8, 27.0)
     assert abs(net) < 1e-9 * PARAMS.itun0
-    assert vout == pytest.approx(0.6 + 0.25 * (0.9 * math.log(0.8) - 0.02), abs=1e-12)
+    assert vsd == pytest.approx(0.45 - 0.25 * (0.9 * math.log(0.8) - 0.02), abs=1e-12)
 
 
 def test_source_ratio_capped_when_vsg_rises():
@@ -90,10 +91,10 @@ def test_source_ratio_capped_when_vsg_rises():
 
 
 def test_out_at_vloc_recovers_by_tunnelling():
-    # out 0.4 V above Vd0: injection is 0.2 Itun0, so tunnelling wins and
-    # fg rises back instead of latching
+    # M1's source-drain voltage 0.4 V below Vsd0: injection is 0.2 Itun0, so
+    # tunnelling wins and fg rises back instead of latching
     vfg = PARAMS.vfg0
-    injected = model.injection(PARAMS, PARAMS.vd0 + 0.4, vsg=1.27, vsg_q=1.0, bias_scale=1.0, temp_c=27.0)
+    injected = model.injection(PARAMS, PARAMS.vsd0 - 0.4, vsg=1.27, vsg_q=1.0, bias_scale=1.0, temp_c=27.0)
     assert injected == pytest.approx(math.exp(-1.6) * PARAMS.itun0, rel=1e-12)
     assert model.tunnelling(PARAMS, vfg) > injected
 
@@ -103,25 +104,33 @@ def test_threshold_shift_read_in_the_same_run():
     # run together; the rail shunt is the same device, so V(fg) stays put.
     vfg, shift, temp = PARAMS.vfg0, 0.1, 27.0
     ratio = model.source_ratio(PARAMS, 1.0 + shift, 1.0 + shift, 1.0, temp)
-    moved = model.equilibrium_output(PARAMS, vfg, 1.0, ratio) - model.equilibrium_output(PARAMS, vfg, 1.0)
+    moved = model.equilibrium_vsd(PARAMS, vfg, 1.0, ratio) - model.equilibrium_vsd(PARAMS, vfg, 1.0)
     assert abs(moved) < 0.010
 
     # A reference fixed at the typical corner reads the shift as current
-    fixed = model.equilibrium_output(
+    fixed = model.equilibrium_vsd(
         PARAMS, vfg, 1.0, math.exp(shift / (PARAMS.n * model.thermal_voltage(temp))))
-    assert fixed - model.equilibrium_output(PARAMS, vfg, 1.0) > 0.5
+    assert model.equilibrium_vsd(PARAMS, vfg, 1.0) - fixed > 0.5
 
 
 def test_threshold_shift_of_m1_alone_moves_fg():
-    # With M1 alone shifted, V(fg) falls 100 mV and equation (1) moves the
-    # output up by Vinj * 0.1 / Vx = 25 mV
-    moved = model.equilibrium_output(PARAMS, PARAMS.vfg0 - 0.1, 1.0) - PARAMS.vd0
-    assert moved == pytest.approx(0.025, abs=1e-12)
+    # With M1 alone shifted, V(fg) falls 100 mV and equation (1) lowers M1's
+    # source-drain voltage by Vinj * 0.1 / Vx = 25 mV
+    moved = model.equilibrium_vsd(PARAMS, PARAMS.vfg0 - 0.1, 1.0) - PARAMS.vsd0
+    assert moved == pytest.approx(-0.025, abs=1e-12)
 
 
 def test_equilibrium_rejects_bad_ratio():
     with pytest.raises(model.ModelError):
-        model.equilibrium_output(PARAMS, 0.0, 1.0, ratio=0.0)
+        model.equilibrium_vsd(PARAMS, 0.0, 1.0, ratio=0.0)
+
+
+def test_source_drain_form_follows_the_rail():
+    # vloc 0.18 V lower, out 0.18 V lower: the injection does not change
+    args = dict(vsg=1.0, vsg_q=1.0, bias_scale=1.0, temp_c=125.0)
+    cold = model.injection(PARAMS, 1.08 - 0.63, **args)
+    hot = model.injection(PARAMS, 0.90 - 0.45, **args)
+    assert hot == pytest.approx(cold, rel=1e-12)
 
 
 def test_spice_sources_name_every_parameter():
@@ -129,3 +138,4 @@ def test_spice_sources_name_every_parameter():
     assert tun.startswith("Btun 0 fg I = 5e-14*exp((v(fg)-0.0655)/1)")
     assert inj.startswith("Binj fg 0 I = 5e-14*pow(bias_scale,0.9)*exp(")
     assert "temper" in inj and "v(sgq)" in inj and "/0.25" in inj
+    assert "+(v(vloc)-v(out)-0.45)/0.25)" in inj

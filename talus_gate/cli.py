@@ -10,6 +10,10 @@ from . import benches, design, kits
 
 CELL = "autozero_amp"
 
+# The templates and build/ belong to the tree that holds this package, which
+# need not be the working directory.
+ROOT = Path(__file__).resolve().parents[1]
+
 
 class BuildError(RuntimeError):
     pass
@@ -26,7 +30,8 @@ def render_views(root, kit_name, design_file=None):
     sized = design.load(path)
     if sized["kit"] != kit_name:
         raise design.DesignError(f"{path} is sized for kit '{sized['kit']}', not '{kit_name}'")
-    source = path.relative_to(root).as_posix() if path.is_absolute() and path.is_relative_to(root) else path.as_posix()
+    full = path.resolve()
+    source = full.relative_to(Path(root).resolve()).as_posix() if full.is_relative_to(Path(root).resolve()) else full.as_posix()
     views = {
         f"{CELL}.spice": benches.cell_netlist(root, sized, kit, source),
         "ac.spice": benches.ac_deck(root, sized, kit, source),
@@ -70,15 +75,16 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        written = build(Path.cwd(), args.kit, args.design, layout=not args.no_layout)
+        written = build(ROOT, args.kit, args.design, layout=not args.no_layout)
     except (kits.KitError, design.DesignError) as error:
         print(f"talus-gate: {error}", file=sys.stderr)
         return 2
     except BuildError as error:
         print(f"talus-gate: build failed: {error}", file=sys.stderr)
         return 1
+    here = Path.cwd().resolve()
     for path in written:
-        print(f"wrote {path.relative_to(Path.cwd().resolve())}")
+        print(f"wrote {path.relative_to(here) if path.is_relative_to(here) else path}")
     return 0
 
 

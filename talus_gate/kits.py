@@ -16,6 +16,7 @@ class Kit:
     name: str
     pdk: str
     vdd: float
+    grid: float
     pfet: str
     nfet: str
     mim: str
@@ -32,6 +33,7 @@ KITS = {
         name="sky130",
         pdk="sky130A",
         vdd=1.8,
+        grid=0.005,
         pfet="sky130_fd_pr__pfet_01v8",
         nfet="sky130_fd_pr__nfet_01v8",
         mim="sky130_fd_pr__cap_mim_m3_1",

@@ -9,7 +9,8 @@ from collections import defaultdict
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from talus_gate.design import DesignError, check
+from talus_gate.design import DesignError, check, fingers
+from talus_gate.kits import KITS
 from talus_gate.render import render
 
 TEMPLATE = "sky130/autozero_amp.tcl.j2"
@@ -19,7 +20,7 @@ MAGIC_MINUTES = 10
 # Rules and spacings (um)
 # ---------------------------------------------------------------------------
 
-GRID        = 0.005
+GRID        = KITS["sky130"].grid
 RING_GAP    = 0.34    # between the tap rings of neighbouring devices
 WELL_GAP    = 1.27    # n-well to n-well on different nets
 LINE        = 0.30    # met2 line width
@@ -28,7 +29,6 @@ TRACK       = 0.40    # met1 track width
 TRACK_PITCH = 0.70
 CAP_GAP     = 1.20    # met3 plate to met3 plate between MIM units
 ISLAND_GAP  = 3.40    # array to bypass row, room for met3 islands 1.34 off capm
-MAX_FINGER  = 10.0
 
 # Track order from the top down. The output track is lowest because the
 # capacitor array reaches it from below while the devices reach theirs from
@@ -36,6 +36,12 @@ MAX_FINGER  = 10.0
 TRACKS = ("vss", "mid", "nb", "ncg", "vloc", "out")
 
 PORTS = ("vdd", "vss", "in", "out", "fg", "ibias")
+
+# Caps on the counts that drive the floor plan's loops. They lie far above
+# any cell of about 60 x 60 um and only stop a mistyped count early.
+MAX_UNITS   = 400     # C1 and C2 units
+MAX_FINGERS = 50      # per device
+MAX_COPIES  = 20      # Ps instances
 
 
 class LayoutError(RuntimeError):
@@ -143,6 +149,8 @@ def array_grid(c1_units, c2_units):
             raise LayoutError(f"{name} must be a whole number of at least 1, not {value!r}")
 
     active = c1_units + c2_units
+    if active > MAX_UNITS:
+        raise LayoutError(f"{active} capacitor units exceed the floor plan's {MAX_UNITS}")
     cols = math.ceil(math.sqrt(active))
     rows = math.ceil(active / cols)
     core = [(i, j) for i in range(rows) for j in range(cols)]
@@ -175,7 +183,9 @@ def array_grid(c1_units, c2_units):
 def _joined(places):
     start = next(iter(places))
     seen, todo = {start}, [start]
-    while todo:
+    for _ in range(len(places)):
+        if not todo:
+            break
         i, j = todo.pop()
         for step in ((i + 1, j), (i - 1, j), (i, j + 1), (i, j - 1)):
             if step in places and step not in seen:
@@ -296,13 +306,6 @@ def stack(devices, x, y0):
 # Floor plan
 # ---------------------------------------------------------------------------
 
-def fingers(width):
-    count = max(1, math.ceil(width / MAX_FINGER - 1e-9))
-    while abs(width / count / GRID - round(width / count / GRID)) > 1e-6:
-        count += 1
-    return count
-
-
 def devices_of(design):
     found = {}
     for name, table in design["device"].items():
@@ -323,6 +326,11 @@ def plan(design):
     for name in ("P0", "Pn", "Pb", "Psh", "M1", "N0", "M2", "Nw", "M2c"):
         if count[name] != 1:
             raise LayoutError(f"the floor plan holds one {name}, not {count[name]}")
+    if count["Ps"] > MAX_COPIES:
+        raise LayoutError(f"the floor plan holds at most {MAX_COPIES} Ps, not {count['Ps']}")
+    for name, mos in device.items():
+        if mos.fingers > MAX_FINGERS:
+            raise LayoutError(f"{name} needs {mos.fingers} fingers, more than the floor plan's {MAX_FINGERS}")
 
     grid = array_grid(capacitor["c1_units"], capacitor["c2_units"])
     unit = Mim("azamp_mim_unit", capacitor["unit_w"], capacitor["unit_l"])

@@ -56,7 +56,8 @@ def sized():
 
 @pytest.fixture
 def project_copy(tmp_path):
-    """Templates and design files in a scratch root, for runs that must not touch the tree."""
-    for folder in ("templates", "designs"):
-        shutil.copytree(ROOT / folder, tmp_path / folder)
-    return tmp_path
+    """Package, templates and design files in a scratch root, for runs that must not touch the tree."""
+    root = tmp_path / "project"
+    for folder in ("talus_gate", "templates", "designs"):
+        shutil.copytree(ROOT / folder, root / folder, ignore=shutil.ignore_patterns("__pycache__"))
+    return root

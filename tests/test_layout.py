@@ -9,7 +9,8 @@ import pytest
 
 from talus_gate.design import DesignError, load
 from talus_gate.kits import get_kit
-from talus_gate.layout import LayoutError, array_grid, write_layout
+from talus_gate.layout import (MAX_COPIES, MAX_FINGERS, MAX_UNITS, LayoutError, _joined, array_grid,
+                               devices_of, plan, write_layout)
 
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "designs" / "sky130" / "autozero_amp.toml"
@@ -49,3 +50,50 @@ def test_garbled_design_raises(tmp_path, garble):
     with pytest.raises(DesignError):
         write_layout(ROOT, design, get_kit("sky130"), tmp_path)
     assert not (tmp_path / "autozero_amp.gds").exists()
+
+
+# ---------------------------------------------------------------------------
+# Counts that size the floor plan
+# ---------------------------------------------------------------------------
+
+def test_grid_holds_up_to_the_unit_cap():
+    grid = array_grid(MAX_UNITS - 2, 2)
+    assert [kind for row in grid.kinds for kind in row].count("C1") == MAX_UNITS - 2
+    with pytest.raises(LayoutError, match=f"{MAX_UNITS + 1} capacitor units exceed"):
+        array_grid(MAX_UNITS - 1, 2)
+
+
+def plan_message(design):
+    try:
+        plan(design)
+    except LayoutError as error:
+        return str(error)
+    return ""
+
+
+@pytest.mark.parametrize("copies, capped", [(MAX_COPIES, False), (MAX_COPIES + 1, True)])
+def test_plan_caps_the_ps_copies(copies, capped):
+    design = copy.deepcopy(load(DESIGN))
+    design["device"]["Ps"]["count"] = copies
+    assert (f"at most {MAX_COPIES} Ps, not {copies}" in plan_message(design)) == capped
+
+
+@pytest.mark.parametrize("fingers, capped", [(MAX_FINGERS, False), (MAX_FINGERS + 1, True)])
+def test_plan_caps_the_fingers(fingers, capped):
+    design = copy.deepcopy(load(DESIGN))
+    design["device"]["M2c"]["w"] = 10.0 * fingers
+    assert (f"M2c needs {fingers} fingers" in plan_message(design)) == capped
+
+
+def test_fingers_split_the_width_evenly():
+    design = copy.deepcopy(load(DESIGN))
+    design["device"]["M2c"]["w"] = 20.01
+    mos = devices_of(design)["M2c"]
+    assert (mos.fingers, mos.w) == (3, pytest.approx(6.67))
+    assert mos.params == "w 6.67 l 1 nf 3 m 1 guard 1 full_metal 1"
+
+
+def test_joined_places():
+    assert _joined({(0, 0), (0, 1), (1, 1)})
+    assert not _joined({(0, 0), (1, 1)})
+    assert not _joined({(0, 0), (0, 1), (2, 1), (2, 2)})

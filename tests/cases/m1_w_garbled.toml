@@ -1,0 +1,115 @@
+# ---------------------------------------------------------------------------
+# m1_w_garbled.toml : M1 width that does not parse
+# ---------------------------------------------------------------------------
+# designs/sky130/autozero_amp.toml with M1 w set to 8.00.13.
+
+kit  = "sky130"
+cell = "autozero_amp"
+
+# ---------------------------------------------------------------------------
+# Transistors (W and L in um; count is the number of repeated instances)
+# ---------------------------------------------------------------------------
+
+[device.P0]
+type  = "pfet"
+w     = 2.0
+l     = 8.0
+count = 1
+
+[device.Pn]
+type  = "pfet"
+w     = 2.0
+l     = 8.0
+count = 1
+
+[device.Pb]
+type  = "pfet"
+w     = 1.0
+l     = 8.0
+count = 1
+
+[device.Ps]
+type  = "pfet"
+w     = 2.0
+l     = 8.0
+count = 3
+
+[device.Psh]
+type  = "pfet"
+w     = 2.0
+l     = 2.0
+count = 1
+
+[device.M1]
+type  = "pfet"
+w     = 8.00.13
+l     = 3.0
+count = 1
+
+[device.N0]
+type  = "nfet"
+w     = 2.0
+l     = 8.0
+count = 1
+
+[device.M2]
+type  = "nfet"
+w     = 2.0
+l     = 8.0
+count = 1
+
+[device.Nw]
+type  = "nfet"
+w     = 1.0
+l     = 8.0
+count = 1
+
+[device.M2c]
+type  = "nfet"
+w     = 20.0
+l     = 1.0
+count = 1
+
+# ---------------------------------------------------------------------------
+# Capacitors (MIM, sizes in um)
+# ---------------------------------------------------------------------------
+# C1 and C2 are drawn from one unit, so the gain is a ratio of unit counts.
+
+[capacitor]
+unit_w   = 4.85
+unit_l   = 4.85
+c1_units = 21
+c2_units = 2
+bypass_w = 12.0
+bypass_l = 12.0
+
+# ---------------------------------------------------------------------------
+# Tunnelling and injection model
+# ---------------------------------------------------------------------------
+
+[model]
+vx    = 1.0
+vinj  = 0.25
+alpha = 0.9
+itun0 = 50e-15
+iinj0 = 50e-15
+vfg0  = 0.0661
+vd0   = 0.60
+n     = 2.24
+
+[model.source]
+vfg0 = "V(fg) found by the ac bench's first pass at tt on the schematic, with Vd0 = 0.60 V"
+vd0  = "middle of the 0.27 to 0.98 V range over which out follows a dc sweep of the held fg at tt, schematic"
+n    = "Id/(gm*UT) of M1 in an operating point at tt with fg held at 0.0661 V, schematic (gm/Id = 17.3 /V)"
+
+# ---------------------------------------------------------------------------
+# Testbench environment
+# ---------------------------------------------------------------------------
+
+[bench]
+ibias       = 200e-9
+cload       = 1e-12
+supply_r    = 0.5
+supply_l    = 1e-9
+mirror_w    = 2.0
+mirror_l    = 4.0

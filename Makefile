@@ -2,7 +2,8 @@
 # Makefile : build, sign-off and tests of talus-gate
 # ---------------------------------------------------------------------------
 
-PYTHON ?= python3
+VENV   := .venv
+PYTHON ?= $(VENV)/bin/python
 KITS   := sky130
 
 .PHONY: all build views signoff test clean
@@ -10,10 +11,21 @@ KITS   := sky130
 all: build signoff
 
 # ---------------------------------------------------------------------------
+# Python environment
+# ---------------------------------------------------------------------------
+
+# A failed install dates the folder back to 1970, so that the next make tries
+# again instead of taking a half-made environment for a current one.
+$(VENV): pyproject.toml
+	python3 -m venv $(VENV) && $(VENV)/bin/pip install -q --disable-pip-version-check -e '.[test]' \
+	    || { touch -c -d @0 $(VENV); exit 1; }
+	touch $(VENV)
+
+# ---------------------------------------------------------------------------
 # Views
 # ---------------------------------------------------------------------------
 
-build:
+build: $(VENV)
 	$(foreach kit,$(KITS),$(PYTHON) -m talus_gate.cli build --kit $(kit) &&) true
 
 # Copies the rebuilt netlists and benches over the committed ones.
@@ -28,7 +40,7 @@ signoff: build
 	status=0; $(foreach kit,$(KITS),signoff run signoff/autozero_$(kit).toml || status=1;) \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
-test:
+test: $(VENV)
 	$(PYTHON) -m pytest -q -p no:cacheprovider
 	$(MAKE) signoff
 

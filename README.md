@@ -8,18 +8,24 @@ The SKY130 cell is built from the starting sizes of the device table, laid out b
 
 ## 2. Commands
 
-The two commands are listed below. Both run from the repository root.
+The two commands are listed below. Both run from the repository root, on a fresh clone as well.
 
 | Command | Does |
 |---------|------|
 | `make all` | builds the netlist, the benches and the layout of every kit that exists and signs each one off |
 | `make test` | the test command: runs the project's tests, builds every netlist and layout from source, runs `signoff run signoff/autozero_sky130.toml` whole, fails when it fails, and prints `signoff/pending` |
 
-`talus-gate build --kit sky130` alone renders `build/sky130/autozero_amp.spice`, `build/sky130/ac.spice` and the Magic script, then runs Magic to write `build/sky130/autozero_amp.gds`. `make views` copies the rebuilt netlist and bench over the committed ones in `cells/` and `benches/`, which sign-off holds equal to the rebuilt ones.
+The first `make` creates `.venv` and installs the project into it with its test extra (`pip install -e '.[test]'`), which needs the Python package index. The environment is made again only when `pyproject.toml` changes, and a failed install is retried by the next `make`.
+
+The last full `.ci/run` on 8 cores took about 4 minutes. On a fresh clone of commit 7cd87f2 with an empty `HOME`, `make test` held to 2 cores (`taskset -c 2,3`) took 300 s. Of these, the tests took 39 s, the spec check of sign-off 146 s and its faults check 107 s. Making `.venv` alone took 6 s in a separate run on the same two cores.
+
+Sign-off prints nothing for several minutes while it simulates, so a quiet terminal is normal. Its figures land in `build/signoff/autozero_sky130/report.json`, and the table of spec rows with their worst values and corners is written to `build/signoff/autozero_sky130/spec/table.md`.
+
+`talus-gate build --kit sky130` alone renders `build/sky130/autozero_amp.spice`, `build/sky130/ac.spice` and the Magic script, then runs Magic to write `build/sky130/autozero_amp.gds`. It builds into the tree that holds the package, from any folder, and `--design FILE` takes a design file from anywhere. A design whose drawn lengths or finger widths are off the kit's manufacturing grid (5 nm on SKY130) is refused with exit status 2 before anything is written. `make views` copies the rebuilt netlist and bench over the committed ones in `cells/` and `benches/`, which sign-off holds equal to the rebuilt ones.
 
 ## 3. Tools
 
-The project needs the tools below on the machine. `.ci/run` installs the Python packages into `.venv` and fails at once if a tool is missing.
+The project needs the tools below on the machine. `.ci/run` installs the packages `make`, `patch` and `python3-venv` when they are missing, fails at once if a tool is missing, and then runs `make test`.
 
 | Tool | Used for |
 |------|----------|
@@ -27,9 +33,9 @@ The project needs the tools below on the machine. `.ci/run` installs the Python 
 | ngspice | the benches, inside and outside sign-off |
 | Magic | the layout, from the generated Tcl script |
 | Netgen, KLayout | called by `signoff` |
-| Python 3.11 with Jinja2 and pytest | the generator and its tests |
+| Python 3.11 with `venv` | the generator and its tests, with Jinja2 and pytest installed into `.venv` by `make` |
 
-Only a run of `signoff` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, and is not a sign-off.
+Only a run of `signoff` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list. It exits 0, so `make test` passes, but it signs nothing off.
 
 ## 4. Layout of the repository
 

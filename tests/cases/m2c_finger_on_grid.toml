@@ -93,13 +93,13 @@ vinj  = 0.25
 alpha = 0.9
 itun0 = 50e-15
 iinj0 = 50e-15
-vfg0  = 0.0661
-vd0   = 0.60
+vfg0  = 0.0660
+vsd0  = 0.41
 n     = 2.24
 
 [model.source]
-vfg0 = "V(fg) found by the ac bench's first pass at tt on the schematic, with Vd0 = 0.60 V"
-vd0  = "middle of the 0.27 to 0.98 V range over which out follows a dc sweep of the held fg at tt, schematic"
+vfg0 = "V(fg) found by the ac bench's first pass at tt on the schematic, with Vsd0 = 0.414 V"
+vsd0 = "M1's source-drain voltage that sets the equilibria at bias_scale 0.8 and 1.2 evenly inside the output range where the gain holds at fs_hot, the narrowest corner (0.244 to 0.687 V; ac bench on the schematic with Vsd0 = 0.414 V)"
 n    = "Id/(gm*UT) of M1 in an operating point at tt with fg held at 0.0661 V, schematic (gm/Id = 17.3 /V)"
 
 # ---------------------------------------------------------------------------

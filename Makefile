@@ -5,9 +5,9 @@
 PYTHON ?= python3
 KITS   := sky130
 
-.PHONY: all build views signoff test clean
+.PHONY: all build views antenna signoff test clean
 
-all: build signoff
+all: build antenna signoff
 
 # ---------------------------------------------------------------------------
 # Views
@@ -24,12 +24,16 @@ views: build
 # Sign-off and tests
 # ---------------------------------------------------------------------------
 
+antenna: build
+	$(foreach kit,$(KITS),$(PYTHON) -m talus_gate.cli antenna --kit $(kit) &&) true
+
 signoff: build
 	status=0; $(foreach kit,$(KITS),signoff run signoff/autozero_$(kit).toml || status=1;) \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
 test:
 	$(PYTHON) -m pytest -q -p no:cacheprovider
+	$(MAKE) antenna
 	$(MAKE) signoff
 
 clean:

@@ -6,7 +6,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import benches, design, kits
+from . import antenna, benches, design, kits
 
 CELL = "autozero_amp"
 
@@ -67,7 +67,12 @@ def main(argv=None):
     build_command.add_argument("--kit", required=True)
     build_command.add_argument("--design", help="design file (default designs/KIT/autozero_amp.toml)")
     build_command.add_argument("--no-layout", action="store_true", help="text views only")
+    antenna_command = commands.add_parser("antenna", help="run the kit's antenna check on the built layout")
+    antenna_command.add_argument("--kit", required=True)
     args = parser.parse_args(argv)
+
+    if args.command == "antenna":
+        return run_antenna(args.kit)
 
     try:
         written = build(Path.cwd(), args.kit, args.design, layout=not args.no_layout)
@@ -80,6 +85,21 @@ def main(argv=None):
     for path in written:
         print(f"wrote {path.relative_to(Path.cwd().resolve())}")
     return 0
+
+
+def run_antenna(kit_name):
+    root = Path.cwd().resolve()
+    try:
+        result = antenna.check(root, kits.get_kit(kit_name), CELL, root / "build" / kit_name)
+    except kits.KitError as error:
+        print(f"talus-gate: {error}", file=sys.stderr)
+        return 2
+    except antenna.AntennaError as error:
+        print(f"talus-gate: antenna check failed: {error}", file=sys.stderr)
+        return 2
+    for line in result.lines():
+        print(line)
+    return 1 if result.violations else 0
 
 
 if __name__ == "__main__":

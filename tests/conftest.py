@@ -54,13 +54,16 @@ def sized():
     return design.load(ROOT / "designs" / "sky130" / "autozero_amp.toml")
 
 
-@pytest.fixture
-def project_copy(tmp_path):
+def copy_project(root):
     """Package, templates, design files and limits in a scratch root, for runs that must not touch the tree."""
-    root = tmp_path / "project"
     for folder in ("talus_gate", "templates", "designs"):
         shutil.copytree(ROOT / folder, root / folder, ignore=shutil.ignore_patterns("__pycache__"))
     (root / "signoff").mkdir()
     for limits in ROOT.glob("signoff/*.limits.toml"):
         shutil.copy(limits, root / "signoff" / limits.name)
     return root
+
+
+@pytest.fixture
+def project_copy(tmp_path):
+    return copy_project(tmp_path / "project")

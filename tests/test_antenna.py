@@ -4,13 +4,13 @@
 
 import os
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
+from conftest import copy_project
 from talus_gate import antenna
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -199,15 +199,9 @@ def test_ratio_matches_side_area_of_fg_metal4(fixture, gate_um2):
 # Command on built layouts
 # ---------------------------------------------------------------------------
 
-def copy_project(where):
-    for folder in ("templates", "designs", "talus_gate"):
-        shutil.copytree(ROOT / folder, where / folder, ignore=shutil.ignore_patterns("__pycache__"))
-    return where
-
-
 @pytest.fixture
-def copy(tmp_path):
-    return copy_project(tmp_path)
+def copy(project_copy):
+    return project_copy
 
 
 def cli(cwd, *args, env=None):

@@ -31,12 +31,13 @@ SEARCH = {
 
 
 # Sweep of the held fg for the output swing. The gain leaves its window within
-# 0.9 mV of the equilibrium at every locked corner on SKY130, so +/-4 mV
-# holds both edges, and 4 uV steps gave the same swing to 0.01 mV as 5 uV
-# steps over +/-10 mV.
+# 0.9 mV of the equilibrium at every locked corner on SKY130, so +/-2 mV holds
+# both edges. Under the HSPICE mode that sign-off sets, each point costs about
+# 50 ms on the extracted cell, and 20 uV steps gave the swing within 0.3 mV of
+# 4 uV steps at tt, ff_hot and fs_hot.
 SWING = {
-    "span": 0.004,
-    "step": 4e-6,
+    "span": 0.002,
+    "step": 2e-5,
 }
 
 
@@ -48,7 +49,7 @@ def swing_window(root, design, kit):
     capacitor = design["capacitor"]
     gain_min, gain_max = limits.gain_window(root, kit)
     return {
-        "span": 0.004,
+        "span": SWING["span"],
         "step": SWING["step"],
         "units": f"{capacitor['c1_units'] / capacitor['c2_units']:.9g}",
         "gain_min_db": f"{gain_min:g}",

@@ -38,10 +38,10 @@ The findings of the first review are listed below.
      - ``tests/test_model.py::test_threshold_shift_read_in_the_same_run``
        (a 100 mV threshold shift seen in Vsg and Vsg_q together moves the
        equilibrium by less than 10 mV, where a fixed reference moves it by
-       more than 0.5 V). The sign-off rows ``vout_shift_mv_corners`` and
-       ``vout_shift_mv`` (at most 60 mV from Vd0 + Vinj*alpha*ln(bias_scale))
-       at every locked corner and on 30 mismatch samples of the extracted
-       layout.
+       more than 0.5 V). The sign-off rows ``vsd_shift_mv_corners`` and
+       ``vsd_shift_mv`` (M1's source-drain voltage at most 60 mV from
+       Vsd0 - Vinj*alpha*ln(bias_scale)) at every locked corner and on 30
+       mismatch samples of the extracted layout.
    * - 2
      - The input step drives the SG13G2 output below the floor of M2 and M2c,
        and the response departs from equation (11) by more than the 5 % row.
@@ -91,7 +91,7 @@ The findings of the first review are listed below.
        narrows it to 1 uV and one interpolation step ends it.
      - ``tests/test_ac_bench.py::test_first_pass_lands_on_the_computed_equilibrium``
        (pass 1 at tt on SKY130 lands within 1 mV of the equilibrium that
-       ``model.equilibrium_output`` computes from the same V(fg)).
+       ``vloc - model.equilibrium_vsd`` gives from the same V(fg)).
    * - 7
      - Start-up is not covered. Outside the capture range or with a late bias
        the output latches at a rail.
@@ -146,7 +146,145 @@ shortest simulation that shows it, on SKY130 at one corner of the schematic.
        written into the pending rows ``autozero_sg13g2:*`` and
        ``sizing:specification``.
 
-4. CI time
+4. Third review
+===============
+
+The landed SKY130 cell was then tried as a new user would, run at the corners
+in transients, and read as a layout. Those cases, and the findings of the
+review of the plan's changes that followed, are listed below. Where the fix
+belongs to a bench or study that is not built yet, the table names its
+pending row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - The locked limits files gained the five rows that hold each sampled
+       figure at every corner, under the names of the project's own rows, and
+       sign-off refuses a row name twice.
+     - moderate
+     - Both locked files copied over ``signoff/`` by ``rsync`` and the five
+       rows of the same names deleted from ``signoff/autozero_sky130.toml``.
+     - ``signoff lock`` (LOCK PASS) and the lock check of the sign-off run.
+   * - 2
+     - On a fresh clone with an empty home folder, ``make test`` stopped at
+       once with "No module named pytest", because only ``.ci/run`` made the
+       virtual environment.
+     - serious
+     - ``make`` makes ``.venv`` with the test extra when it is missing or
+       older than ``pyproject.toml``, and ``.ci/run`` calls plain
+       ``make test``.
+     - ``.ci/run`` on a fresh clone with an empty home folder (section 5).
+   * - 3
+     - ``talus-gate build --design FILE`` with M1 w = 8.0013 hung in
+       ``layout.fingers`` (the loop ends near 1.6e9 fingers). l = 3.0013
+       exited 0 and reached Magic, and with ``--no-layout`` the off-grid
+       width reached the netlist. A design file outside the repository ended
+       in a Jinja2 traceback, because the templates were looked up in the
+       working folder.
+     - moderate
+     - The design reader holds every drawn length and each finger's width to
+       the kit's manufacturing grid (``Kit.grid``, 5 nm on SKY130) and exits
+       with status 2 and one line naming the file, the key and the grid. The
+       finger count is ``ceil(w/10 um)`` and every loop of the layout writer
+       has a count bound. The templates and ``build/`` belong to the tree that
+       holds the package.
+     - ``tests/test_build.py``: ``test_off_grid_design_writes_nothing``,
+       ``test_design_one_grid_step_over_builds``,
+       ``test_garbled_length_writes_nothing``,
+       ``test_design_outside_the_root_builds_from_anywhere`` and
+       ``test_off_grid_design_outside_the_root_writes_nothing``, with inputs
+       in ``tests/cases/``. ``tests/test_design.py`` and the count bounds in
+       ``tests/test_layout.py``.
+   * - 4
+     - Sign-off runs no antenna rules and ``fg`` has no diode (finding 16 of
+       the second round). A smaller M1 or a longer ``fg`` route would pass CI
+       unseen.
+     - moderate
+     - ``make antenna`` runs Magic's ``antennacheck`` with the SKY130 tech on
+       every built layout, in ``make all`` and ``make test``. It fails on any
+       violation and on output it cannot read, and prints the ratio of
+       ``fg`` (31.4 against 400 on metal4).
+     - ``tests/test_antenna.py`` (parser cases, the small-M1 copy flagged,
+       its ratio against 31.4 x 24/1.5 and against the side area of ``fg``'s
+       metal4). The sign-off fault ``tests/faults/small_m1.patch`` (M1 at
+       0.6/2.5 um, ratio 501.8).
+   * - 5
+     - The injection drain term was taken against ground while M1's source
+       sits on ``vloc``, which falls by 0.28 V from the cold to the hot
+       corners. At fs_hot the output could rise only 60 mV before the
+       open-loop gain halved, and a 20 mV input step gave 18.2 dB on its
+       rising side (findings 8 to 10 of the second round).
+     - serious
+     - Injection from M1's source-drain voltage against Vsd0
+       (``model.injection``). Vsd0 = 0.41 V puts the equilibria at both ends
+       of the bias range evenly inside the output range where the gain holds
+       at fs_hot, the narrowest corner. The ac bench prints
+       ``swing_up_mv`` and ``swing_down_mv`` from a held-fg sweep, and the
+       shift rows are recast on the source-drain voltage
+       (``vsd_shift_mv``).
+     - Sign-off rows ``swing_up_mv`` and ``swing_down_mv`` (100 mV or more at
+       every corner with Ibias 20 % low and high), ``vsd_shift_mv`` and
+       ``vsd_shift_mv_corners``. Faults ``tests/faults/low_vsd0.patch`` and
+       ``high_vsd0.patch``. ``tests/test_swing.py``: made-up amplifiers with
+       unequal sides in both orders, an edge on each limit of the window, and
+       the swing against a staircase transient at fs_hot. The swing at every
+       corner before and after the change is in section 6.
+   * - 6
+     - The design file and the README pointed to a device table that exists
+       only in the plan.
+     - minor
+     - ``doc/autozero_amp.rst``: the design, ports, devices, bench figures and
+       the last sign-off figures.
+     - ``tests/test_datasheet.py`` holds the device table equal to the
+       design file.
+   * - 7
+     - With ``fg`` held through the 1e24 H choke in a transient, V(fg) moves
+       in steps of about 1 mV and ``out`` wanders by 46 mV (finding 11).
+     - serious
+     - The step bench releases ``fg`` from the pass-2 operating point and
+       tightens the tolerances.
+     - Not built yet. Pending rows ``autozero_sky130:spec:tau_error_pct`` and
+       ``autozero_sky130:spec:step_error_pct``.
+   * - 8
+     - The exponential region of equation (12) is 5 % off at a 100 mV jump
+       (finding 12).
+     - moderate
+     - step_error_pct is judged against equation (11).
+     - Not built yet. Pending row ``autozero_sky130:spec:step_error_pct``.
+   * - 9
+     - Ripple on ``vss`` moves ``vloc`` one for one through Psh, and with
+       ``in`` referred to the bench's ground the rejection is -0.8 dB
+       (finding 13).
+     - moderate
+     - The supply bench refers ``in`` to the cell's ``vss``, gives ``vss`` a
+       shared return and prints the rejection from ``vss``.
+     - Not built yet. Pending row
+       ``autozero_sky130:spec:psrr_10k_toggling_db``.
+   * - 10
+     - Pb (W 1) carries 0.75 of P0's current (W 2), not 0.5, and with an
+       exact half M2's drain-source voltage falls to 0.110 V at sf_cold
+       (finding 14).
+     - moderate
+     - Mirrors from unit devices with ratios by count, and Nw or the Pb count
+       resized for M2's 100 mV.
+     - Not built yet. Pending row ``sizing:specification``.
+   * - 11
+     - The capture range above equilibrium shrinks to 135 to 150 mV at
+       ss_cold and at 125 C, so a bias more than about 3.5 s late can latch
+       the output low (finding 15).
+     - moderate
+     - The startup study prints the longest bias delay that still recovers
+       at each corner.
+     - Not run yet. Pending row ``study:startup``.
+
+5. CI time
 ==========
 
 The whole of ``.ci/run`` was run on a fresh clone of commit ``45c09cf``,
@@ -172,3 +310,161 @@ below.
 
 The limit is 50 minutes on two cores. The supply bench, which the first review
 expected to dominate, is not built yet, so this time leaves it out.
+
+6. Output swing before and after the source-drain form
+======================================================
+
+The ac bench was run on the schematic at every locked corner with Ibias 20 %
+low and 20 % high, through ``benches.simulate_ac`` outside sign-off, with the
+swing block of commit ``275f14b`` (a held-fg sweep of +/-4 mV in 4 uV steps).
+The first table is the model of commit ``6fc2785``, with the drain term
+against ground and Vd0 = 0.60 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - bias_scale
+     - out (V)
+     - open loop (dB)
+     - swing up (mV)
+     - swing down (mV)
+   * - tt
+     - 0.8
+     - 0.551
+     - 58.1
+     - 336.4
+     - 366.5
+   * - tt
+     - 1.2
+     - 0.640
+     - 57.1
+     - 267.0
+     - 446.7
+   * - ss_cold
+     - 0.8
+     - 0.555
+     - 60.5
+     - 467.3
+     - 401.7
+   * - ss_cold
+     - 1.2
+     - 0.645
+     - 59.9
+     - 393.5
+     - 483.3
+   * - ff_hot
+     - 0.8
+     - 0.545
+     - 52.8
+     - 148.7
+     - 316.7
+   * - ff_hot
+     - 1.2
+     - 0.635
+     - 49.8
+     - 84.9
+     - 393.1
+   * - sf_cold
+     - 0.8
+     - 0.554
+     - 60.3
+     - 498.3
+     - 404.5
+   * - sf_cold
+     - 1.2
+     - 0.644
+     - 59.7
+     - 424.4
+     - 486.1
+   * - fs_hot
+     - 0.8
+     - 0.546
+     - 51.6
+     - 118.8
+     - 314.1
+   * - fs_hot
+     - 1.2
+     - 0.635
+     - 47.9
+     - 55.3
+     - 389.3
+
+The second table is commit ``275f14b``, with the drain term from M1's
+source-drain voltage and Vsd0 = 0.41 V. The shortage moved from the rising
+side at the hot corners (55.3 mV at fs_hot with Ibias 20 % high) to neither
+side: the least is 165.3 mV upward and 167.5 mV downward, both at fs_hot. A
+first try with Vsd0 = 0.532 V, which centres the output in its range at tt,
+left 40 mV downward at fs_hot with Ibias 20 % low (measured with an earlier
+form of the swing block that took C2/C1 from the drawn units), so Vsd0 was
+taken from the narrowest corner instead.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - bias_scale
+     - out (V)
+     - open loop (dB)
+     - swing up (mV)
+     - swing down (mV)
+   * - tt
+     - 0.8
+     - 0.602
+     - 57.4
+     - 284.1
+     - 418.7
+   * - tt
+     - 1.2
+     - 0.721
+     - 55.3
+     - 185.5
+     - 528.3
+   * - ss_cold
+     - 0.8
+     - 0.723
+     - 58.9
+     - 298.0
+     - 570.2
+   * - ss_cold
+     - 1.2
+     - 0.837
+     - 57.0
+     - 199.5
+     - 676.2
+   * - ff_hot
+     - 0.8
+     - 0.429
+     - 55.6
+     - 264.8
+     - 200.1
+   * - ff_hot
+     - 1.2
+     - 0.554
+     - 53.2
+     - 165.5
+     - 312.7
+   * - sf_cold
+     - 0.8
+     - 0.753
+     - 58.6
+     - 298.3
+     - 603.5
+   * - sf_cold
+     - 1.2
+     - 0.867
+     - 56.7
+     - 199.9
+     - 709.2
+   * - fs_hot
+     - 0.8
+     - 0.400
+     - 55.6
+     - 264.5
+     - 167.5
+   * - fs_hot
+     - 1.2
+     - 0.525
+     - 53.3
+     - 165.3
+     - 280.2

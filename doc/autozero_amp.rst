@@ -256,7 +256,7 @@ ss_cold, ff_hot, sf_cold, fs_hot), and the swing over both ends of the bias
 range at each corner.
 
 The run was ``signoff run signoff/autozero_sky130.toml`` at commit
-``b64018b``, on 8 cores. Mismatch rows were judged on 30 samples at tt. Its
+``1aa497e``, on 8 cores. Mismatch rows were judged on 30 samples at tt. Its
 verdict was SIGNOFF OPEN, because the supply and step benches are not built
 yet, so their three rows are unmeasured and the cell is not signed off.
 

@@ -4,7 +4,7 @@ talus-gate generates `autozero_amp`, the autozeroing floating-gate amplifier of 
 
 ## 1. Status
 
-The SKY130 cell is built from the starting sizes of the device table, laid out by the project's own Magic Tcl writer and judged by sign-off with the ac bench. The SG13G2 cell, the sizing search, the supply and step benches, the SG13G2 rule script and the two studies are not built yet. Every open item is listed in `signoff/pending`, which CI prints.
+The SKY130 cell is built from hand-set starting sizes, laid out by the project's own Magic Tcl writer and judged by sign-off with the ac bench, which also measures the output swing inside the gain window. Every row that the ac bench judges is met on the extracted layout, and `doc/autozero_amp.rst` gives the figures with the run that made them. The SG13G2 cell, the sizing search, the supply and step benches, the SG13G2 rule script and the two studies are not built yet. Every open item is listed in `signoff/pending`, which CI prints.
 
 ## 2. Commands
 
@@ -13,13 +13,15 @@ The two commands are listed below. Both run from the repository root, on a fresh
 | Command | Does |
 |---------|------|
 | `make all` | builds the netlist, the benches and the layout of every kit that exists and signs each one off |
-| `make test` | the test command: runs the project's tests, builds every netlist and layout from source, runs `signoff run signoff/autozero_sky130.toml` whole, fails when it fails, and prints `signoff/pending` |
+| `make test` | the test command: runs the project's tests, builds every netlist and layout from source, runs the antenna check, runs `signoff run signoff/autozero_sky130.toml` whole, fails when either fails, and prints `signoff/pending` |
 
 The first `make` creates `.venv` and installs the project into it with its test extra (`pip install -e '.[test]'`), which needs the Python package index. The environment is made again only when `pyproject.toml` changes, and a failed install is retried by the next `make`.
 
 The last full `.ci/run` on 8 cores took about 4 minutes. On a fresh clone of commit 7cd87f2 with an empty `HOME`, `make test` held to 2 cores (`taskset -c 2,3`) took 300 s. Of these, the tests took 39 s, the spec check of sign-off 146 s and its faults check 107 s. Making `.venv` alone took 6 s in a separate run on the same two cores.
 
 Sign-off prints nothing for several minutes while it simulates, so a quiet terminal is normal. Its figures land in `build/signoff/autozero_sky130/report.json`, and the table of spec rows with their worst values and corners is written to `build/signoff/autozero_sky130/spec/table.md`.
+
+`make antenna` (run by `make all` and `make test`) runs Magic's antenna check with the kit's rules on each built layout, because sign-off checks no antennas and the floating gate `fg` has no diode by design. It prints the worst ratio of `fg` against the kit's limit (`antenna: fg ratio 31.4 (limit 400) on metal4, 0 violations`), and fails on any violation or on Magic output that it cannot read.
 
 `talus-gate build --kit sky130` alone renders `build/sky130/autozero_amp.spice`, `build/sky130/ac.spice` and the Magic script, then runs Magic to write `build/sky130/autozero_amp.gds`. It builds into the tree that holds the package, from any folder, and `--design FILE` takes a design file from anywhere. A design whose drawn lengths or finger widths are off the kit's manufacturing grid (5 nm on SKY130) is refused with exit status 2 before anything is written. `make views` copies the rebuilt netlist and bench over the committed ones in `cells/` and `benches/`, which sign-off holds equal to the rebuilt ones.
 
@@ -48,5 +50,5 @@ The folders are listed below.
 | `designs/KIT/` | sized design files |
 | `cells/KIT/`, `benches/KIT/` | generated netlist and bench decks, committed |
 | `signoff/` | sign-off configuration, the copied locked limits, `pending` |
-| `doc/` | the design review table |
+| `doc/` | the datasheet (`autozero_amp.rst`) and the design review table |
 | `tests/` | tests, `cases/` (inputs written here), `fixtures/` (files from elsewhere), `faults/` (planted faults) |

@@ -61,7 +61,7 @@ def test_limit_is_the_kits_metal4_rule(sky130):
 
 
 # ---------------------------------------------------------------------------
-# Hand-written reports
+# Report cases in tests/cases
 # ---------------------------------------------------------------------------
 
 def test_ratio_just_under_the_limit_passes():

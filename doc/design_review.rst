@@ -70,7 +70,7 @@ The findings of the first review are listed below.
        supply run timed before the bench enters sign-off, the operating point
        by bisection.
      - The whole of ``.ci/run`` pinned to two cores (``taskset -c 0,1``):
-       see section 4. The supply bench is not built yet (pending row
+       see section 5. The supply bench is not built yet (pending row
        ``autozero_sky130:spec:psrr_10k_toggling_db``), so its run is not timed.
    * - 5
      - The model's tau from drawn values leaves out M1's gate-drain overlap and
@@ -287,9 +287,9 @@ pending row.
 5. CI time
 ==========
 
-The whole of ``.ci/run`` was run on a fresh clone of commit ``45c09cf``,
-pinned to two cores with ``taskset -c 0,1``, with an empty home folder and no
-other variables than PATH, PDK_ROOT and PDK. The times it printed are listed
+The whole of ``.ci/run`` was run on a fresh clone of commit ``2adad6a``,
+pinned to two cores with ``taskset -c 0,1``, with an empty home folder and a
+copy of the locked files beside the clone. The times it printed are listed
 below.
 
 .. list-table::
@@ -297,18 +297,20 @@ below.
 
    * - Step
      - Time
-   * - pytest (55 tests)
-     - 55 s
-   * - sign-off spec check (40 runs of the ac bench on the extracted layout)
-     - 266 s
-   * - sign-off faults check (the doubled C2: rebuild, extraction and 30 runs)
-     - 233 s
+   * - pytest (194 tests)
+     - 75 s
+   * - sign-off spec check (45 runs of the ac bench on the extracted layout)
+     - 537 s
+   * - sign-off faults check (four faults: the doubled C2 on 30 samples,
+       the two Vsd0 faults on 10 runs each, the small M1 by the antenna
+       check)
+     - 776 s
    * - ``make test`` in all
-     - 556 s
-   * - ``.ci/run`` in all, with the Python packages installed
-     - 9 min 25 s
+     - 1400 s
 
-The limit is 50 minutes on two cores. The supply bench, which the first review
+The limit is 50 minutes on two cores. Each run of the ac bench now carries a
+201-point sweep of the held ``fg`` for the swing, which costs about 10 s under
+the HSPICE mode that sign-off sets. The supply bench, which the first review
 expected to dominate, is not built yet, so this time leaves it out.
 
 6. Output swing before and after the source-drain form

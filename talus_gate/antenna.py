@@ -5,11 +5,11 @@
 import math
 import re
 import shlex
-import subprocess
 import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from talus_gate import magic
 from talus_gate.render import render
 
 TEMPLATE = "sky130/antenna.tcl.j2"
@@ -278,17 +278,6 @@ def report(log_text):
 # Magic runs
 # ---------------------------------------------------------------------------
 
-def run_magic(command, folder, script):
-    try:
-        run = subprocess.run(command, cwd=folder, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
-                             stderr=subprocess.STDOUT, text=True, timeout=MAGIC_MINUTES * 60)
-    except FileNotFoundError as error:
-        raise AntennaError("magic is not installed or not on PATH") from error
-    except subprocess.TimeoutExpired as error:
-        raise AntennaError(f"magic ran longer than {MAGIC_MINUTES} minutes on {script}") from error
-    return run
-
-
 def check(root, kit, cell, build_dir):
     """Run both Magic checks on the built GDS, write the log and judge it."""
     root, build_dir = Path(root), Path(build_dir)
@@ -318,14 +307,14 @@ def check(root, kit, cell, build_dir):
             script = folder / "antenna.tcl"
             script.write_text(render(root, TEMPLATE, cell=cell, gds=str(gds), net=NET, tech=rules,
                                      divisor=DIVISOR))
-            command = ["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), str(script)]
             try:
-                run = run_magic(command, folder, script.name)
-            except AntennaError:
+                run = magic.run(kit, script, folder, MAGIC_MINUTES)
+            except magic.MagicError as error:
                 log.write_text("".join(sections))
-                raise
+                raise AntennaError(str(error)) from error
             output = run.stdout if run.stdout.endswith("\n") else run.stdout + "\n"
-            sections.append(f"==== magic run {number} of 2: {name}\n$ {shlex.join(command)}\n{output}")
+            invoked = shlex.join(magic.command(kit, script))
+            sections.append(f"==== magic run {number} of 2: {name}\n$ {invoked}\n{output}")
             if run.returncode != 0:
                 log.write_text("".join(sections))
                 raise AntennaError(f"magic exited with status {run.returncode} in run {number}; see {log}")

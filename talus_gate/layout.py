@@ -3,7 +3,6 @@
 # ---------------------------------------------------------------------------
 
 import math
-import subprocess
 import tempfile
 from collections import defaultdict
 from dataclasses import dataclass, field
@@ -11,6 +10,7 @@ from pathlib import Path
 
 from talus_gate.design import DesignError, check, fingers
 from talus_gate.kits import KITS
+from talus_gate import magic
 from talus_gate.render import render
 
 TEMPLATE = "sky130/autozero_amp.tcl.j2"
@@ -657,17 +657,12 @@ def write_layout(root, design, kit, build_dir):
 
     # Magic leaves crash files and cell files where it runs, so each run
     # gets a folder of its own.
-    rcfile = kit.path("libs.tech/magic") / f"{kit.pdk}.magicrc"
-    command = ["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), str(script)]
     with tempfile.TemporaryDirectory(prefix=f"{cell}.magic.", dir=build_dir) as work:
         try:
-            run = subprocess.run(command, cwd=work, stdin=subprocess.DEVNULL, capture_output=True,
-                                 text=True, timeout=MAGIC_MINUTES * 60)
-        except FileNotFoundError as error:
-            raise LayoutError("magic is not installed or not on PATH") from error
-        except subprocess.TimeoutExpired as error:
-            raise LayoutError(f"magic ran longer than {MAGIC_MINUTES} minutes on {script}") from error
-    log.write_text(run.stdout + run.stderr)
+            run = magic.run(kit, script, work, MAGIC_MINUTES)
+        except magic.MagicError as error:
+            raise LayoutError(str(error)) from error
+    log.write_text(run.stdout)
 
     if run.returncode != 0 or "LAYOUT WRITTEN" not in run.stdout:
         problem = next((line for line in run.stdout.splitlines() if line.startswith("LAYOUT FAILED")),

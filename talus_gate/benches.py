@@ -45,9 +45,9 @@ def search_window(kit):
     return dict(SEARCH, stop=round(kit.vdd, 3))
 
 
-def swing_window(root, design, kit):
+def swing_window(root, design, kit, gain_window=None):
     capacitor = design["capacitor"]
-    gain_min, gain_max = limits.gain_window(root, kit)
+    gain_min, gain_max = gain_window or limits.gain_window(root, kit)
     return {
         "span": SWING["span"],
         "step": SWING["step"],
@@ -62,7 +62,7 @@ def cell_netlist(root, design, kit, source):
                   device=design["device"], capacitor=design["capacitor"])
 
 
-def ac_deck(root, design, kit, source):
+def ac_deck(root, design, kit, source, gain_window=None, probes=False):
     params = model.Parameters.from_design(design)
     return render(
         root,
@@ -76,16 +76,17 @@ def ac_deck(root, design, kit, source):
         clock="dc 0",
         search=search_window(kit),
         recovery=0.3,
-        swing=swing_window(root, design, kit),
+        swing=swing_window(root, design, kit, gain_window),
+        probes=probes,
     )
 
 
 def simulate_ac(root, sized, kit, folder, corner="tt", temp=27.0, vdd=None, bias_scale=1.0,
-                netlist=None, extra_lines=()):
+                netlist=None, extra_lines=(), gain_window=None, probes=False):
     """The ac bench on the schematic outside sign-off, for tests and the sizing loop."""
     from . import ngspice
 
-    deck = ac_deck(root, sized, kit, "designs")
+    deck = ac_deck(root, sized, kit, "designs", gain_window, probes)
     if extra_lines:
         deck = deck.replace("\n.control\n", "\n" + "\n".join(extra_lines) + "\n\n.control\n", 1)
     if netlist is None:

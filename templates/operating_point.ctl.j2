@@ -97,3 +97,15 @@ echo "vfg_v = $&vfg"
 let vsg_q = v(xdut.vloc) - v(fg)
 echo "vsg_q_v = $&vsg_q"
 echo "vout_pass1_v = $out_pass1_text"
+{%- if probes %}
+
+* internal nodes, for the sizing tool's schematic runs only
+let probe_mid = v(xdut.mid)
+let probe_ncg = v(xdut.ncg)
+let probe_ps = v(vdd_cell) - v(xdut.vloc)
+let probe_m1 = v(xdut.vloc) - v(out)
+echo "vds_m2_v = $&probe_mid"
+echo "vncg_v = $&probe_ncg"
+echo "vsd_ps_v = $&probe_ps"
+echo "vsd_m1_v = $&probe_m1"
+{%- endif %}

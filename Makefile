@@ -6,7 +6,7 @@ VENV   := .venv
 PYTHON ?= $(VENV)/bin/python
 KITS   := sky130
 
-.PHONY: all build views antenna signoff test clean
+.PHONY: all size build views antenna signoff test clean
 
 all: build antenna signoff
 
@@ -22,15 +22,32 @@ $(VENV): pyproject.toml
 	touch $(VENV)
 
 # ---------------------------------------------------------------------------
+# Sizing
+# ---------------------------------------------------------------------------
+
+# The cell is sized into build/ and built from the committed design file;
+# sign-off holds the two equal. A fresh sizing runs only when the
+# specification, the limits or the tool change.
+SIZED   := $(foreach kit,$(KITS),build/$(kit)/autozero_amp.toml)
+SOURCES := specs/autozero_amp.toml $(wildcard talus_gate/*.py templates/*.j2 templates/*/*.j2 signoff/*.toml)
+
+build/%/autozero_amp.toml: $(SOURCES) | $(VENV)
+	$(PYTHON) -m talus_gate.cli size --kit $* --out $@
+
+size: $(SIZED)
+
+# ---------------------------------------------------------------------------
 # Views
 # ---------------------------------------------------------------------------
 
-build: $(VENV)
+build: $(VENV) $(SIZED)
 	$(foreach kit,$(KITS),$(PYTHON) -m talus_gate.cli build --kit $(kit) &&) true
 
-# Copies the rebuilt netlists and benches over the committed ones.
+# Copies the sized design, its report and the rebuilt netlists and benches
+# over the committed ones.
 views: build
-	$(foreach kit,$(KITS),cp build/$(kit)/autozero_amp.spice cells/$(kit)/ && cp build/$(kit)/ac.spice benches/$(kit)/ &&) true
+	$(foreach kit,$(KITS),cp build/$(kit)/autozero_amp.toml build/$(kit)/autozero_amp.sizing.md designs/$(kit)/ && \
+	    cp build/$(kit)/autozero_amp.spice cells/$(kit)/ && cp build/$(kit)/ac.spice benches/$(kit)/ &&) true
 
 # ---------------------------------------------------------------------------
 # Sign-off and tests

@@ -4,9 +4,10 @@
 
 import argparse
 import sys
+import tomllib
 from pathlib import Path
 
-from . import antenna, benches, design, kits, limits
+from . import antenna, benches, design, kits, limits, spec as specification
 
 CELL = "autozero_amp"
 
@@ -74,10 +75,17 @@ def main(argv=None):
     build_command.add_argument("--no-layout", action="store_true", help="text views only")
     antenna_command = commands.add_parser("antenna", help="run the kit's antenna check on the built layout")
     antenna_command.add_argument("--kit", required=True)
+    size_command = commands.add_parser("size", help="size the cell from the specification")
+    size_command.add_argument("--kit", required=True)
+    size_command.add_argument("--spec", help="specification (default specs/autozero_amp.toml)")
+    size_command.add_argument("--out", help="design file to write (default designs/KIT/autozero_amp.toml)")
+    size_command.add_argument("--jobs", type=int, help="parallel ngspice runs (default: one a core)")
     args = parser.parse_args(argv)
 
     if args.command == "antenna":
         return run_antenna(args.kit)
+    if args.command == "size":
+        return run_size(args.kit, args.spec, args.out, args.jobs)
 
     try:
         written = build(ROOT, args.kit, args.design, layout=not args.no_layout)
@@ -90,6 +98,42 @@ def main(argv=None):
     here = Path.cwd().resolve()
     for path in written:
         print(f"wrote {path.relative_to(here) if path.is_relative_to(here) else path}")
+    return 0
+
+
+def _shown(path):
+    path = Path(path).resolve()
+    for base in (ROOT, Path.cwd().resolve()):
+        if path.is_relative_to(base):
+            return path.relative_to(base).as_posix()
+    return path.as_posix()
+
+
+def run_size(kit_name, spec_file=None, out_file=None, jobs=None):
+    from . import sizing
+
+    spec_path = Path(spec_file) if spec_file else ROOT / "specs" / f"{CELL}.toml"
+    try:
+        kit = kits.get_kit(kit_name)
+        wanted = specification.load(spec_path)
+        wanted.vdd(kit.name)
+        out = Path(out_file) if out_file else design_path(ROOT, kit.name)
+        report = out.with_name(out.stem + ".sizing.md")
+        result = sizing.size(ROOT, wanted, kit, jobs=jobs)
+    except (kits.KitError, specification.SpecError, limits.LimitsError, sizing.Unreachable) as error:
+        print(f"talus-gate: {error}", file=sys.stderr)
+        return 2
+    except sizing.SizingError as error:
+        print(f"talus-gate: sizing failed: {error}", file=sys.stderr)
+        return 1
+
+    text = sizing.design_text(result, _shown(spec_path), report.name)
+    design.check(tomllib.loads(text), str(out))
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    report.write_text(sizing.report_text(result, _shown(spec_path), out.name, kit))
+    print(f"wrote {_shown(out)}")
+    print(f"wrote {_shown(report)}")
     return 0
 
 

@@ -23,6 +23,10 @@ class Kit:
     model_lib: str
     stdcell_spice: str
     stdcell_prefix: str
+    mim_area_cap: float         # F/um2, typical
+    mim_perimeter_cap: float    # F/um, typical
+    mim_min_side: float         # um
+    gate_cap: float             # F/um2, oxide capacitance of the pFET
 
     def path(self, relative):
         return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / self.pdk / relative
@@ -40,6 +44,10 @@ KITS = {
         model_lib="libs.tech/combined/sky130.lib.spice",
         stdcell_spice="libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice",
         stdcell_prefix="sky130_fd_sc_hd__",
+        mim_area_cap=2.00e-15,
+        mim_perimeter_cap=0.19e-15,
+        mim_min_side=2.0,
+        gate_cap=3.9 * 8.854e-18 / 4.23e-3,
     ),
 }
 

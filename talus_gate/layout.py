@@ -671,3 +671,23 @@ def write_layout(root, design, kit, build_dir):
     if not gds.is_file() or gds.stat().st_size == 0:
         raise LayoutError(f"magic finished but wrote no {gds}; see {log}")
     return gds
+
+
+# ---------------------------------------------------------------------------
+# Area
+# ---------------------------------------------------------------------------
+
+def area_um2(drawing):
+    """Bounding box of the floor plan, instances and shapes together."""
+    cells = {cell.name: cell for cell in drawing.cells}
+    xs, ys = [], []
+    for name, x, y in drawing.instances:
+        cell = cells[name]
+        xs += [x - cell.half_x, x + cell.half_x]
+        ys += [y - cell.half_y, y + cell.half_y]
+    for _, x1, y1, x2, y2 in drawing.shapes:
+        xs += [x1, x2]
+        ys += [y1, y2]
+    if not xs:
+        raise LayoutError("the floor plan is empty")
+    return (max(xs) - min(xs)) * (max(ys) - min(ys))

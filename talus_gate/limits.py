@@ -38,3 +38,51 @@ def gain_window(root, kit):
     if not low < high:
         raise LimitsError(f"{limits_file(root, kit)}: gain_db min {low} is not below max {high}")
     return float(low), float(high)
+
+
+def _read(path):
+    if not path.is_file():
+        raise LimitsError(f"{path} does not exist")
+    try:
+        return tomllib.loads(path.read_text())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise LimitsError(f"{path} cannot be read: {error}") from error
+
+
+def _value(path, where, table, key):
+    value = table.get(key)
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise LimitsError(f"{path}: {where} has no numeric '{key}'")
+    return float(value)
+
+
+def corners(root, kit):
+    """The locked corners: name, process, vdd, temp and bias_scale."""
+    path = limits_file(root, kit)
+    found = []
+    for corner in _read(path).get("corner", []):
+        name = corner.get("name")
+        if not isinstance(name, str) or not isinstance(corner.get("process"), str):
+            raise LimitsError(f"{path}: a corner has no name or process")
+        params = corner.get("params", {})
+        found.append({
+            "name": name,
+            "process": corner["process"],
+            "vdd": _value(path, f"corner {name}", corner, "vdd"),
+            "temp": _value(path, f"corner {name}", corner, "temp"),
+            "bias_scale": _value(path, f"corner {name}", params, "bias_scale"),
+        })
+    if not found:
+        raise LimitsError(f"{path}: no corners")
+    return found
+
+
+def locked_rows(root, kit):
+    path = limits_file(root, kit)
+    return [dict(spec) for spec in _read(path).get("spec", [])]
+
+
+def project_rows(root, kit):
+    """The project's own [[spec]] rows of signoff/autozero_KIT.toml."""
+    path = Path(root) / "signoff" / f"autozero_{kit.name}.toml"
+    return [dict(spec) for spec in _read(path).get("spec", [])]

@@ -1,0 +1,924 @@
+# ---------------------------------------------------------------------------
+# sizing.py : from the specification to a sized design file
+# ---------------------------------------------------------------------------
+
+import math
+import os
+import sys
+import time
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import benches, gmid, layout, limits, model, ngspice
+from .kits import get_kit
+
+# ---------------------------------------------------------------------------
+# Rules of the first cut
+# ---------------------------------------------------------------------------
+
+LENGTHS = (1, 2, 3, 4, 8, 12, 16)          # um, tabulated lengths
+WIDTHS = (1, 2, 4, 8, 20)                  # um, tabulated widths
+TABLE_VDS = (0.1, 0.4)                     # V, drain-source voltages of the tables
+WIDTH_STEP = 0.5                           # um, widths are rounded up to this
+CORNER_MARGIN = 3.0                        # C2 puts the corner a third of the limit
+GAIN_QUANTUM = 0.25                        # share of the gain window that one C1 unit may take
+CORRECTION_LIMIT = 0.10                    # open-loop share of 1/|Av| that the first cut accepts
+OPEN_LOOP_DB = 45.0                        # plan budget, keeps the gain spread small
+OPEN_LOOP_MARGIN_DB = 3.0
+CASCODE_DB = 30.0                          # intrinsic gain of M2c at hot
+MIRROR_DB = 50.0                           # intrinsic gain of the mirror units at hot
+REFERENCE_DENSITY = 1e-9                   # A/um, weak inversion for the width rules
+M1_WEAK = 0.9                              # share of gm/Id at the reference kept by M1
+M2C_WEAK = 0.95                            # kept by M2c, for the lowest floor
+M2_WEAK = 0.85                             # kept by M2, whose floor is about 4 UT
+M2_VDS = 0.10                              # V, M2's drain-source budget
+M2_VDS_MARGIN = 0.03
+BODY_ALLOWANCE = 0.05                      # V, M2c's body effect, absent from the tables
+PS_HEADROOM = 0.15                         # V, Ps at the cold corner
+PS_HEADROOM_MARGIN = 0.05
+COMPLIANCE_MARGIN = 0.15                   # V above the ibias row, first cut only
+M1_SATURATION = 0.10                       # V, M1 and the cascode each
+NW_WIDTH = 1.0                             # um, narrowest without the negative-pclm bins
+PS_COUNT = 3                               # the shunt carries twice M1's current
+BYPASS_SIDE = 12.0                         # um
+BENCH = {"supply_r": 0.5, "supply_l": 1e-9, "mirror_w": 2.0, "mirror_l": 4.0}
+
+# ---------------------------------------------------------------------------
+# Verification loop
+# ---------------------------------------------------------------------------
+
+ITERATIONS = 6
+C1_SEARCH = 6                              # units either side of the present count
+
+# Margin that the loop holds on each row, in the row's own unit
+MARGINS = {
+    "gain_db":             0.15,
+    "corner_hz":           0.3,
+    "psrr_10k_db":         10.0,
+    "supply_current_ua":   0.2,
+    "area_um2":            1000.0,
+    "hold_pct":            0.5,
+    "vsd_shift_mv_corners": 20.0,
+    "vsd_shift_mv":        20.0,
+    "swing_up_mv":         20.0,
+    "swing_down_mv":       20.0,
+    "ibias_compliance_v":  0.05,
+    "fg_low_recovery_fa":  5.0,
+    "open_loop_db":        OPEN_LOOP_MARGIN_DB,
+    "bandwidth_hz":        2000.0,
+    "vds_m2_v":            0.01,
+    "vsd_ps_v":            0.02,
+}
+
+SPEC_FIGURES = {
+    "gain_db": "gain_db",
+    "corner_hz": "corner_hz",
+    "psrr_10k_db": "psrr_10k_db",
+    "supply_current_ua": "isupply_ua",
+    "area_um2": "area_um2",
+}
+
+HAND_SIZED = {"area_um2": 3527.6, "isupply_ua": 1.42, "run": "sign-off at 1aa497e, ff_hot"}
+
+
+class SizingError(RuntimeError):
+    pass
+
+
+class Unreachable(SizingError):
+    """The specification asks for what the topology cannot give."""
+
+
+# ---------------------------------------------------------------------------
+# Runs and rows
+# ---------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Run:
+    name: str
+    corner: str
+    process: str
+    vdd: float
+    temp: float
+    bias: float
+
+
+@dataclass(frozen=True)
+class Row:
+    name: str
+    figure: str
+    min: float = None
+    max: float = None
+    unit: str = ""
+    margin: float = 0.0
+    source: str = ""
+    bias: tuple = None
+    coldest: bool = False
+
+
+@dataclass(frozen=True)
+class Verdict:
+    row: Row
+    value: float
+    run: str
+    slack: float
+
+    @property
+    def holds(self):
+        return self.slack >= 0
+
+
+def plan_runs(corners, bias_range):
+    """Each locked corner at its own bias, then at both ends of the bias range."""
+    runs = []
+    for corner in corners:
+        biases = [corner["bias_scale"]] + [b for b in bias_range if abs(b - corner["bias_scale"]) > 1e-9]
+        for bias in biases:
+            own = abs(bias - corner["bias_scale"]) < 1e-9
+            name = corner["name"] if own else f"{corner['name']} bias {bias:g}"
+            runs.append(Run(name, corner["name"], corner["process"], corner["vdd"], corner["temp"], bias))
+    return runs
+
+
+def _margin(name):
+    if name not in MARGINS:
+        raise SizingError(f"row '{name}' has no margin in the sizing loop")
+    return MARGINS[name]
+
+
+def loop_rows(spec, locked, project):
+    """Every row the loop holds: the specification's, the locked hold row, the project's and the plan's budgets."""
+    rows = []
+    for row in spec.rows.values():
+        if row.stretch:
+            continue
+        if row.name not in SPEC_FIGURES:
+            raise SizingError(f"{spec.path}: no figure for specification row '{row.name}'")
+        rows.append(Row(row.name, SPEC_FIGURES[row.name], row.min, row.max, row.unit,
+                        _margin(row.name), "specification"))
+    for entry in locked:
+        if entry.get("name") == "hold_pct":
+            rows.append(Row("hold_pct", "hold_pct", entry.get("min"), entry.get("max"), entry.get("unit", ""),
+                            _margin("hold_pct"), "locked limits"))
+    for entry in project:
+        figure = entry.get("figure", "")
+        if not figure.startswith("ac."):
+            continue
+        at = entry.get("at", {}).get("bias_scale")
+        bias = tuple(at) if isinstance(at, list) else (at,) if at is not None else None
+        rows.append(Row(entry["name"], figure[3:], entry.get("min"), entry.get("max"), entry.get("unit", ""),
+                        _margin(entry["name"]), "project", bias))
+    rows += [
+        Row("open_loop_db", "open_loop_db", min=OPEN_LOOP_DB, unit="dB", margin=_margin("open_loop_db"),
+            source="plan budget"),
+        Row("bandwidth_hz", "bandwidth_hz", min=10e3, unit="Hz", margin=_margin("bandwidth_hz"),
+            source="plan budget"),
+        Row("vds_m2_v", "vds_m2_v", min=M2_VDS, unit="V", margin=_margin("vds_m2_v"), source="plan budget"),
+        Row("vsd_ps_v", "vsd_ps_v", min=PS_HEADROOM, unit="V", margin=_margin("vsd_ps_v"),
+            source="plan budget", coldest=True),
+    ]
+    return rows
+
+
+def judge(row, runs, results, coldest_temp=None):
+    """Worst value of a row over the runs it applies to, and its slack to limit plus margin."""
+    worst = None
+    for run in runs:
+        if row.bias is not None and not any(abs(run.bias - b) < 1e-9 for b in row.bias):
+            continue
+        if row.coldest and run.temp != coldest_temp:
+            continue
+        figures = results[run.name]
+        if row.figure not in figures:
+            raise SizingError(f"run {run.name} printed no {row.figure}")
+        value = figures[row.figure]
+        slacks = []
+        if row.min is not None:
+            slacks.append(value - (row.min + row.margin))
+        if row.max is not None:
+            slacks.append((row.max - row.margin) - value)
+        slack = min(slacks)
+        if worst is None or slack < worst.slack:
+            worst = Verdict(row, value, run.name, slack)
+    if worst is None:
+        raise SizingError(f"row {row.name} applies to none of the runs")
+    return worst
+
+
+def judge_cell(row, value):
+    slacks = []
+    if row.min is not None:
+        slacks.append(value - (row.min + row.margin))
+    if row.max is not None:
+        slacks.append((row.max - row.margin) - value)
+    return Verdict(row, value, "layout", min(slacks))
+
+
+# ---------------------------------------------------------------------------
+# First-cut rules
+# ---------------------------------------------------------------------------
+
+def mim_capacitance(kit, side):
+    return kit.mim_area_cap * side * side + kit.mim_perimeter_cap * 4 * side
+
+
+def c2_for_corner(itun0, vinj, corner_max_hz):
+    """Smallest C2 that puts Itun0/(2*pi*C2*Vinj) at a third of the limit."""
+    return CORNER_MARGIN * itun0 / (2 * math.pi * corner_max_hz * vinj)
+
+
+def c2_units_for_gain(gain_db, window_db):
+    """Fewest C2 units for which one C1 unit moves the gain by at most a share of the window."""
+    ratio = 10 ** (gain_db / 20)
+    for units in range(1, 101):
+        step = 20 * math.log10(1 + 0.5 / (units * ratio))
+        if step <= GAIN_QUANTUM * window_db:
+            return units
+    raise SizingError(f"gain {gain_db:g} dB cannot be drawn within {window_db:g} dB with up to 100 C2 units")
+
+
+def unit_side(kit, capacitance):
+    """Smallest square unit on the grid that holds the capacitance."""
+    a, b = kit.mim_area_cap, 4 * kit.mim_perimeter_cap
+    side = (-b + math.sqrt(b * b + 4 * a * capacitance)) / (2 * a)
+    side = max(side, kit.mim_min_side)
+    steps = math.ceil(side / kit.grid - 1e-6)
+    if mim_capacitance(kit, steps * kit.grid) < capacitance * (1 - 1e-9):
+        steps += 1
+    return round(steps * kit.grid, 3)
+
+
+def c1_ratio(gain_db, open_loop, fg_over_c2):
+    """C1/C2 from |Av| = 1/(C2/C1 + (C1+C2+Cfg)/(C1*A))."""
+    target = 10 ** (gain_db / 20)
+    if open_loop <= target:
+        return None
+    return target * (1 + (1 + fg_over_c2) / open_loop) / (1 - target / open_loop)
+
+
+def supply_current(ibias, counts):
+    """Cell current from the unit counts: P0's own current and every pFET mirror of it."""
+    p0 = counts["P0"]
+    return ibias * (counts["P0"] + counts["Pn"] + counts["Pb"] + counts["Ps"]) / p0
+
+
+def round_width(width):
+    return max(1.0, math.ceil(width / WIDTH_STEP - 1e-9) * WIDTH_STEP)
+
+
+def weak_density(table, fraction):
+    """Highest current density at which gm/Id keeps a share of its value at 1 nA/um.
+
+    The reference is a density rather than the peak, because the pFET models
+    raise gm/Id again below about 0.1 nA/um, where no device here runs."""
+    width = table.device.w
+    reference = table.at_current(REFERENCE_DENSITY * width).gm_id
+    kept = [p for p in (table.at_vgs(v) for v in table.vgs if v > 0)
+            if p.current > REFERENCE_DENSITY * width and p.gm_id >= fraction * reference]
+    if not kept:
+        raise SizingError(f"{table.device.type} {width:g}/{table.device.l:g}: gm/Id never reaches "
+                          f"{fraction:.0%} of its value at 1 nA/um")
+    return max(p.current for p in kept) / width
+
+
+def shortest_length(candidates, check):
+    for length in candidates:
+        if check(length):
+            return length
+    return None
+
+
+def thermal(temp):
+    return model.thermal_voltage(temp)
+
+
+class Tables:
+    """gm/Id tables by type, size, process, temperature and Vds."""
+
+    def __init__(self, found):
+        self.found = found
+
+    def get(self, kind, w, l, process, temp, vds):
+        key = (gmid.Device(kind, float(w), float(l)), gmid.Condition(process, float(temp), float(vds)))
+        if key not in self.found:
+            raise SizingError(f"no gm/Id table for {kind} {w:g}/{l:g} at {process} {temp:g} C, Vds {vds:g} V")
+        return self.found[key]
+
+    def point(self, kind, w, l, process, temp, vds, current, drawn_w=None):
+        """A device of drawn width drawn_w read from the table of width w at the same density."""
+        table = self.get(kind, w, l, process, temp, vds)
+        scale = w / (drawn_w or w)
+        try:
+            return table.at_current(current * scale)
+        except gmid.GmidError as error:
+            raise SizingError(f"{kind} {drawn_w or w:g}/{l:g} at {current:.3g} A: {error}") from error
+
+
+@dataclass
+class Choice:
+    step: str
+    choice: str
+    reason: str
+
+
+@dataclass
+class FirstCut:
+    design: dict
+    choices: list = field(default_factory=list)
+
+
+def precheck(spec):
+    """What the specification asks that no size can give."""
+    bias_high = spec.bias_range()[1]
+    counts = {"P0": 1, "Pn": 1, "Pb": 1, "Ps": PS_COUNT}
+    total = supply_current(spec.ibias * bias_high, counts)
+    limit = spec.row("supply_current_ua").max
+    if spec.ibias * bias_high * 1e6 > limit:
+        raise Unreachable(f"supply_current_ua: the limit of {limit:g} uA is below the bias current itself "
+                          f"({spec.ibias * bias_high * 1e6:.3g} uA at Ibias +{(bias_high - 1) * 100:.0f} %)")
+    if total * 1e6 > limit:
+        raise Unreachable(f"supply_current_ua: {total * 1e6:.3g} uA at Ibias +{(bias_high - 1) * 100:.0f} % from the "
+                          f"bias branches alone exceeds the {limit:g} uA limit")
+
+
+def first_cut(spec, kit, corners, tables):
+    choices = []
+    window = spec.gain_window()
+    gain = (window[0] + window[1]) / 2
+    width = window[1] - window[0]
+    bias_low, bias_high = spec.bias_range()
+    ibias = spec.ibias
+    vdd_low = min(c["vdd"] for c in corners)
+    hot = [c for c in corners if c["temp"] == max(x["temp"] for x in corners)]
+    cold = [c for c in corners if c["temp"] == min(x["temp"] for x in corners)]
+    typical = next((c for c in corners if c["process"] == "tt"), corners[0])
+    model_values = spec.model
+
+    # currents: every mirror at one unit, so M1 carries Ibias
+    current = ibias
+    counts = {"P0": 1, "Pn": 1, "Pb": 1, "Ps": PS_COUNT, "N0": 1, "M2": 1}
+    total = supply_current(ibias * bias_high, counts)
+    limit = spec.row("supply_current_ua").max
+    if total * 1e6 > limit:
+        raise SizingError(f"supply_current_ua: {total * 1e6:.3g} uA at Ibias +{(bias_high - 1) * 100:.0f} % from the "
+                          f"bias branches alone exceeds the {limit:g} uA limit")
+    choices.append(Choice("Mirrors", f"P0, Pn, Pb one unit each, Ps {PS_COUNT}, N0 and M2 one unit each",
+                          f"the floor plan draws one P0, Pn, Pb, N0 and M2, so every ratio is 1 and M1 carries Ibias; "
+                          f"the shunt carries {PS_COUNT - 1} times M1's current; "
+                          f"supply {total * 1e6:.3g} uA at Ibias +{(bias_high - 1) * 100:.0f} % by count"))
+
+    # M1: length for the open-loop gain at hot, width for weak inversion
+    need = 10 ** ((OPEN_LOOP_DB + OPEN_LOOP_MARGIN_DB) / 20)
+
+    def m1_gain(length):
+        return min(tables.point("pfet", 8, length, c["process"], c["temp"], 0.4, current * b, 8).gm_gds
+                   for c in hot for b in (bias_low, bias_high))
+
+    m1_l = shortest_length(LENGTHS, lambda length: m1_gain(length) >= need)
+    if m1_l is None:
+        raise SizingError(f"open_loop_db: no tabulated M1 length reaches {OPEN_LOOP_DB + OPEN_LOOP_MARGIN_DB:g} dB at "
+                          f"{hot[0]['temp']:g} C (best {20 * math.log10(m1_gain(LENGTHS[-1])):.1f} dB)")
+    density = weak_density(tables.get("pfet", 8, m1_l, typical["process"], typical["temp"], 0.4), M1_WEAK)
+    m1_w = round_width(current * bias_high / density)
+    choices.append(Choice("M1", f"{m1_w:g}/{m1_l:g}",
+                          f"shortest length with gm/gds of {20 * math.log10(m1_gain(m1_l)):.1f} dB at "
+                          f"{hot[0]['temp']:g} C (at least {OPEN_LOOP_DB + OPEN_LOOP_MARGIN_DB:g} dB); width keeps "
+                          f"gm/Id at {M1_WEAK:.0%} of its value at 1 nA/um at Ibias +{(bias_high - 1) * 100:.0f} %"))
+
+    # mirror units: length for output resistance, pFET width for the bias compliance
+    def intrinsic(kind, w, length, amps):
+        return min(tables.point(kind, w, length, c["process"], c["temp"], 0.4, amps, w).gm_gds for c in hot)
+
+    unit_l = shortest_length(LENGTHS, lambda length: intrinsic("pfet", 2, length, ibias * bias_high)
+                             >= 10 ** (MIRROR_DB / 20) and intrinsic("nfet", 2, length, ibias * bias_high)
+                             >= 10 ** (MIRROR_DB / 20))
+    if unit_l is None:
+        raise SizingError(f"psrr_10k_db: no tabulated mirror length reaches {MIRROR_DB:g} dB of intrinsic gain at hot")
+    compliance = limits_compliance = None
+    unit_w = None
+    for w in (w for w in WIDTHS if w <= 8):
+        vsg = max(tables.point("pfet", w, unit_l, c["process"], c["temp"], 0.4, ibias * bias_high, w).vgs
+                  for c in cold)
+        compliance = vdd_low - vsg
+        if compliance >= 0.2 + COMPLIANCE_MARGIN:
+            unit_w = float(w)
+            limits_compliance = compliance
+            break
+    if unit_w is None:
+        raise SizingError(f"ibias_compliance_v: no tabulated mirror width leaves 0.2 V at the ibias pin "
+                          f"(best {compliance:.3f} V)")
+    choices.append(Choice("pFET mirror unit", f"{unit_w:g}/{unit_l:g}",
+                          f"shortest length with {MIRROR_DB:g} dB of intrinsic gain at hot for the rail's output "
+                          f"resistance; narrowest width that leaves {limits_compliance:.3f} V at the ibias pin at the "
+                          f"cold corners and {vdd_low:g} V"))
+
+    density = weak_density(tables.get("nfet", 2, unit_l, typical["process"], typical["temp"], 0.4), M2_WEAK)
+    n_unit_w = round_width(current * bias_high / density)
+    choices.append(Choice("nFET mirror unit (N0, M2)", f"{n_unit_w:g}/{unit_l:g}",
+                          f"gm/Id at {M2_WEAK:.0%} of its value at 1 nA/um at Ibias +{(bias_high - 1) * 100:.0f} %, so that M2 "
+                          f"saturates within about 4 UT"))
+
+    # cascode
+    m2c_l = shortest_length(LENGTHS, lambda length: intrinsic("nfet", 20, length, current * bias_high)
+                            >= 10 ** (CASCODE_DB / 20))
+    if m2c_l is None:
+        raise SizingError(f"open_loop_db: no tabulated cascode length reaches {CASCODE_DB:g} dB at hot")
+    density = weak_density(tables.get("nfet", 20, m2c_l, typical["process"], typical["temp"], 0.4), M2C_WEAK)
+    m2c_w = round_width(current * bias_high / density)
+    choices.append(Choice("M2c", f"{m2c_w:g}/{m2c_l:g}",
+                          f"shortest length with {CASCODE_DB:g} dB of intrinsic gain at hot; width keeps gm/Id at "
+                          f"{M2C_WEAK:.0%} of its value at 1 nA/um, for the lowest floor"))
+
+    # cascode gate: Nw long enough for M2's drain-source budget at every corner
+    def mid(length, c, b):
+        ncg = tables.point("nfet", 1, length, c["process"], c["temp"], 0.4, ibias * b, NW_WIDTH).vgs
+        m2c = tables.point("nfet", 20, m2c_l, c["process"], c["temp"], 0.4, current * b, m2c_w).vgs
+        return ncg - m2c, ncg
+
+    def worst_mid(length):
+        return min(mid(length, c, b)[0] for c in corners for b in (bias_low, bias_high))
+
+    need_mid = M2_VDS + M2_VDS_MARGIN + BODY_ALLOWANCE
+    nw_l = shortest_length([l for l in LENGTHS if l >= 2], lambda length: worst_mid(length) >= need_mid)
+    if nw_l is None:
+        raise SizingError(f"vds_m2_v: no tabulated Nw length leaves M2 {need_mid:g} V "
+                          f"(best {worst_mid(LENGTHS[-1]):.3f} V)")
+    cold_ncg = mid(nw_l, cold[0], bias_low)[1]
+    hot_ncg = mid(nw_l, hot[0], bias_high)[1]
+    choices.append(Choice("Nw", f"{NW_WIDTH:g}/{nw_l:g}",
+                          f"shortest length that leaves M2 at least {need_mid:g} V by the tables (source on the bulk, so "
+                          f"{BODY_ALLOWANCE:g} V is added for M2c's body effect) at every corner and "
+                          f"both bias ends (worst {worst_mid(nw_l):.3f} V), which keeps the cascode gate lowest at hot "
+                          f"(ncg {cold_ncg:.3f} V cold, {hot_ncg:.3f} V hot)"))
+
+    # rail: Psh for the highest vloc at hot that leaves Ps its headroom cold
+    shunt = (PS_COUNT - 1) * current
+
+    def vloc(w, length, c, b):
+        return tables.point("pfet", w, length, c["process"], c["temp"], 0.4, shunt * b, w).vgs
+
+    best = None
+    for w in (w for w in WIDTHS if w <= 8):
+        for length in (l for l in LENGTHS if l <= 8):
+            headroom = min(c["vdd"] - vloc(w, length, c, bias_high) for c in cold)
+            if headroom < PS_HEADROOM + PS_HEADROOM_MARGIN:
+                continue
+            low = min(vloc(w, length, c, bias_low) for c in hot)
+            key = (-round(low, 3), w * length)
+            if best is None or key < best[0]:
+                best = (key, float(w), float(length), headroom, low)
+    if best is None:
+        raise SizingError(f"vsd_ps_v: no tabulated shunt leaves Ps {PS_HEADROOM + PS_HEADROOM_MARGIN:g} V at the cold "
+                          f"corners")
+    _, psh_w, psh_l, headroom, hot_vloc = best
+    choices.append(Choice("Psh", f"{psh_w:g}/{psh_l:g}",
+                          f"highest vloc at hot ({hot_vloc:.3f} V at Ibias -{(1 - bias_low) * 100:.0f} %) among the "
+                          f"shunts that leave Ps {headroom:.3f} V at the cold corners with Ibias "
+                          f"+{(bias_high - 1) * 100:.0f} %"))
+
+    # capacitors
+    c2_min = c2_for_corner(model_values["itun0"], model_values["vinj"], spec.row("corner_hz").max)
+    c2_units = c2_units_for_gain(gain, width)
+    side = unit_side(kit, c2_min / c2_units)
+    unit = mim_capacitance(kit, side)
+    choices.append(Choice("C2", f"{c2_units} units of {side:g} x {side:g} um ({c2_units * unit * 1e15:.1f} fF)",
+                          f"Itun0/(2*pi*C2*Vinj) at a third of {spec.row('corner_hz').max:g} Hz needs "
+                          f"{c2_min * 1e15:.1f} fF; {c2_units} units keep one C1 unit within "
+                          f"{GAIN_QUANTUM:.0%} of the gain window"))
+
+    typical_m1 = tables.point("pfet", 8, m1_l, typical["process"], typical["temp"], 0.4, current, m1_w)
+    open_loop = typical_m1.gm_gds
+    fg = kit.gate_cap * m1_w * m1_l
+    ratio = c1_ratio(gain, open_loop, fg / (c2_units * unit))
+    if ratio is None or (1 + ratio + fg / (c2_units * unit)) / open_loop > CORRECTION_LIMIT:
+        raise SizingError(f"gain_db: {gain:g} dB needs more open-loop gain than M1's "
+                          f"{20 * math.log10(open_loop):.1f} dB at tt can give")
+    c1_units = max(1, round(ratio * c2_units))
+    choices.append(Choice("C1", f"{c1_units} units",
+                          f"C1/C2 = {ratio:.3f} for {gain:g} dB with M1's {20 * math.log10(open_loop):.1f} dB of "
+                          f"open-loop gain at tt and Cfg taken as its gate oxide ({fg * 1e15:.0f} fF)"))
+
+    # model parameters from the tables
+    vloc_typical = vloc(psh_w, psh_l, typical, 1.0)
+    vfg0 = round(vloc_typical - typical_m1.vgs, 4)
+    n = round(1 / (thermal(typical["temp"]) * typical_m1.gm_id), 2)
+    floor = mid(nw_l, typical, 1.0)[0] + M1_SATURATION
+    top = vloc_typical - M1_SATURATION
+    vsd0 = round(round((vloc_typical - (floor + top) / 2) / 0.005) * 0.005, 3)
+    choices.append(Choice("Model", f"Vfg0 {vfg0:g} V, Vsd0 {vsd0:g} V, n {n:g}",
+                          "first estimates from the tables at tt (vloc less M1's Vsg; the output centred between the "
+                          "cascode floor and M1's saturation; n = 1/(UT*gm/Id)); the loop takes Vfg0 and Vsd0 from "
+                          "its runs"))
+
+    def mos(kind, w, l, count=1):
+        return {"type": kind, "w": float(w), "l": float(l), "count": count}
+
+    design = {
+        "kit": kit.name,
+        "cell": spec.cell,
+        "device": {
+            "P0": mos("pfet", unit_w, unit_l),
+            "Pn": mos("pfet", unit_w, unit_l),
+            "Pb": mos("pfet", unit_w, unit_l),
+            "Ps": mos("pfet", unit_w, unit_l, PS_COUNT),
+            "Psh": mos("pfet", psh_w, psh_l),
+            "M1": mos("pfet", m1_w, m1_l),
+            "N0": mos("nfet", n_unit_w, unit_l),
+            "M2": mos("nfet", n_unit_w, unit_l),
+            "Nw": mos("nfet", NW_WIDTH, nw_l),
+            "M2c": mos("nfet", m2c_w, m2c_l),
+        },
+        "capacitor": {
+            "unit_w": side, "unit_l": side, "c1_units": c1_units, "c2_units": c2_units,
+            "bypass_w": BYPASS_SIDE, "bypass_l": BYPASS_SIDE,
+        },
+        "model": {
+            "vx": model_values["vx"], "vinj": model_values["vinj"], "alpha": model_values["alpha"],
+            "itun0": model_values["itun0"], "iinj0": model_values["iinj0"],
+            "vfg0": vfg0, "vsd0": vsd0, "n": n,
+        },
+        "bench": dict({"ibias": ibias, "cload": spec.cload}, **BENCH),
+    }
+    return FirstCut(design, choices)
+
+
+# ---------------------------------------------------------------------------
+# Schematic runs
+# ---------------------------------------------------------------------------
+
+def _simulate(task):
+    root, design, kit_name, folder, run, window = task
+    kit = get_kit(kit_name)
+    started = time.monotonic()
+    try:
+        figures = benches.simulate_ac(root, design, kit, folder, corner=run.process, temp=run.temp, vdd=run.vdd,
+                                      bias_scale=run.bias, gain_window=window, probes=True)
+    except ngspice.SimulationError as error:
+        return run.name, {"error": str(error)}, time.monotonic() - started
+    return run.name, figures, time.monotonic() - started
+
+
+def simulate(root, design, kit, runs, folder, window, jobs, log):
+    tasks = [(str(root), design, kit.name, str(Path(folder) / run.name.replace(" ", "_")), run, window)
+             for run in runs]
+    results = {}
+    with ProcessPoolExecutor(max_workers=max(1, min(jobs, len(tasks)))) as pool:
+        for name, figures, seconds in pool.map(_simulate, tasks):
+            results[name] = figures
+            if "error" in figures:
+                log(f"  {name}: failed: {figures['error']}")
+            else:
+                log(f"  {name}: gain {figures.get('gain_db', math.nan):.3f} dB, swing "
+                    f"{figures.get('swing_up_mv', math.nan):.1f}/{figures.get('swing_down_mv', math.nan):.1f} mV, "
+                    f"M2 {figures.get('vds_m2_v', math.nan):.3f} V ({seconds:.1f} s)")
+    return results
+
+
+# ---------------------------------------------------------------------------
+# Loop adjustments
+# ---------------------------------------------------------------------------
+
+def predicted_gain(gain_db, open_loop_db, units, new_units):
+    """Gain after a change of C1 units, holding C2eff = C1/|Av| and the open-loop gain."""
+    gain = 10 ** (gain_db / 20)
+    open_loop = 10 ** (open_loop_db / 20)
+    return 20 * math.log10(new_units / (units / gain + (new_units - units) / open_loop))
+
+
+def best_c1_units(units, runs, results, window, margin):
+    """C1 count that leaves the worst run furthest inside the gain window; ties go to fewer units."""
+    low, high = window[0] + margin, window[1] - margin
+    best = None
+    for candidate in range(max(1, units - C1_SEARCH), units + C1_SEARCH + 1):
+        worst = min(min(g - low, high - g) for g in
+                    (predicted_gain(results[r.name]["gain_db"], results[r.name]["open_loop_db"], units, candidate)
+                     for r in runs))
+        if best is None or worst > best[1] + 1e-9:
+            best = (candidate, worst)
+    return best[0]
+
+
+def centring_shift(runs, results):
+    """Change of Vsd0 that evens the narrowest upward and downward swings over every run."""
+    up = min(results[r.name]["swing_up_mv"] for r in runs)
+    down = min(results[r.name]["swing_down_mv"] for r in runs)
+    return (down - up) / 2e3
+
+
+def next_length(length):
+    larger = [l for l in LENGTHS if l > length]
+    return float(larger[0]) if larger else None
+
+
+# ---------------------------------------------------------------------------
+# Sizing
+# ---------------------------------------------------------------------------
+
+@dataclass
+class Result:
+    design: dict
+    choices: list
+    runs: list
+    results: dict
+    verdicts: list
+    iterations: int
+    history: list
+
+
+def table_requests(corners):
+    devices = [gmid.Device(kind, float(w), float(l)) for kind in ("pfet", "nfet") for w in WIDTHS for l in LENGTHS]
+    seen = []
+    for corner in corners:
+        for vds in TABLE_VDS:
+            condition = gmid.Condition(corner["process"], float(corner["temp"]), vds)
+            if condition not in seen:
+                seen.append(condition)
+    return devices, seen
+
+
+def size(root, spec, kit, jobs=None, log=None, work=None):
+    root = Path(root)
+    log = log or (lambda line: print(line, file=sys.stderr))
+    jobs = jobs or os.cpu_count() or 1
+    started = time.monotonic()
+    work = Path(work) if work else root / "build" / "sizing" / kit.name
+
+    corners = limits.corners(root, kit)
+    precheck(spec)
+    for corner in corners:
+        low, high = spec.vdd_range(kit.name)
+        if not low - 1e-9 <= corner["vdd"] <= high + 1e-9:
+            raise SizingError(f"corner {corner['name']} at {corner['vdd']:g} V lies outside the specification's "
+                              f"supply {low:g} to {high:g} V")
+    rows = loop_rows(spec, limits.locked_rows(root, kit), limits.project_rows(root, kit))
+    runs = plan_runs(corners, spec.bias_range())
+    window = spec.gain_window()
+
+    log(f"size: gm/Id tables for {kit.name}")
+    devices, conditions = table_requests(corners)
+    try:
+        tables = Tables(gmid.tables(root, kit, devices, conditions))
+    except gmid.GmidError as error:
+        raise SizingError(f"gm/Id tables: {error}") from error
+
+    log("size: first cut")
+    try:
+        cut = first_cut(spec, kit, corners, tables)
+    except Unreachable:
+        raise
+    except SizingError as error:
+        raise Unreachable(str(error)) from error
+    for choice in cut.choices:
+        log(f"  {choice.step}: {choice.choice}")
+    design = cut.design
+    choices = list(cut.choices)
+    history = []
+    coldest = min(c["temp"] for c in corners)
+
+    for iteration in range(1, ITERATIONS + 1):
+        area = layout.area_um2(layout.plan(design))
+        log(f"size: iteration {iteration}: {len(runs)} schematic runs, area {area:.1f} um2")
+        results = simulate(root, design, kit, runs, work / f"iteration{iteration}", window, jobs, log)
+        failed = [name for name, figures in results.items() if "error" in figures]
+        if failed:
+            raise SizingError(f"run {failed[0]} failed in iteration {iteration}: {results[failed[0]]['error']}")
+
+        verdicts = []
+        for row in rows:
+            if row.figure == "area_um2":
+                verdicts.append(judge_cell(row, area))
+            else:
+                verdicts.append(judge(row, runs, results, coldest))
+        failing = [v for v in verdicts if not v.holds]
+
+        # parameters read from the runs
+        changes = []
+        typical = next(r for r in runs if r.process == "tt" and r.name == r.corner)
+        vfg0 = round(results[typical.name]["vfg_v"], 4)
+        if abs(vfg0 - design["model"]["vfg0"]) >= 1e-4:
+            changes.append(f"Vfg0 {design['model']['vfg0']:g} -> {vfg0:g} V (V(fg) at tt)")
+            design["model"]["vfg0"] = vfg0
+        units = design["capacitor"]["c1_units"]
+        best = best_c1_units(units, runs, results, window, MARGINS["gain_db"])
+        if best != units:
+            changes.append(f"C1 {units} -> {best} units (gain window)")
+            design["capacitor"]["c1_units"] = best
+        shift = centring_shift(runs, results)
+        if abs(shift) >= 0.005:
+            vsd0 = round(round((design["model"]["vsd0"] + shift) / 0.005) * 0.005, 3)
+            changes.append(f"Vsd0 {design['model']['vsd0']:g} -> {vsd0:g} V (narrowest swings evened)")
+            design["model"]["vsd0"] = vsd0
+
+        # one size change for the first failing row that has a remedy
+        if not changes:
+            for verdict in failing:
+                remedy = _remedy(design, verdict)
+                if remedy:
+                    changes.append(remedy)
+                    break
+
+        history.append((iteration, [v for v in failing], changes))
+        for verdict in failing:
+            log(f"  row {verdict.row.name}: {verdict.value:.4g} {verdict.row.unit} at {verdict.run} "
+                f"(short of limit and margin by {-verdict.slack:.3g})")
+        for change in changes:
+            log(f"  change: {change}")
+        if not changes:
+            if failing:
+                worst = failing[0]
+                raise SizingError(f"row {worst.row.name} does not hold with its margin at {worst.run}: best figure "
+                                  f"{worst.value:.4g} {worst.row.unit} against limit "
+                                  f"{_limit_text(worst.row)} with margin {worst.row.margin:g}")
+            log(f"size: done in {time.monotonic() - started:.0f} s after {iteration} iterations")
+            choices.append(Choice("Loop", f"{iteration} iterations",
+                                  "every row holds with its margin at every run"))
+            return Result(design, choices, runs, results, verdicts, iteration, history)
+
+    worst = history[-1][1][0] if history[-1][1] else None
+    where = f"; row {worst.row.name} at {worst.run}, best figure {worst.value:.4g} {worst.row.unit}" if worst else ""
+    raise SizingError(f"no settled design after {ITERATIONS} iterations{where}")
+
+
+def _limit_text(row):
+    if row.min is not None and row.max is not None:
+        return f"{row.min:g} to {row.max:g} {row.unit}"
+    if row.min is not None:
+        return f"at least {row.min:g} {row.unit}"
+    return f"at most {row.max:g} {row.unit}"
+
+
+def _remedy(design, verdict):
+    device = design["device"]
+    name = verdict.row.name
+    if name == "vds_m2_v":
+        length = next_length(device["Nw"]["l"])
+        if length:
+            old = device["Nw"]["l"]
+            device["Nw"]["l"] = length
+            return f"Nw length {old:g} -> {length:g} um (M2 {verdict.value:.3f} V at {verdict.run})"
+    if name == "vsd_ps_v":
+        if device["Psh"]["w"] < 8:
+            old = device["Psh"]["w"]
+            device["Psh"]["w"] = old * 2
+            return f"Psh width {old:g} -> {old * 2:g} um (Ps {verdict.value:.3f} V at {verdict.run})"
+    if name == "ibias_compliance_v":
+        old = device["P0"]["w"]
+        if old < 8:
+            for key in ("P0", "Pn", "Pb", "Ps"):
+                device[key]["w"] = old * 2
+            return f"pFET mirror unit width {old:g} -> {old * 2:g} um (ibias pin {verdict.value:.3f} V at {verdict.run})"
+    if name in ("open_loop_db", "swing_up_mv", "swing_down_mv"):
+        length = next_length(device["M1"]["l"])
+        if length:
+            old = device["M1"]["l"]
+            device["M1"]["l"] = length
+            return f"M1 length {old:g} -> {length:g} um ({name} {verdict.value:.4g} at {verdict.run})"
+    if name == "psrr_10k_db":
+        length = next_length(device["P0"]["l"])
+        if length:
+            old = device["P0"]["l"]
+            for key in ("P0", "Pn", "Pb", "Ps"):
+                device[key]["l"] = length
+            return f"pFET mirror unit length {old:g} -> {length:g} um (PSRR {verdict.value:.1f} dB at {verdict.run})"
+    if name == "corner_hz":
+        capacitor = design["capacitor"]
+        old = capacitor["c2_units"]
+        capacitor["c1_units"] = round(capacitor["c1_units"] * (old + 1) / old)
+        capacitor["c2_units"] = old + 1
+        return f"C2 {old} -> {old + 1} units, C1 scaled (corner {verdict.value:.3g} Hz at {verdict.run})"
+    return None
+
+
+# ---------------------------------------------------------------------------
+# Design file and sizing report
+# ---------------------------------------------------------------------------
+
+RULE = "# " + "-" * 75
+
+
+def _number(value):
+    if isinstance(value, int):
+        return str(value)
+    text = f"{value:.6g}"
+    return text if any(mark in text for mark in ".e") else text + ".0"
+
+
+def design_text(result, spec_source, report_name):
+    design = result.design
+    typical = next(r for r in result.runs if r.process == "tt" and r.name == r.corner)
+    lines = [
+        RULE,
+        f"# {design['cell']}.toml : {design['kit'].upper()} sizes and model parameters",
+        RULE,
+        f"# Generated by talus-gate size from {spec_source}; do not edit. The reasons",
+        f"# and the figures of every run are in {report_name}.",
+        "",
+        f'kit  = "{design["kit"]}"',
+        f'cell = "{design["cell"]}"',
+        "",
+        RULE,
+        "# Transistors (W and L in um; count is the number of repeated instances)",
+        RULE,
+    ]
+    for name, table in design["device"].items():
+        lines += ["", f"[device.{name}]", f'type  = "{table["type"]}"', f"w     = {_number(table['w'])}",
+                  f"l     = {_number(table['l'])}", f"count = {table['count']}"]
+    capacitor = design["capacitor"]
+    lines += ["", RULE, "# Capacitors (MIM, sizes in um)", RULE, "", "[capacitor]"]
+    lines += [f"{key:<8} = {_number(capacitor[key])}" for key in
+              ("unit_w", "unit_l", "c1_units", "c2_units", "bypass_w", "bypass_l")]
+    parameters = design["model"]
+    lines += ["", RULE, "# Tunnelling and injection model", RULE, "", "[model]"]
+    lines += [f"{key:<5} = {_number(parameters[key])}" for key in
+              ("vx", "vinj", "alpha", "itun0", "iinj0", "vfg0", "vsd0", "n")]
+    lines += [
+        "",
+        "[model.source]",
+        f'vfg0 = "V(fg) at equilibrium in the sizing run at {typical.name} (schematic ac bench, iteration '
+        f'{result.iterations})"',
+        f'vsd0 = "M1\'s source-drain voltage that evens the narrowest upward and downward swings over every '
+        f'corner and both bias ends (schematic ac bench, sizing loop)"',
+        f'n    = "Id/(gm*UT) of M1 at its current density at {typical.name}, from the gm/Id table of the sizing tool"',
+    ]
+    bench = design["bench"]
+    lines += ["", RULE, "# Testbench environment", RULE, "", "[bench]"]
+    lines += [f"{key:<11} = {_number(bench[key])}" for key in
+              ("ibias", "cload", "supply_r", "supply_l", "mirror_w", "mirror_l")]
+    return "\n".join(lines) + "\n"
+
+
+def _cell(value, digits=4):
+    return f"{value:.{digits}g}"
+
+
+REPORT_FIGURES = (
+    ("gain_db", "gain (dB)", 4),
+    ("corner_hz", "corner (Hz)", 3),
+    ("bandwidth_hz", "bandwidth (kHz)", 3),
+    ("psrr_10k_db", "PSRR 10 kHz (dB)", 3),
+    ("isupply_ua", "current (uA)", 3),
+    ("open_loop_db", "open loop (dB)", 3),
+    ("swing_up_mv", "up (mV)", 4),
+    ("swing_down_mv", "down (mV)", 4),
+    ("vds_m2_v", "M2 (V)", 3),
+    ("vsd_ps_v", "Ps (V)", 3),
+    ("vibias_v", "ibias (V)", 3),
+    ("vloc_v", "vloc (V)", 3),
+)
+
+
+def report_text(result, spec_source, design_name, kit):
+    design = result.design
+    current = max(result.results[r.name]["isupply_ua"] for r in result.runs)
+    current_run = max(result.runs, key=lambda r: result.results[r.name]["isupply_ua"])
+    area = next(v.value for v in result.verdicts if v.row.figure == "area_um2")
+    lines = [
+        f"# Sizing report: {design['cell']} on {kit.name}",
+        "",
+        f"Generated by talus-gate size from {spec_source} together with {design_name}; do not edit. Every figure "
+        f"below comes from the tool's own runs: ngspice DC sweeps of the kit's devices for the gm/Id tables, and the "
+        f"schematic ac bench at each run of the last iteration ({result.iterations}). The runs use the process "
+        f"section of each corner; sign-off adds the resistor and capacitor corners and the extraction.",
+        "",
+        "## 1. Choices",
+        "",
+        "Each step of the first cut and the loop is listed below with its reason.",
+        "",
+        "| Step | Choice | Reason |",
+        "|------|--------|--------|",
+    ]
+    lines += [f"| {c.step} | {c.choice} | {c.reason} |" for c in result.choices]
+    lines += ["", "The loop made the following changes.", "", "| Iteration | Rows short of limit and margin | Changes |",
+              "|-----------|------|---------|"]
+    for iteration, failing, changes in result.history:
+        short = ", ".join(f"{v.row.name} at {v.run}" for v in failing) or "none"
+        lines.append(f"| {iteration} | {short} | {'; '.join(changes) or 'none'} |")
+
+    lines += ["", "## 2. Figures at each run", "",
+              "The schematic figures of the last iteration are listed below, one run a line.", "",
+              "| Run | " + " | ".join(title for _, title, _ in REPORT_FIGURES) + " |",
+              "|-----|" + "|".join("---" for _ in REPORT_FIGURES) + "|"]
+    for run in result.runs:
+        figures = result.results[run.name]
+        cells = []
+        for key, _, digits in REPORT_FIGURES:
+            value = figures[key] / 1e3 if key == "bandwidth_hz" else figures[key]
+            cells.append(_cell(value, digits))
+        lines.append(f"| {run.name} | " + " | ".join(cells) + " |")
+
+    lines += ["", "## 3. Margins", "",
+              "Each row is listed below with its limit, the margin that the loop holds, and the worst figure.", "",
+              "| Row | Source | Limit | Margin | Worst | At | Slack |",
+              "|-----|--------|-------|--------|-------|----|-------|"]
+    for v in result.verdicts:
+        lines.append(f"| {v.row.name} | {v.row.source} | {_limit_text(v.row)} | {v.row.margin:g} | "
+                     f"{_cell(v.value)} | {v.run} | {_cell(v.slack, 3)} |")
+
+    lines += ["", "## 4. Against the hand-sized cell", "",
+              f"The hand-sized cell is the one signed off before the sizing tool ({HAND_SIZED['run']}). Its figures "
+              f"are from extraction, the sized cell's from the floor plan and the schematic runs above.", "",
+              "| Figure | Hand-sized | Sized |", "|--------|-----------|-------|",
+              f"| area (um2) | {HAND_SIZED['area_um2']:g} | {area:.1f} |",
+              f"| largest supply current (uA) | {HAND_SIZED['isupply_ua']:g} | {current:.3g} ({current_run.name}) |"]
+    return "\n".join(lines) + "\n"

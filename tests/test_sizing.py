@@ -1,0 +1,157 @@
+# ---------------------------------------------------------------------------
+# test_sizing.py : first-cut rules and loop judgements of the sizing tool
+# ---------------------------------------------------------------------------
+
+import math
+
+import pytest
+
+from talus_gate import sizing, spec as specification
+
+RUNS = [
+    sizing.Run("tt", "tt", "tt", 1.8, 27, 1.0),
+    sizing.Run("ff_hot", "ff_hot", "ff", 1.98, 125, 1.2),
+    sizing.Run("ss_cold", "ss_cold", "ss", 1.62, -40, 0.8),
+]
+
+
+# ---------------------------------------------------------------------------
+# First-cut rules against hand calculations
+# ---------------------------------------------------------------------------
+
+def test_c2_from_the_corner(sky130):
+    # 3 * 50 fA / (2 * pi * 1 Hz * 0.25 V) = 95.49 fF
+    assert sizing.c2_for_corner(50e-15, 0.25, 1.0) == pytest.approx(95.493e-15, rel=1e-4)
+
+    # two units of 47.75 fF: 2.00 fF/um2 * 4.70^2 + 0.19 fF/um * 4 * 4.70 = 47.75 fF
+    side = sizing.unit_side(sky130, 95.493e-15 / 2)
+    assert side == pytest.approx(4.70, abs=0.005)
+    assert sizing.mim_capacitance(sky130, side) >= 95.493e-15 / 2
+    assert sizing.mim_capacitance(sky130, side - sky130.grid) < 95.493e-15 / 2
+
+
+def test_c2_units_from_the_gain_step():
+    # 20 dB: one C2 unit gives 20*log10(1 + 0.5/10) = 0.42 dB a C1 unit, two give 0.21 dB
+    assert sizing.c2_units_for_gain(20.0, 1.0) == 2
+    # 14 dB (ratio 5.01): 0.83, 0.42, 0.28 and 0.21 dB for one to four units
+    assert sizing.c2_units_for_gain(14.0, 1.0) == 4
+    assert sizing.c2_units_for_gain(26.0, 1.0) == 1
+
+
+def test_c1_units_from_the_gain():
+    # 10 * (1 + 2/1000) / (1 - 10/1000) = 10.121
+    assert sizing.c1_ratio(20.0, 1000.0, 1.0) == pytest.approx(10.1212, rel=1e-4)
+    assert sizing.c1_ratio(20.0, 1e12, 0.0) == pytest.approx(10.0, rel=1e-6)
+    assert sizing.c1_ratio(60.0, 600.0, 1.0) is None
+
+
+def test_supply_current_from_unit_counts():
+    # P0, Pn, Pb one unit each and Ps three: six times Ibias, 1.44 uA at 240 nA
+    counts = {"P0": 1, "Pn": 1, "Pb": 1, "Ps": 3}
+    assert sizing.supply_current(240e-9, counts) == pytest.approx(1.44e-6)
+    # the plan's half-width Pb: P0 2 units, Pn 2, Pb 1, Ps 6 gives 5.5 times
+    assert sizing.supply_current(200e-9, {"P0": 2, "Pn": 2, "Pb": 1, "Ps": 6}) == pytest.approx(1.1e-6)
+
+
+def test_predicted_gain_follows_c1():
+    assert sizing.predicted_gain(20.0, 60.0, 20, 20) == pytest.approx(20.0)
+    # with an endless open-loop gain the gain scales with the count
+    assert sizing.predicted_gain(20.0, 300.0, 20, 22) == pytest.approx(20 + 20 * math.log10(1.1), abs=1e-6)
+    # finite open-loop gain takes a little of it back
+    assert sizing.predicted_gain(20.0, 40.0, 20, 22) < 20 + 20 * math.log10(1.1)
+
+
+# ---------------------------------------------------------------------------
+# Rows and margins
+# ---------------------------------------------------------------------------
+
+def row(**keys):
+    keys.setdefault("name", "test")
+    keys.setdefault("figure", "x")
+    return sizing.Row(**keys)
+
+
+def results(*values):
+    return {run.name: {"x": value} for run, value in zip(RUNS, values)}
+
+
+@pytest.mark.parametrize("value, holds", [(100.5, True), (99.5, False)])
+def test_min_row_just_past_its_margin(value, holds):
+    verdict = sizing.judge(row(min=80.0, margin=20.0), RUNS, results(200.0, value, 150.0))
+    assert verdict.holds is holds
+    assert verdict.run == "ff_hot"
+
+
+@pytest.mark.parametrize("value, holds", [(1.79, True), (1.81, False)])
+def test_max_row_just_past_its_margin(value, holds):
+    verdict = sizing.judge(row(max=2.0, margin=0.2), RUNS, results(1.0, 1.1, value))
+    assert verdict.holds is holds
+    assert verdict.run == "ss_cold"
+
+
+@pytest.mark.parametrize("value, holds", [(19.66, True), (19.64, False), (20.34, True), (20.36, False)])
+def test_window_row_just_past_its_margin(value, holds):
+    verdict = sizing.judge(row(min=19.5, max=20.5, margin=0.15), RUNS, results(20.0, value, 20.1))
+    assert verdict.holds is holds
+
+
+def test_worst_run_in_both_orders():
+    first = sizing.judge(row(min=0.0), RUNS, results(5.0, 3.0, 4.0))
+    second = sizing.judge(row(min=0.0), RUNS, results(3.0, 5.0, 4.0))
+    assert (first.run, first.value) == ("ff_hot", 3.0)
+    assert (second.run, second.value) == ("tt", 3.0)
+    high = sizing.judge(row(max=9.0), RUNS, results(5.0, 3.0, 4.0))
+    low = sizing.judge(row(max=9.0), RUNS, results(3.0, 5.0, 4.0))
+    assert (high.run, low.run) == ("tt", "ff_hot")
+
+
+def test_row_at_one_bias_skips_the_others():
+    verdict = sizing.judge(row(min=0.0, bias=(1.2,)), RUNS, results(-5.0, 3.0, -4.0))
+    assert verdict.run == "ff_hot" and verdict.holds
+
+
+def test_missing_figure_fails():
+    with pytest.raises(sizing.SizingError, match="printed no x"):
+        sizing.judge(row(min=0.0), RUNS, {"tt": {"x": 1.0}, "ff_hot": {}, "ss_cold": {"x": 1.0}})
+
+
+def test_row_without_margin_fails(root):
+    wanted = specification.load(root / "specs" / "autozero_amp.toml")
+    with pytest.raises(sizing.SizingError, match="no margin"):
+        sizing.loop_rows(wanted, [], [{"name": "new_row", "figure": "ac.new", "min": 1}])
+
+
+# ---------------------------------------------------------------------------
+# Loop adjustments
+# ---------------------------------------------------------------------------
+
+def gains(*pairs):
+    return {run.name: {"gain_db": gain, "open_loop_db": 60.0} for run, gain in zip(RUNS, pairs)}
+
+
+def test_c1_count_centres_the_worst_runs():
+    # one unit of 21 is 0.41 dB; gains 19.6 to 19.8 want one more unit
+    assert sizing.best_c1_units(21, RUNS, gains(19.7, 19.6, 19.8), (19.5, 20.5), 0.15) == 22
+    assert sizing.best_c1_units(21, RUNS, gains(20.3, 20.4, 20.2), (19.5, 20.5), 0.15) == 20
+    assert sizing.best_c1_units(21, RUNS, gains(19.95, 20.05, 20.0), (19.5, 20.5), 0.15) == 21
+
+
+def swings(*pairs):
+    return {run.name: {"swing_up_mv": up, "swing_down_mv": down} for run, (up, down) in zip(RUNS, pairs)}
+
+
+def test_centring_in_both_orders():
+    # narrowest up 150 mV (ff_hot), narrowest down 250 mV (ss_cold): Vsd0 rises by 50 mV
+    assert sizing.centring_shift(RUNS, swings((300, 400), (150, 500), (200, 250))) == pytest.approx(0.05)
+    assert sizing.centring_shift(RUNS, swings((250, 200), (500, 150), (400, 300))) == pytest.approx(-0.05)
+
+
+# ---------------------------------------------------------------------------
+# What no size can give
+# ---------------------------------------------------------------------------
+
+def test_current_below_the_bias_is_unreachable(root):
+    wanted = specification.load(root / "tests" / "cases" / "spec_current_0u1.toml")
+    with pytest.raises(sizing.Unreachable, match="supply_current_ua"):
+        sizing.precheck(wanted)
+    sizing.precheck(specification.load(root / "specs" / "autozero_amp.toml"))

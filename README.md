@@ -45,7 +45,7 @@ The folders are listed below.
 
 | Path | Contents |
 |------|----------|
-| `talus_gate/` | design reader, kit facts, model, bench rendering, ngspice runner, Magic writer, command line |
+| `talus_gate/` | design reader, kit facts, model, gm/Id tables, bench rendering, ngspice runner, Magic writer, command line |
 | `templates/` | Jinja2 templates of the cell netlist, the benches and the layout script |
 | `designs/KIT/` | sized design files |
 | `cells/KIT/`, `benches/KIT/` | generated netlist and bench decks, committed |

@@ -28,12 +28,14 @@ OPEN_LOOP_DB = 45.0                        # plan budget, keeps the gain spread 
 OPEN_LOOP_MARGIN_DB = 3.0
 CASCODE_DB = 30.0                          # intrinsic gain of M2c at hot
 MIRROR_DB = 50.0                           # intrinsic gain of the mirror units at hot
-REFERENCE_DENSITY = 1e-9                   # A/um, weak inversion for the width rules
-M1_WEAK = 0.9                              # share of gm/Id at the reference kept by M1
+REFERENCE_DENSITY = 1e-8                   # A/um, on the weak-inversion plateau of gm/Id
+M1_WEAK = 0.95                             # share of gm/Id at the reference kept by M1
 M2C_WEAK = 0.95                            # kept by M2c, for the lowest floor
 M2_WEAK = 0.85                             # kept by M2, whose floor is about 4 UT
+PSH_WEAK = 0.9                             # kept by Psh, whose gm sets the rail's rejection
 M2_VDS = 0.10                              # V, M2's drain-source budget
 M2_VDS_MARGIN = 0.03
+M2C_STEPS = 6                              # widenings of M2c tried for the cascode gate
 BODY_ALLOWANCE = 0.05                      # V, M2c's body effect, absent from the tables
 PS_HEADROOM = 0.15                         # V, Ps at the cold corner
 PS_HEADROOM_MARGIN = 0.05
@@ -268,17 +270,18 @@ def round_width(width):
 
 
 def weak_density(table, fraction):
-    """Highest current density at which gm/Id keeps a share of its value at 1 nA/um.
+    """Highest current density at which gm/Id keeps a share of its value at 10 nA/um.
 
     The reference is a density rather than the peak, because the pFET models
-    raise gm/Id again below about 0.1 nA/um, where no device here runs."""
+    raise gm/Id again below about 3 nA/um, off the plateau that a device at
+    these currents works on."""
     width = table.device.w
     reference = table.at_current(REFERENCE_DENSITY * width).gm_id
     kept = [p for p in (table.at_vgs(v) for v in table.vgs if v > 0)
             if p.current > REFERENCE_DENSITY * width and p.gm_id >= fraction * reference]
     if not kept:
         raise SizingError(f"{table.device.type} {width:g}/{table.device.l:g}: gm/Id never reaches "
-                          f"{fraction:.0%} of its value at 1 nA/um")
+                          f"{fraction:.0%} of its value at 10 nA/um")
     return max(p.current for p in kept) / width
 
 
@@ -384,7 +387,7 @@ def first_cut(spec, kit, corners, tables):
     choices.append(Choice("M1", f"{m1_w:g}/{m1_l:g}",
                           f"shortest length with gm/gds of {20 * math.log10(m1_gain(m1_l)):.1f} dB at "
                           f"{hot[0]['temp']:g} C (at least {OPEN_LOOP_DB + OPEN_LOOP_MARGIN_DB:g} dB); width keeps "
-                          f"gm/Id at {M1_WEAK:.0%} of its value at 1 nA/um at Ibias +{(bias_high - 1) * 100:.0f} %"))
+                          f"gm/Id at {M1_WEAK:.0%} of its value at 10 nA/um at Ibias +{(bias_high - 1) * 100:.0f} %"))
 
     # mirror units: length for output resistance, pFET width for the bias compliance
     def intrinsic(kind, w, length, amps):
@@ -416,7 +419,7 @@ def first_cut(spec, kit, corners, tables):
     density = weak_density(tables.get("nfet", 2, unit_l, typical["process"], typical["temp"], 0.4), M2_WEAK)
     n_unit_w = round_width(current * bias_high / density)
     choices.append(Choice("nFET mirror unit (N0, M2)", f"{n_unit_w:g}/{unit_l:g}",
-                          f"gm/Id at {M2_WEAK:.0%} of its value at 1 nA/um at Ibias +{(bias_high - 1) * 100:.0f} %, so that M2 "
+                          f"gm/Id at {M2_WEAK:.0%} of its value at 10 nA/um at Ibias +{(bias_high - 1) * 100:.0f} %, so that M2 "
                           f"saturates within about 4 UT"))
 
     # cascode
@@ -425,31 +428,42 @@ def first_cut(spec, kit, corners, tables):
     if m2c_l is None:
         raise SizingError(f"open_loop_db: no tabulated cascode length reaches {CASCODE_DB:g} dB at hot")
     density = weak_density(tables.get("nfet", 20, m2c_l, typical["process"], typical["temp"], 0.4), M2C_WEAK)
-    m2c_w = round_width(current * bias_high / density)
-    choices.append(Choice("M2c", f"{m2c_w:g}/{m2c_l:g}",
-                          f"shortest length with {CASCODE_DB:g} dB of intrinsic gain at hot; width keeps gm/Id at "
-                          f"{M2C_WEAK:.0%} of its value at 1 nA/um, for the lowest floor"))
+    weak_w = round_width(current * bias_high / density)
 
-    # cascode gate: Nw long enough for M2's drain-source budget at every corner
-    def mid(length, c, b):
+    # cascode gate: Nw long enough for M2's drain-source budget at every
+    # corner; M2c is widened when no tabulated Nw is long enough
+    def mid(length, width, c, b):
         ncg = tables.point("nfet", 1, length, c["process"], c["temp"], 0.4, ibias * b, NW_WIDTH).vgs
-        m2c = tables.point("nfet", 20, m2c_l, c["process"], c["temp"], 0.4, current * b, m2c_w).vgs
+        m2c = tables.point("nfet", 20, m2c_l, c["process"], c["temp"], 0.4, current * b, width).vgs
         return ncg - m2c, ncg
 
-    def worst_mid(length):
-        return min(mid(length, c, b)[0] for c in corners for b in (bias_low, bias_high))
+    def worst_mid(length, width):
+        return min(mid(length, width, c, b)[0] for c in corners for b in (bias_low, bias_high))
 
     need_mid = M2_VDS + M2_VDS_MARGIN + BODY_ALLOWANCE
-    nw_l = shortest_length([l for l in LENGTHS if l >= 2], lambda length: worst_mid(length) >= need_mid)
+    nw_l = None
+    for step in range(M2C_STEPS):
+        m2c_w = round_width(weak_w * 1.5 ** step)
+        nw_l = shortest_length([l for l in LENGTHS if l >= 2], lambda length: worst_mid(length, m2c_w) >= need_mid)
+        if nw_l is not None:
+            break
     if nw_l is None:
-        raise SizingError(f"vds_m2_v: no tabulated Nw length leaves M2 {need_mid:g} V "
-                          f"(best {worst_mid(LENGTHS[-1]):.3f} V)")
-    cold_ncg = mid(nw_l, cold[0], bias_low)[1]
-    hot_ncg = mid(nw_l, hot[0], bias_high)[1]
+        raise SizingError(f"vds_m2_v: no tabulated Nw length leaves M2 {need_mid:g} V with M2c up to {m2c_w:g} um "
+                          f"(best {worst_mid(LENGTHS[-1], m2c_w):.3f} V)")
+    choices.append(Choice("M2c", f"{m2c_w:g}/{m2c_l:g}",
+                          f"shortest length with {CASCODE_DB:g} dB of intrinsic gain at hot; width keeps gm/Id at "
+                          f"{M2C_WEAK:.0%} of its value at 10 nA/um ({weak_w:g} um), widened by steps of 1.5 "
+                          f"until a tabulated Nw gives M2 its drain-source voltage"))
+
+    def mid_at(length, c, b):
+        return mid(length, m2c_w, c, b)
+
+    cold_ncg = mid_at(nw_l, cold[0], bias_low)[1]
+    hot_ncg = mid_at(nw_l, hot[0], bias_high)[1]
     choices.append(Choice("Nw", f"{NW_WIDTH:g}/{nw_l:g}",
                           f"shortest length that leaves M2 at least {need_mid:g} V by the tables (source on the bulk, so "
                           f"{BODY_ALLOWANCE:g} V is added for M2c's body effect) at every corner and "
-                          f"both bias ends (worst {worst_mid(nw_l):.3f} V), which keeps the cascode gate lowest at hot "
+                          f"both bias ends (worst {worst_mid(nw_l, m2c_w):.3f} V), which keeps the cascode gate lowest at hot "
                           f"(ncg {cold_ncg:.3f} V cold, {hot_ncg:.3f} V hot)"))
 
     # rail: Psh for the highest vloc at hot that leaves Ps its headroom cold
@@ -458,9 +472,16 @@ def first_cut(spec, kit, corners, tables):
     def vloc(w, length, c, b):
         return tables.point("pfet", w, length, c["process"], c["temp"], 0.4, shunt * b, w).vgs
 
+    def shunt_weak(w, length):
+        table = tables.get("pfet", w, length, typical["process"], typical["temp"], 0.4)
+        plateau = table.at_current(REFERENCE_DENSITY * w).gm_id
+        return tables.point("pfet", w, length, typical["process"], typical["temp"], 0.4, shunt, w).gm_id / plateau
+
     best = None
     for w in (w for w in WIDTHS if w <= 8):
         for length in (l for l in LENGTHS if l <= 8):
+            if shunt_weak(w, length) < PSH_WEAK:
+                continue
             headroom = min(c["vdd"] - vloc(w, length, c, bias_high) for c in cold)
             if headroom < PS_HEADROOM + PS_HEADROOM_MARGIN:
                 continue
@@ -474,7 +495,8 @@ def first_cut(spec, kit, corners, tables):
     _, psh_w, psh_l, headroom, hot_vloc = best
     choices.append(Choice("Psh", f"{psh_w:g}/{psh_l:g}",
                           f"highest vloc at hot ({hot_vloc:.3f} V at Ibias -{(1 - bias_low) * 100:.0f} %) among the "
-                          f"shunts that leave Ps {headroom:.3f} V at the cold corners with Ibias "
+                          f"shunts that keep gm/Id at {PSH_WEAK:.0%} of its value at 10 nA/um and leave Ps "
+                          f"{headroom:.3f} V at the cold corners with Ibias "
                           f"+{(bias_high - 1) * 100:.0f} %"))
 
     # capacitors
@@ -503,7 +525,7 @@ def first_cut(spec, kit, corners, tables):
     vloc_typical = vloc(psh_w, psh_l, typical, 1.0)
     vfg0 = round(vloc_typical - typical_m1.vgs, 4)
     n = round(1 / (thermal(typical["temp"]) * typical_m1.gm_id), 2)
-    floor = mid(nw_l, typical, 1.0)[0] + M1_SATURATION
+    floor = mid_at(nw_l, typical, 1.0)[0] + M1_SATURATION
     top = vloc_typical - M1_SATURATION
     vsd0 = round(round((vloc_typical - (floor + top) / 2) / 0.005) * 0.005, 3)
     choices.append(Choice("Model", f"Vfg0 {vfg0:g} V, Vsd0 {vsd0:g} V, n {n:g}",
@@ -586,17 +608,24 @@ def predicted_gain(gain_db, open_loop_db, units, new_units):
     return 20 * math.log10(new_units / (units / gain + (new_units - units) / open_loop))
 
 
-def best_c1_units(units, runs, results, window, margin):
-    """C1 count that leaves the worst run furthest inside the gain window; ties go to fewer units."""
+def best_c1_units(units, runs, results, window, margin, refused=()):
+    """Most C1 units whose predicted gain stays inside the window less its margin at every run.
+
+    The gain can only fall at the ends of the swing, where the open-loop gain
+    drops, so the highest count that fits leaves the most room below. A count
+    that a run has already put outside the window is not tried again."""
     low, high = window[0] + margin, window[1] - margin
-    best = None
-    for candidate in range(max(1, units - C1_SEARCH), units + C1_SEARCH + 1):
-        worst = min(min(g - low, high - g) for g in
-                    (predicted_gain(results[r.name]["gain_db"], results[r.name]["open_loop_db"], units, candidate)
-                     for r in runs))
-        if best is None or worst > best[1] + 1e-9:
-            best = (candidate, worst)
-    return best[0]
+
+    def predicted(candidate):
+        return [predicted_gain(results[r.name]["gain_db"], results[r.name]["open_loop_db"], units, candidate)
+                for r in runs]
+
+    fitting = [candidate for candidate in range(max(1, units - C1_SEARCH), units + C1_SEARCH + 1)
+               if candidate not in refused and all(low <= g <= high for g in predicted(candidate))]
+    if fitting:
+        return max(fitting)
+    return max(range(max(1, units - C1_SEARCH), units + C1_SEARCH + 1),
+               key=lambda candidate: (min(min(g - low, high - g) for g in predicted(candidate)), -candidate))
 
 
 def centring_shift(runs, results):
@@ -673,8 +702,10 @@ def size(root, spec, kit, jobs=None, log=None, work=None):
         log(f"  {choice.step}: {choice.choice}")
     design = cut.design
     choices = list(cut.choices)
+    drawable(design, choices, log)
     history = []
     coldest = min(c["temp"] for c in corners)
+    refused = set()
 
     for iteration in range(1, ITERATIONS + 1):
         area = layout.area_um2(layout.plan(design))
@@ -700,7 +731,10 @@ def size(root, spec, kit, jobs=None, log=None, work=None):
             changes.append(f"Vfg0 {design['model']['vfg0']:g} -> {vfg0:g} V (V(fg) at tt)")
             design["model"]["vfg0"] = vfg0
         units = design["capacitor"]["c1_units"]
-        best = best_c1_units(units, runs, results, window, MARGINS["gain_db"])
+        if any(not window[0] + MARGINS["gain_db"] <= results[r.name]["gain_db"] <= window[1] - MARGINS["gain_db"]
+               for r in runs):
+            refused.add(units)
+        best = best_c1_units(units, runs, results, window, MARGINS["gain_db"], refused)
         if best != units:
             changes.append(f"C1 {units} -> {best} units (gain window)")
             design["capacitor"]["c1_units"] = best
@@ -740,6 +774,28 @@ def size(root, spec, kit, jobs=None, log=None, work=None):
     raise SizingError(f"no settled design after {ITERATIONS} iterations{where}")
 
 
+def drawable(design, choices, log):
+    """Lengthen M1 until the floor plan can draw it under the fg spine."""
+    m1 = design["device"]["M1"]
+    first = m1["l"]
+    for _ in range(len(LENGTHS)):
+        try:
+            layout.plan(design)
+        except layout.LayoutError as error:
+            length = next_length(m1["l"])
+            if length is None:
+                raise Unreachable(f"the floor plan cannot draw the design: {error}") from error
+            log(f"  floor plan: {error}; M1 length {m1['l']:g} -> {length:g} um")
+            m1["l"] = length
+            continue
+        if m1["l"] != first:
+            choices.append(Choice("Floor plan", f"M1 {m1['w']:g}/{m1['l']:g}",
+                                  f"the floor plan cannot draw M1 at {first:g} um under the fg spine "
+                                  f"(its drain line meets the fg line)"))
+        return
+    raise Unreachable("the floor plan cannot draw the design at any tabulated M1 length")
+
+
 def _limit_text(row):
     if row.min is not None and row.max is not None:
         return f"{row.min:g} to {row.max:g} {row.unit}"
@@ -768,12 +824,16 @@ def _remedy(design, verdict):
             for key in ("P0", "Pn", "Pb", "Ps"):
                 device[key]["w"] = old * 2
             return f"pFET mirror unit width {old:g} -> {old * 2:g} um (ibias pin {verdict.value:.3f} V at {verdict.run})"
-    if name in ("open_loop_db", "swing_up_mv", "swing_down_mv"):
+    if name == "open_loop_db":
         length = next_length(device["M1"]["l"])
         if length:
             old = device["M1"]["l"]
             device["M1"]["l"] = length
             return f"M1 length {old:g} -> {length:g} um ({name} {verdict.value:.4g} at {verdict.run})"
+    if name == "psrr_10k_db" and device["Psh"]["w"] < 8:
+        old = device["Psh"]["w"]
+        device["Psh"]["w"] = old * 2
+        return f"Psh width {old:g} -> {old * 2:g} um, more gm on the rail (PSRR {verdict.value:.1f} dB at {verdict.run})"
     if name == "psrr_10k_db":
         length = next_length(device["P0"]["l"])
         if length:

@@ -129,11 +129,17 @@ def gains(*pairs):
     return {run.name: {"gain_db": gain, "open_loop_db": 60.0} for run, gain in zip(RUNS, pairs)}
 
 
-def test_c1_count_centres_the_worst_runs():
-    # one unit of 21 is 0.41 dB; gains 19.6 to 19.8 want one more unit
+def test_c1_count_stands_high_in_the_window():
+    # one unit of 21 is 0.41 dB; the most units that keep every run inside 19.65 to 20.35 dB
     assert sizing.best_c1_units(21, RUNS, gains(19.7, 19.6, 19.8), (19.5, 20.5), 0.15) == 22
     assert sizing.best_c1_units(21, RUNS, gains(20.3, 20.4, 20.2), (19.5, 20.5), 0.15) == 20
     assert sizing.best_c1_units(21, RUNS, gains(19.95, 20.05, 20.0), (19.5, 20.5), 0.15) == 21
+
+
+def test_c1_count_measured_outside_is_not_tried_again():
+    near = gains(19.9, 19.8, 19.85)
+    assert sizing.best_c1_units(20, RUNS, near, (19.5, 20.5), 0.15) == 21
+    assert sizing.best_c1_units(20, RUNS, near, (19.5, 20.5), 0.15, refused={21}) == 20
 
 
 def swings(*pairs):
@@ -155,3 +161,8 @@ def test_current_below_the_bias_is_unreachable(root):
     with pytest.raises(sizing.Unreachable, match="supply_current_ua"):
         sizing.precheck(wanted)
     sizing.precheck(specification.load(root / "specs" / "autozero_amp.toml"))
+
+
+def test_missing_gm_id_table_fails():
+    with pytest.raises(sizing.SizingError, match="no gm/Id table"):
+        sizing.Tables({}).get("pfet", 8, 3, "tt", 27, 0.4)

@@ -142,9 +142,9 @@ shortest simulation that shows it, on SKY130 at one corner of the schematic.
        ``ibias_compliance_v``), which includes ss, -40 C and the lowest supply.
      - ``tests/test_ac_bench.py::test_bias_compliance_at_slow_cold_low_supply_high_bias``
        (schematic, 0.36 V on SKY130) and the sign-off row
-       ``ibias_compliance_v``. For SG13G2 and for the sizing loop the rule is
-       written into the pending rows ``autozero_sg13g2:*`` and
-       ``sizing:specification``.
+       ``ibias_compliance_v``. The sizing loop holds the same row with a
+       margin of 0.05 V at every run (section 7). For SG13G2 the rule is
+       written into the pending row ``autozero_sg13g2:*``.
 
 4. Third review
 ===============
@@ -272,9 +272,14 @@ pending row.
        exact half M2's drain-source voltage falls to 0.110 V at sf_cold
        (finding 14).
      - moderate
-     - Mirrors from unit devices with ratios by count, and Nw or the Pb count
-       resized for M2's 100 mV.
-     - Not built yet. Pending row ``sizing:specification``.
+     - Every mirror is drawn from one unit device, and the floor plan holds
+       one P0, Pn, Pb, N0 and M2, so every ratio is one unit to one and Pb
+       carries P0's whole current. Nw is sized by the sizing tool for M2's
+       drain-source voltage (section 7).
+     - ``tests/test_sizing.py::test_supply_current_from_unit_counts`` (hand
+       calculation of the current from the counts) and the sizing loop's row
+       ``vds_m2_v``, 0.1 V plus 0.01 V at every run (least 0.151 V at
+       sf_cold in the sizing report ``designs/sky130/autozero_amp.sizing.md``).
    * - 11
      - The capture range above equilibrium shrinks to 135 to 150 mV at
        ss_cold and at 125 C, so a bias more than about 3.5 s late can latch

@@ -19,8 +19,10 @@ CASES = ROOT / "tests" / "cases"
 CLEAN = FIXTURES / "magic_antenna_clean.txt"
 SMALL_M1 = FIXTURES / "magic_antenna_small_m1.txt"
 
-M1_GATE_UM2 = 8.0 * 3.0
+# The captured fixtures come from the hand-sized cell, whose M1 was 8/3.
+FIXTURE_GATE_UM2 = 8.0 * 3.0
 SMALL_GATE_UM2 = 0.6 * 2.5
+CLEAN_RATIO = 61.1
 MET4_THICKNESS_UM = 0.845
 SUMMARY = re.compile(r"^antenna: fg ratio (\S+) \(limit (\S+)\) on (.+), (\d+) violations?$")
 
@@ -182,7 +184,7 @@ def outline(rects):
     return total
 
 
-@pytest.mark.parametrize("fixture, gate_um2", [(CLEAN, M1_GATE_UM2), (SMALL_M1, SMALL_GATE_UM2)])
+@pytest.mark.parametrize("fixture, gate_um2", [(CLEAN, FIXTURE_GATE_UM2), (SMALL_M1, SMALL_GATE_UM2)])
 def test_ratio_matches_side_area_of_fg_metal4(fixture, gate_um2):
     # The met4 plane of fg holds met4 and the via3 and MIM contact cuts.
     text = read(fixture)
@@ -237,7 +239,7 @@ def ratios(tmp_path_factory):
 def test_clean_layout_passes(ratios):
     result = ratios["design"]
     assert result.returncode == 0, result.stderr
-    assert result.stdout == "antenna: fg ratio 31.4 (limit 400) on metal4, 0 violations\n"
+    assert result.stdout == f"antenna: fg ratio {CLEAN_RATIO} (limit 400) on metal4, 0 violations\n"
 
 
 def test_small_m1_is_flagged_on_fg(ratios):
@@ -247,10 +249,12 @@ def test_small_m1_is_flagged_on_fg(ratios):
     assert summary(result)[3] == 1
 
 
-def test_ratio_scales_with_gate_area(ratios):
+def test_ratio_scales_with_gate_area(ratios, sized):
+    m1 = sized["device"]["M1"]
+    gate_um2 = m1["w"] * m1["l"]
     design, small = summary(ratios["design"])[0], summary(ratios["small_m1"])[0]
-    assert small / design == pytest.approx(M1_GATE_UM2 / SMALL_GATE_UM2, rel=0.03)
-    assert small == pytest.approx(31.4 * M1_GATE_UM2 / SMALL_GATE_UM2, rel=0.03)
+    assert small / design == pytest.approx(gate_um2 / SMALL_GATE_UM2, rel=0.03)
+    assert small == pytest.approx(CLEAN_RATIO * gate_um2 / SMALL_GATE_UM2, rel=0.03)
 
 
 def test_missing_gds_fails(copy):

@@ -93,9 +93,9 @@ def test_alpha_out_of_range(sized):
 # ---------------------------------------------------------------------------
 
 OFF_GRID = [
-    ("m1_w_off_grid", "device M1: 'w' = 8.0013 um is off"),
+    ("m1_w_off_grid", "device M1: 'w' = 4.0013 um is off"),
     ("m1_l_off_grid", "device M1: 'l' = 3.0013 um is off"),
-    ("m2c_finger_off_grid", "device M2c: 'w' = 20.005 um in 3 fingers of 6.66833 um puts each finger off"),
+    ("m2c_finger_off_grid", "device M2c: 'w' = 10.005 um in 2 fingers of 5.0025 um puts each finger off"),
 ]
 
 
@@ -110,9 +110,9 @@ def test_off_grid_design_writes_nothing(project_copy, case, says, layout):
 
 
 @pytest.mark.parametrize("case, line", [
-    ("m1_w_on_grid", "XM1 out fg vloc vloc sky130_fd_pr__pfet_01v8 w=8.005 l=3.0"),
-    ("m1_l_on_grid", "XM1 out fg vloc vloc sky130_fd_pr__pfet_01v8 w=8.0 l=3.005"),
-    ("m2c_finger_on_grid", "XM2c out ncg mid vss sky130_fd_pr__nfet_01v8 w=20.01 l=1.0"),
+    ("m1_w_on_grid", "XM1 out fg vloc vloc sky130_fd_pr__pfet_01v8 w=4.005 l=3.0"),
+    ("m1_l_on_grid", "XM1 out fg vloc vloc sky130_fd_pr__pfet_01v8 w=4.0 l=3.005"),
+    ("m2c_finger_on_grid", "XM2c out ncg mid vss sky130_fd_pr__nfet_01v8 w=10.01 l=1.0"),
 ])
 def test_design_one_grid_step_over_builds(project_copy, case, line):
     result = run_build(project_copy, "--kit", "sky130", "--design", str(CASES / f"{case}.toml"))
@@ -151,7 +151,7 @@ def test_off_grid_design_outside_the_root_writes_nothing(project_copy, tmp_path)
     result = run_build(project_copy, "--kit", "sky130", "--design", "outside.toml", cwd=tmp_path)
     assert result.returncode == 2
     assert result.stderr.splitlines() == [
-        "talus-gate: outside.toml: device M1: 'w' = 8.0013 um is off the 0.005 um manufacturing grid of sky130"]
+        "talus-gate: outside.toml: device M1: 'w' = 4.0013 um is off the 0.005 um manufacturing grid of sky130"]
     assert not (project_copy / "build").exists()
 
 

@@ -4,7 +4,7 @@ talus-gate generates `autozero_amp`, the autozeroing floating-gate amplifier of 
 
 ## 1. Status
 
-The SKY130 cell is built from hand-set starting sizes, laid out by the project's own Magic Tcl writer and judged by sign-off with the ac bench, which also measures the output swing inside the gain window. Every row that the ac bench judges is met on the extracted layout, and `doc/autozero_amp.rst` gives the figures with the run that made them. The SG13G2 cell, the sizing search, the supply and step benches, the SG13G2 rule script and the two studies are not built yet. Every open item is listed in `signoff/pending`, which CI prints.
+The SKY130 cell is sized from the specification `specs/autozero_amp.toml` by `talus-gate size`, laid out by the project's own Magic Tcl writer and judged by sign-off with the ac bench, which also measures the output swing inside the gain window. Every row that the ac bench judges is met on the extracted layout, and `doc/autozero_amp.rst` gives the figures with the run that made them. The SG13G2 cell, the supply and step benches, the SG13G2 rule script and the two studies are not built yet. Every open item is listed in `signoff/pending`, which CI prints.
 
 ## 2. Commands
 
@@ -12,8 +12,8 @@ The two commands are listed below. Both run from the repository root, on a fresh
 
 | Command | Does |
 |---------|------|
-| `make all` | builds the netlist, the benches and the layout of every kit that exists and signs each one off |
-| `make test` | the test command: runs the project's tests, builds every netlist and layout from source, runs the antenna check, runs `signoff run signoff/autozero_sky130.toml` whole, fails when either fails, and prints `signoff/pending` |
+| `make all` | sizes every kit that exists from the specification, builds its netlist, benches and layout, and signs each one off |
+| `make test` | the test command: runs the project's tests, sizes and builds every netlist and layout from source, runs the antenna check, runs `signoff run signoff/autozero_sky130.toml` whole, fails when either fails, and prints `signoff/pending` |
 
 The first `make` creates `.venv` and installs the project into it with its test extra (`pip install -e '.[test]'`), which needs the Python package index. The environment is made again only when `pyproject.toml` changes, and a failed install is retried by the next `make`.
 
@@ -21,7 +21,9 @@ On a fresh clone with an empty `HOME`, `.ci/run` took 565 s on 8 cores (commit 6
 
 Sign-off prints nothing for several minutes while it simulates, so a quiet terminal is normal. Its figures land in `build/signoff/autozero_sky130/report.json`, and the table of spec rows with their worst values and corners is written to `build/signoff/autozero_sky130/spec/table.md`.
 
-`make antenna` (run by `make all` and `make test`) runs Magic's antenna check with the kit's rules on each built layout, because sign-off checks no antennas and the floating gate `fg` has no diode by design. It prints the worst ratio of `fg` against the kit's limit (`antenna: fg ratio 31.4 (limit 400) on metal4, 0 violations`), and fails on any violation or on Magic output that it cannot read.
+`make antenna` (run by `make all` and `make test`) runs Magic's antenna check with the kit's rules on each built layout, because sign-off checks no antennas and the floating gate `fg` has no diode by design. It prints the worst ratio of `fg` against the kit's limit (for example `antenna: fg ratio 61.1 (limit 400) on metal4, 0 violations`), and fails on any violation or on Magic output that it cannot read.
+
+`talus-gate size --kit sky130` turns the specification into `designs/sky130/autozero_amp.toml` and writes the sizing report `designs/sky130/autozero_amp.sizing.md` beside it, with each step's choice and reason, each run's figures and each row's margin. It makes gm/Id tables of the kit's devices with ngspice DC sweeps (cached under `build/gmid/`), sizes a first cut from them, and then runs the schematic ac bench at every locked corner and at both ends of the bias range, for at most six iterations, until every row holds with its margin. `--spec FILE` and `--out FILE` take other paths, and `--jobs N` sets the number of parallel ngspice runs (one a core by default). A specification that cannot be read, or that asks for what no size can give, ends with exit status 2 and one line naming the cause, and a loop that does not settle ends with exit status 1, naming the row, the run and the best figure. Neither writes anything under `designs/`. The sizing is deterministic. `make build` sizes into `build/sky130/`, then builds the cell from the committed design file, and sign-off holds the two equal. A new sizing runs only when the specification, the limits, the templates or the package change. `make views` copies the sized design and its report over the committed ones.
 
 `talus-gate build --kit sky130` alone renders `build/sky130/autozero_amp.spice`, `build/sky130/ac.spice` and the Magic script, then runs Magic to write `build/sky130/autozero_amp.gds`. It builds into the tree that holds the package, from any folder, and `--design FILE` takes a design file from anywhere. A design whose drawn lengths or finger widths are off the kit's manufacturing grid (5 nm on SKY130) is refused with exit status 2 before anything is written. `make views` copies the rebuilt netlist and bench over the committed ones in `cells/` and `benches/`, which sign-off holds equal to the rebuilt ones.
 
@@ -45,9 +47,10 @@ The folders are listed below.
 
 | Path | Contents |
 |------|----------|
-| `talus_gate/` | design reader, kit facts, model, gm/Id tables, bench rendering, ngspice runner, Magic writer, command line |
+| `talus_gate/` | specification and design readers, kit facts, model, gm/Id tables, sizing loop, bench rendering, ngspice runner, Magic writer, command line |
 | `templates/` | Jinja2 templates of the cell netlist, the benches and the layout script |
-| `designs/KIT/` | sized design files |
+| `specs/` | the specification of the cell, shared by the kits |
+| `designs/KIT/` | design files and sizing reports, generated by `talus-gate size` and committed |
 | `cells/KIT/`, `benches/KIT/` | generated netlist and bench decks, committed |
 | `signoff/` | sign-off configuration, the copied locked limits, `pending` |
 | `doc/` | the datasheet (`autozero_amp.rst`) and the design review table |

@@ -10,7 +10,7 @@ Each step of the first cut and the loop is listed below with its reason.
 |------|--------|--------|
 | Mirrors | P0, Pn, Pb one unit each, Ps 3, N0 and M2 one unit each | the floor plan draws one P0, Pn, Pb, N0 and M2, so every ratio is 1 and M1 carries Ibias; the shunt carries 2 times M1's current; supply 1.44 uA at Ibias +20 % by count |
 | M1 | 4/2 | shortest length with gm/gds of 52.5 dB at 125 C (at least 48 dB); width keeps gm/Id at 95% of its value at 10 nA/um at Ibias +20 % |
-| pFET mirror unit | 4/8 | shortest length with 50 dB of intrinsic gain at hot for the rail's output resistance; narrowest width that leaves 0.361 V at the ibias pin at the cold corners and 1.62 V |
+| pFET mirror unit | 2/8 | shortest length with 50 dB of intrinsic gain at hot for the rail's output resistance; narrowest width that leaves 0.328 V at the ibias pin at the cold corners and 1.62 V |
 | nFET mirror unit (N0, M2) | 4.5/8 | gm/Id at 85% of its value at 10 nA/um at Ibias +20 %, so that M2 saturates within about 4 UT |
 | M2c | 10/1 | shortest length with 30 dB of intrinsic gain at hot; width keeps gm/Id at 95% of its value at 10 nA/um (6.5 um), widened by steps of 1.5 until a tabulated Nw gives M2 its drain-source voltage |
 | Nw | 1/16 | shortest length that leaves M2 at least 0.18 V by the tables (source on the bulk, so 0.05 V is added for M2c's body effect) at every corner and both bias ends (worst 0.186 V), which keeps the cascode gate lowest at hot (ncg 0.744 V cold, 0.677 V hot) |
@@ -26,7 +26,7 @@ The loop made the following changes.
 | Iteration | Rows short of limit and margin | Changes |
 |-----------|------|---------|
 | 1 | swing_up_mv at ff_hot, swing_down_mv at fs_hot bias 0.8 | Vfg0 0.0497 -> 0.0374 V (V(fg) at tt); C1 20 -> 21 units (gain window); Vsd0 0.42 -> 0.43 V (narrowest swings evened) |
-| 2 | none | Vsd0 0.43 -> 0.42 V (narrowest swings evened) |
+| 2 | none | Vsd0 0.43 -> 0.415 V (narrowest swings evened) |
 | 3 | none | none |
 
 ## 2. Figures at each run
@@ -35,17 +35,17 @@ The schematic figures of the last iteration are listed below, one run a line.
 
 | Run | gain (dB) | corner (Hz) | bandwidth (kHz) | PSRR 10 kHz (dB) | current (uA) | open loop (dB) | up (mV) | down (mV) | M2 (V) | Ps (V) | ibias (V) | vloc (V) |
 |-----|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 20.23 | 0.33 | 26.9 | 83.3 | 1.21 | 56.2 | 230.4 | 461 | 0.194 | 0.725 | 0.688 | 1.08 |
-| tt bias 0.8 | 20.25 | 0.331 | 22 | 80.2 | 0.971 | 57.4 | 287.1 | 402.5 | 0.185 | 0.738 | 0.703 | 1.06 |
-| tt bias 1.2 | 20.2 | 0.328 | 31.5 | 82.1 | 1.45 | 54.8 | 183.6 | 508.6 | 0.202 | 0.713 | 0.674 | 1.09 |
-| ss_cold | 20.28 | 0.331 | 26.1 | 72.2 | 0.935 | 59.1 | 306.9 | 552.5 | 0.159 | 0.436 | 0.415 | 1.18 |
-| ss_cold bias 1.2 | 20.24 | 0.329 | 37.2 | 66.2 | 1.4 | 56.8 | 203.9 | 653.6 | 0.174 | 0.416 | 0.39 | 1.2 |
-| ff_hot | 20.13 | 0.326 | 26.5 | 84.1 | 1.49 | 52.1 | 154.7 | 294.6 | 0.246 | 1.06 | 1.01 | 0.916 |
-| ff_hot bias 0.8 | 20.21 | 0.33 | 18.5 | 79.4 | 0.998 | 54.9 | 259.5 | 182.6 | 0.228 | 1.1 | 1.04 | 0.885 |
-| sf_cold | 20.28 | 0.33 | 26.2 | 69.1 | 0.937 | 59 | 306.7 | 584.6 | 0.151 | 0.409 | 0.387 | 1.21 |
-| sf_cold bias 1.2 | 20.23 | 0.328 | 37.4 | 63.6 | 1.4 | 56.8 | 203.8 | 685.6 | 0.166 | 0.388 | 0.363 | 1.23 |
-| fs_hot | 20.13 | 0.327 | 26.4 | 83.8 | 1.48 | 52.1 | 154.9 | 263 | 0.256 | 1.09 | 1.03 | 0.888 |
-| fs_hot bias 0.8 | 20.2 | 0.33 | 18.4 | 78.7 | 0.996 | 54.8 | 259.7 | 150.1 | 0.236 | 1.12 | 1.07 | 0.857 |
+| tt | 20.23 | 0.329 | 26.8 | 83.6 | 1.21 | 56.1 | 225.5 | 465.9 | 0.194 | 0.725 | 0.656 | 1.08 |
+| tt bias 0.8 | 20.25 | 0.331 | 21.9 | 80.2 | 0.968 | 57.3 | 282.1 | 407.9 | 0.185 | 0.739 | 0.675 | 1.06 |
+| tt bias 1.2 | 20.19 | 0.328 | 31.5 | 81.8 | 1.44 | 54.7 | 178.7 | 513.1 | 0.202 | 0.713 | 0.639 | 1.09 |
+| ss_cold | 20.28 | 0.331 | 26.1 | 70.5 | 0.932 | 59 | 301.9 | 557.7 | 0.159 | 0.436 | 0.39 | 1.18 |
+| ss_cold bias 1.2 | 20.23 | 0.329 | 37.1 | 63.9 | 1.4 | 56.7 | 198.9 | 659.2 | 0.174 | 0.416 | 0.359 | 1.2 |
+| ff_hot | 20.12 | 0.326 | 26.5 | 84.2 | 1.48 | 51.9 | 149.8 | 299.5 | 0.246 | 1.06 | 0.966 | 0.916 |
+| ff_hot bias 0.8 | 20.2 | 0.33 | 18.5 | 79.2 | 0.996 | 54.8 | 254.6 | 189 | 0.228 | 1.1 | 1.01 | 0.885 |
+| sf_cold | 20.27 | 0.33 | 26.2 | 67.2 | 0.933 | 59 | 301.6 | 589 | 0.151 | 0.409 | 0.361 | 1.21 |
+| sf_cold bias 1.2 | 20.23 | 0.328 | 37.2 | 61.1 | 1.4 | 56.6 | 198.8 | 689.9 | 0.166 | 0.388 | 0.331 | 1.23 |
+| fs_hot | 20.12 | 0.326 | 26.4 | 83.8 | 1.48 | 52 | 150 | 268 | 0.256 | 1.09 | 0.995 | 0.888 |
+| fs_hot bias 0.8 | 20.2 | 0.33 | 18.4 | 78.6 | 0.994 | 54.7 | 254.7 | 156.2 | 0.236 | 1.12 | 1.04 | 0.857 |
 
 ## 3. Margins
 
@@ -53,22 +53,22 @@ Each row is listed below with its limit, the margin that the loop holds, and the
 
 | Row | Source | Limit | Margin | Worst | At | Slack |
 |-----|--------|-------|--------|-------|----|-------|
-| gain_db | specification | 19.5 to 20.5 dB | 0.15 | 20.28 | ss_cold | 0.072 |
+| gain_db | specification | 19.5 to 20.5 dB | 0.15 | 20.28 | ss_cold | 0.0732 |
 | corner_hz | specification | at most 1 Hz | 0.3 | 0.3307 | ss_cold | 0.369 |
-| psrr_10k_db | specification | at least 30 dB | 10 | 63.63 | sf_cold bias 1.2 | 23.6 |
-| supply_current_ua | specification | at most 2 uA | 0.2 | 1.486 | ff_hot | 0.314 |
-| area_um2 | specification | at most 10000 um2 | 1000 | 3911 | layout | 5.09e+03 |
-| hold_pct | locked limits | at most 1 % | 0.5 | 0.0007711 | fs_hot | 0.499 |
-| vsd_shift_mv_corners | project | at most 60 mV | 20 | 0.9911 | sf_cold | 39 |
-| vsd_shift_mv | project | at most 60 mV | 20 | 0.9911 | sf_cold | 39 |
-| swing_up_mv | project | at least 100 mV | 20 | 154.7 | ff_hot | 34.7 |
-| swing_down_mv | project | at least 100 mV | 20 | 150.1 | fs_hot bias 0.8 | 30.1 |
-| ibias_compliance_v | project | at least 0.2 V | 0.05 | 0.3629 | sf_cold bias 1.2 | 0.113 |
-| fg_low_recovery_fa | project | at least 0 fA | 5 | 25.69 | sf_cold bias 1.2 | 20.7 |
-| open_loop_db | plan budget | at least 45 dB | 3 | 52.12 | ff_hot | 4.12 |
-| bandwidth_hz | plan budget | at least 10000 Hz | 2000 | 1.841e+04 | fs_hot bias 0.8 | 6.41e+03 |
+| psrr_10k_db | specification | at least 30 dB | 10 | 61.12 | sf_cold bias 1.2 | 21.1 |
+| supply_current_ua | specification | at most 2 uA | 0.2 | 1.482 | ff_hot | 0.318 |
+| area_um2 | specification | at most 10000 um2 | 1000 | 3760 | layout | 5.24e+03 |
+| hold_pct | locked limits | at most 1 % | 0.5 | 0.0003102 | tt bias 0.8 | 0.5 |
+| vsd_shift_mv_corners | project | at most 60 mV | 20 | 0.9987 | sf_cold | 39 |
+| vsd_shift_mv | project | at most 60 mV | 20 | 0.9987 | sf_cold | 39 |
+| swing_up_mv | project | at least 100 mV | 20 | 149.8 | ff_hot | 29.8 |
+| swing_down_mv | project | at least 100 mV | 20 | 156.2 | fs_hot bias 0.8 | 36.2 |
+| ibias_compliance_v | project | at least 0.2 V | 0.05 | 0.3311 | sf_cold bias 1.2 | 0.0811 |
+| fg_low_recovery_fa | project | at least 0 fA | 5 | 25.46 | sf_cold bias 1.2 | 20.5 |
+| open_loop_db | plan budget | at least 45 dB | 3 | 51.94 | ff_hot | 3.94 |
+| bandwidth_hz | plan budget | at least 10000 Hz | 2000 | 1.838e+04 | fs_hot bias 0.8 | 6.38e+03 |
 | vds_m2_v | plan budget | at least 0.1 V | 0.01 | 0.1506 | sf_cold | 0.0406 |
-| vsd_ps_v | plan budget | at least 0.15 V | 0.02 | 0.3883 | sf_cold bias 1.2 | 0.218 |
+| vsd_ps_v | plan budget | at least 0.15 V | 0.02 | 0.3885 | sf_cold bias 1.2 | 0.218 |
 
 ## 4. Against the hand-sized cell
 
@@ -76,5 +76,5 @@ The hand-sized cell is the one signed off before the sizing tool (sign-off at 1a
 
 | Figure | Hand-sized | Sized |
 |--------|-----------|-------|
-| area (um2) | 3527.6 | 3910.7 |
-| largest supply current (uA) | 1.42 | 1.49 (ff_hot) |
+| area (um2) | 3527.6 | 3760.1 |
+| largest supply current (uA) | 1.42 | 1.48 (ff_hot) |

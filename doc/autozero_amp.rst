@@ -11,8 +11,11 @@ drawn on SKY130 with 1.8 V devices. A pFET M1 with a floating gate drives
 ``out`` against an nFET current source M2 with its cascode M2c. C1 couples
 ``in`` to the floating gate ``fg`` and C2 feeds ``out`` back to it, so the
 midband gain is close to -C1/C2. C1 is 21 and C2 is 2 units of one
-4.85 x 4.85 um MIM capacitor, a ratio of 10.5 (20.4 dB), which the finite
+4.7 x 4.7 um MIM capacitor, a ratio of 10.5 (20.4 dB), which the finite
 open-loop gain and the capacitance of ``fg`` to ground bring to about 20.2 dB.
+The sizes come from the specification ``specs/autozero_amp.toml`` through
+``talus-gate size``, whose report ``designs/sky130/autozero_amp.sizing.md``
+gives the reason for each size and the schematic figures of every run.
 
 Tunnelling adds charge to ``fg`` and hot-electron injection in M1 removes it,
 so the output settles where the two currents are equal and returns there after
@@ -105,7 +108,7 @@ count above one is drawn as repeated instances. Every pFET is
    * - Pb
      - mirror feeding Nw
      - pfet
-     - 1.0
+     - 2.0
      - 8.0
      - 1
    * - Ps
@@ -117,41 +120,46 @@ count above one is drawn as repeated instances. Every pFET is
    * - Psh
      - rail shunt, gate and drain on ``vss``
      - pfet
-     - 2.0
-     - 2.0
+     - 8.0
+     - 4.0
      - 1
    * - M1
      - floating-gate input, source on ``vloc``
      - pfet
-     - 8.0
+     - 4.0
      - 3.0
      - 1
    * - N0
      - diode of M2's mirror, on ``nb``
      - nfet
-     - 2.0
+     - 4.5
      - 8.0
      - 1
    * - M2
      - output current source
      - nfet
-     - 2.0
+     - 4.5
      - 8.0
      - 1
    * - Nw
      - diode of the cascode gate, on ``ncg``
      - nfet
      - 1.0
-     - 8.0
+     - 16.0
      - 1
    * - M2c
-     - output cascode, drawn as two fingers of 10 um
+     - output cascode
      - nfet
-     - 20.0
+     - 10.0
      - 1.0
      - 1
 
-C1 and C2 are ``sky130_fd_pr__cap_mim_m3_1`` units of 4.85 x 4.85 um, 21 and
+Every mirror is drawn from one unit device, and each ratio is a count of
+units: P0, Pn, Pb and the three Ps are the pFET unit, and N0 and M2 the nFET
+unit, so M1 carries Ibias and Pb carries P0's whole current. The floor plan
+holds one P0, Pn, Pb, N0 and M2, so no ratio below one is drawn.
+
+C1 and C2 are ``sky130_fd_pr__cap_mim_m3_1`` units of 4.7 x 4.7 um, 21 and
 2 of them, in a 5 x 5 core with a ring of dummies tied to ``vss``. The four
 bypass capacitors are 12 x 12 um. The floating gate runs on the capacitors'
 top plates and metal4.
@@ -242,10 +250,10 @@ equilibrium and at the point of that side where A has halved, so the coupling
 from ``fg`` to ``out`` beyond the drawn C2 is counted. The swing ends where
 that gain leaves the window of the gain row.
 
-The model parameter Vsd0 = 0.41 V sets where the output rests. It was chosen
-on the schematic at fs_hot, where the output range inside the gain window is
-narrowest (0.244 to 0.687 V), so that the equilibria with Ibias 20 % low and
-20 % high sit evenly inside it.
+The model parameter Vsd0 = 0.415 V sets where the output rests. The sizing
+loop takes it from its schematic runs at every corner and both ends of the
+bias range, so that the narrowest upward swing (ff_hot, Ibias 20 % high) and
+the narrowest downward swing (fs_hot, Ibias 20 % low) are even.
 
 5. Results
 ==========
@@ -255,10 +263,10 @@ named in the caption. Each is the worst over the five locked corners (tt,
 ss_cold, ff_hot, sf_cold, fs_hot), and the swing over both ends of the bias
 range at each corner.
 
-The run was ``signoff run signoff/autozero_sky130.toml`` at commit
-``1aa497e``, on 8 cores. Mismatch rows were judged on 30 samples at tt. Its
-verdict was SIGNOFF OPEN, because the supply and step benches are not built
-yet, so their three rows are unmeasured and the cell is not signed off.
+The run was ``signoff run signoff/autozero_sky130.toml`` on the tree of
+commit ``ef30cc4``, on 8 cores. Mismatch rows were judged on 30 samples at tt.
+Its verdict was SIGNOFF OPEN, because the supply and step benches are not
+built yet, so their three rows are unmeasured and the cell is not signed off.
 
 .. list-table::
    :header-rows: 1
@@ -269,43 +277,43 @@ yet, so their three rows are unmeasured and the cell is not signed off.
      - Worst of 30 samples at tt
    * - midband gain
      - 19.5 to 20.5 dB
-     - 20.11 dB (ff_hot) to 20.26 dB (ss_cold)
-     - 20.19 to 20.21 dB
+     - 20.13 dB (ff_hot) to 20.29 dB (ss_cold)
+     - 20.23 to 20.25 dB
    * - high-pass corner
      - below 1 Hz
-     - 0.335 Hz (ff_hot)
-     - 0.289 Hz
+     - 0.353 Hz (sf_cold)
+     - 0.309 Hz
    * - PSRR at 10 kHz
      - 30 dB or more
-     - 55.7 dB (sf_cold)
-     - 57.9 dB
+     - 67.6 dB (sf_cold)
+     - 77.9 dB
    * - PSRR at 1 MHz (stretch)
      - 30 dB or more
-     - 37.0 dB (sf_cold)
+     - 38.6 dB (sf_cold)
      - not sampled
    * - supply current
      - 2 uA or less
-     - 1.42 uA (ff_hot)
-     - 1.23 uA
+     - 1.48 uA (ff_hot)
+     - 1.32 uA
    * - area
      - 10,000 um2 or less
-     - 3527.6 um2 (59.0 x 59.8 um)
+     - 3767.8 um2
      -
    * - held current on ``fg``
      - 1 % of Itun0 or less
      - 0.0002 %
-     - 0.009 %
+     - 0.0009 %
    * - vsd_shift_mv
      - 60 mV or less
-     - 6.4 mV (ff_hot)
-     - 1.9 mV
+     - 1.0 mV (sf_cold)
+     - 2.4 mV
    * - swing up, Ibias 20 % low and high
      - 100 mV or more
-     - 163.0 mV (ff_hot, Ibias 20 % high)
+     - 149.3 mV (ff_hot, Ibias 20 % high)
      - not sampled
    * - swing down, Ibias 20 % low and high
      - 100 mV or more
-     - 167.3 mV (fs_hot, Ibias 20 % low)
+     - 157.9 mV (fs_hot, Ibias 20 % low)
      - not sampled
    * - voltage at ``ibias``, Ibias 20 % high
      - 0.2 V or more
@@ -313,7 +321,7 @@ yet, so their three rows are unmeasured and the cell is not signed off.
      - not sampled
    * - net current into ``fg`` held 0.3 V low
      - above 0
-     - 26.2 fA (fs_hot)
+     - 25.5 fA (ff_hot)
      - not sampled
 
 The same run printed the figures below at the five corners with their own
@@ -329,38 +337,45 @@ bias. They are not rows of the specification.
      - bandwidth (kHz)
      - fitted C2 (% of drawn)
    * - tt
-     - 0.668
-     - 1.078
-     - 56.4
-     - 24.7
-     - 100.2 and 100.8
+     - 0.660
+     - 1.075
+     - 56.1
+     - 25.9
+     - 99.9 and 100.3
    * - ss_cold
-     - 0.723
-     - 1.178
-     - 58.8
-     - 23.8
-     - 100.1 and 100.6
+     - 0.719
+     - 1.184
+     - 59.1
+     - 25.0
+     - 99.9 and 100.1
    * - ff_hot
-     - 0.554
-     - 0.929
-     - 53.2
-     - 24.9
-     - 100.2 and 101.2
+     - 0.541
+     - 0.915
+     - 51.9
+     - 25.8
+     - 99.9 and 100.6
    * - sf_cold
-     - 0.753
-     - 1.209
-     - 58.5
-     - 24.3
-     - 100.2 and 100.8
+     - 0.747
+     - 1.211
+     - 59.0
+     - 25.5
+     - 99.9 and 100.2
    * - fs_hot
-     - 0.525
-     - 0.900
-     - 53.2
-     - 24.4
-     - 100.2 and 100.9
+     - 0.513
+     - 0.888
+     - 52.0
+     - 25.3
+     - 99.9 and 100.4
 
-The antenna ratio of ``fg`` from ``make antenna`` on the same layout is 31.4
+The antenna ratio of ``fg`` from ``make antenna`` on the same layout is 61.1
 against the kit's limit of 400, on metal4.
+
+Against the hand-sized cell that the sizing tool replaced (sign-off at commit
+``1aa497e``), the sized cell is larger (3767.8 against 3527.6 um2) and draws
+more current (1.48 against 1.42 uA at ff_hot), because Pb now carries P0's
+whole current and the shunt is wider for the rail's rejection. PSRR at
+10 kHz rose from 55.7 to 67.6 dB, and the narrowest swings fell from 163.0 and
+167.3 mV to 149.3 and 157.9 mV.
 
 6. Not covered
 ==============

@@ -475,3 +475,61 @@ taken from the narrowest corner instead.
      - 53.3
      - 165.3
      - 280.2
+
+7. Sizing tool
+==============
+
+``talus-gate size`` now writes ``designs/sky130/autozero_amp.toml`` from
+``specs/autozero_amp.toml``. It sizes a first cut from gm/Id tables that it
+makes with ngspice DC sweeps of the kit's devices, then runs the schematic ac
+bench at the five locked corners and at both ends of the bias range (eleven
+runs an iteration) until every row holds with its margin. The parts of the
+findings that fell to the sizing tool, and the tests and runs that cover them,
+are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 36 34
+
+   * - Finding or rule
+     - What the tool does
+     - Test or run
+   * - Vsd0 from the narrowest corner (second round, finding 9)
+     - Each iteration moves Vsd0 by half the difference between the
+       narrowest downward and the narrowest upward swing over all eleven
+       runs, which puts the narrowest corner in the middle.
+     - ``tests/test_sizing.py::test_centring_in_both_orders``. The sizing
+       report gives 149.8 mV upward (ff_hot, Ibias 20 % high) and 156.2 mV
+       downward (fs_hot, Ibias 20 % low) on the schematic, and the sign-off
+       run of commit ``ef30cc4`` 149.3 and 157.9 mV on the extracted layout.
+   * - Swing rows in the loop (finding 9)
+     - The project's rows of ``signoff/autozero_sky130.toml`` are read into
+       the loop, so swing_up_mv and swing_down_mv are held at 100 mV plus
+       20 mV at both bias ends at every corner.
+     - ``tests/test_sizing.py::test_each_loop_row_at_its_margin`` (every row
+       just inside and just past its margin).
+   * - Cascode gate with temperature (finding 9)
+     - Nw is the shortest tabulated length that leaves M2 its drain-source
+       voltage at every corner, which keeps ``ncg`` as low as that allows at
+       hot (0.744 V cold, 0.677 V hot by the tables). A single diode cannot
+       hold ``ncg`` flat, because its gate voltage falls with temperature.
+     - The loop row ``vds_m2_v`` (least 0.151 V at sf_cold in the sizing
+       report). Not held flat, and not a row.
+   * - Mirrors by unit count (finding 14)
+     - Every ratio is one unit to one, as in section 4, item 10.
+     - ``tests/test_sizing.py::test_supply_current_from_unit_counts``.
+   * - Bias compliance (second review, case 2)
+     - The first cut takes the narrowest pFET unit that leaves 0.3 V at the
+       ``ibias`` pin by the tables, and the loop holds the row at 0.2 V plus
+       0.05 V.
+     - 0.331 V at sf_cold with Ibias 20 % high, both in the sizing report and
+       in the sign-off run.
+   * - Bad specifications
+     - A garbled file, a missing row, a limit of the wrong type, the made-up
+       kit nokit, a gain of 60 dB and a supply current of 0.1 uA each end with
+       exit status 2 and one line, and nothing under ``designs/`` changes.
+     - ``tests/test_size_command.py`` and ``tests/test_spec.py``.
+   * - Deterministic sizing
+     - The same specification gives a byte-identical design file and report.
+     - The sign-off check ``rebuilt`` compares the committed design file and
+       report with the ones that ``make build`` has just sized.

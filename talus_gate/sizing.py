@@ -669,7 +669,7 @@ def table_requests(corners):
 def size(root, spec, kit, jobs=None, log=None, work=None):
     root = Path(root)
     log = log or (lambda line: print(line, file=sys.stderr))
-    jobs = jobs or os.cpu_count() or 1
+    jobs = jobs or len(os.sched_getaffinity(0)) or 1
     started = time.monotonic()
     work = Path(work) if work else root / "build" / "sizing" / kit.name
 

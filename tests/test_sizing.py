@@ -166,3 +166,39 @@ def test_current_below_the_bias_is_unreachable(root):
 def test_missing_gm_id_table_fails():
     with pytest.raises(sizing.SizingError, match="no gm/Id table"):
         sizing.Tables({}).get("pfet", 8, 3, "tt", 27, 0.4)
+
+
+# ---------------------------------------------------------------------------
+# Every row of the loop, just inside and just past its margin
+# ---------------------------------------------------------------------------
+
+def loop_rows(root):
+    from talus_gate import kits, limits
+    kit = kits.get_kit("sky130")
+    wanted = specification.load(root / "specs" / "autozero_amp.toml")
+    return sizing.loop_rows(wanted, limits.locked_rows(root, kit), limits.project_rows(root, kit))
+
+
+def edge_values(row, inside):
+    step = 1e-3 * max(1.0, abs(row.margin))
+    values = []
+    if row.min is not None:
+        values.append(row.min + row.margin + (step if inside else -step))
+    if row.max is not None:
+        values.append(row.max - row.margin + (-step if inside else step))
+    return values
+
+
+@pytest.mark.parametrize("inside", [True, False], ids=["inside", "past"])
+def test_each_loop_row_at_its_margin(root, inside):
+    rows = loop_rows(root)
+    assert {"gain_db", "corner_hz", "psrr_10k_db", "supply_current_ua", "area_um2", "hold_pct", "swing_up_mv",
+            "swing_down_mv", "ibias_compliance_v", "fg_low_recovery_fa", "vds_m2_v"} <= {r.name for r in rows}
+    for row in rows:
+        for value in edge_values(row, inside):
+            runs = [sizing.Run("ss_cold bias 1.2", "ss_cold", "ss", 1.62, -40, 1.2)]
+            if row.figure == "area_um2":
+                verdict = sizing.judge_cell(row, value)
+            else:
+                verdict = sizing.judge(row, runs, {runs[0].name: {row.figure: value}}, coldest_temp=-40)
+            assert verdict.holds is inside, (row.name, value)

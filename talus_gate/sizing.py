@@ -56,7 +56,6 @@ C1_SEARCH = 6                              # units either side of the present co
 # Margin that the loop holds on each row, in the row's own unit
 MARGINS = {
     "gain_db":             0.15,
-    "corner_hz":           0.3,
     "psrr_10k_db":         10.0,
     "supply_current_ua":   0.2,
     "area_um2":            1000.0,
@@ -71,6 +70,11 @@ MARGINS = {
     "bandwidth_hz":        2000.0,
     "vds_m2_v":            0.01,
     "vsd_ps_v":            0.02,
+}
+
+# Margins as a share of the limit, for rows whose limit spans decades
+SHARE_MARGINS = {
+    "corner_hz": 0.3,
 }
 
 SPEC_FIGURES = {
@@ -143,7 +147,11 @@ def plan_runs(corners, bias_range):
     return runs
 
 
-def _margin(name):
+def _margin(name, limit=None):
+    if name in SHARE_MARGINS:
+        if limit is None:
+            raise SizingError(f"row '{name}' needs a limit for its margin")
+        return SHARE_MARGINS[name] * abs(limit)
     if name not in MARGINS:
         raise SizingError(f"row '{name}' has no margin in the sizing loop")
     return MARGINS[name]
@@ -157,8 +165,9 @@ def loop_rows(spec, locked, project):
             continue
         if row.name not in SPEC_FIGURES:
             raise SizingError(f"{spec.path}: no figure for specification row '{row.name}'")
+        limit = row.max if row.max is not None else row.min
         rows.append(Row(row.name, SPEC_FIGURES[row.name], row.min, row.max, row.unit,
-                        _margin(row.name), "specification"))
+                        _margin(row.name, limit), "specification"))
     for entry in locked:
         if entry.get("name") == "hold_pct":
             rows.append(Row("hold_pct", "hold_pct", entry.get("min"), entry.get("max"), entry.get("unit", ""),

@@ -202,3 +202,14 @@ def test_each_loop_row_at_its_margin(root, inside):
             else:
                 verdict = sizing.judge(row, runs, {runs[0].name: {row.figure: value}}, coldest_temp=-40)
             assert verdict.holds is inside, (row.name, value)
+
+
+def test_corner_margin_follows_its_limit(root):
+    # 30 % of the limit: 0.7 Hz under a 1 Hz row, 0.07 Hz under a 0.1 Hz row
+    wanted = specification.load(root / "specs" / "autozero_amp.toml")
+    corner = next(row for row in sizing.loop_rows(wanted, [], []) if row.name == "corner_hz")
+    assert corner.max - corner.margin == pytest.approx(0.7)
+    text = (root / "specs" / "autozero_amp.toml").read_text().replace("max     = 1.0", "max     = 0.1")
+    tenth = specification.parse(text, "tenth.toml")
+    corner = next(row for row in sizing.loop_rows(tenth, [], []) if row.name == "corner_hz")
+    assert corner.max - corner.margin == pytest.approx(0.07)

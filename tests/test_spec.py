@@ -120,6 +120,9 @@ CHANGES = {
     "spec_nokit": (["sky130 = 1.8", "sg13g2 = 1.2"], ["nokit = 1.5"]),
     "spec_gain_60db": (["min     = 19.5", "max     = 20.5"], ["min     = 59.5", "max     = 60.5"]),
     "spec_current_0u1": (["max     = 2.0"], ["max     = 0.1"]),
+    "spec_gain_14db": (["min     = 19.5", "max     = 20.5"], ["min     = 13.5", "max     = 14.5"]),
+    "spec_gain_26db": (["min     = 19.5", "max     = 20.5"], ["min     = 25.5", "max     = 26.5"]),
+    "spec_corner_0hz1": (["max     = 1.0"], ["max     = 0.1"]),
 }
 
 

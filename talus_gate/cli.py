@@ -119,7 +119,8 @@ def run_size(kit_name, spec_file=None, out_file=None, jobs=None):
         wanted.vdd(kit.name)
         out = Path(out_file) if out_file else design_path(ROOT, kit.name)
         report = out.with_name(out.stem + ".sizing.md")
-        result = sizing.size(ROOT, wanted, kit, jobs=jobs)
+        work = ROOT / "build" / "sizing" / kit.name / out.stem
+        result = sizing.size(ROOT, wanted, kit, jobs=jobs, work=work)
     except (kits.KitError, specification.SpecError, limits.LimitsError, sizing.Unreachable) as error:
         print(f"talus-gate: {error}", file=sys.stderr)
         return 2
@@ -127,7 +128,7 @@ def run_size(kit_name, spec_file=None, out_file=None, jobs=None):
         print(f"talus-gate: sizing failed: {error}", file=sys.stderr)
         return 1
 
-    text = sizing.design_text(result, _shown(spec_path), report.name)
+    text = sizing.design_text(result, _shown(spec_path), report.name, out.name)
     design.check(tomllib.loads(text), str(out))
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text)

@@ -10,7 +10,7 @@ Each step of the first cut and the loop is listed below with its reason.
 |------|--------|--------|
 | Mirrors | P0, Pn, Pb one unit each, Ps 3, N0 and M2 one unit each | the floor plan draws one P0, Pn, Pb, N0 and M2, so every ratio is 1 and M1 carries Ibias; the shunt carries 2 times M1's current; supply 1.44 uA at Ibias +20 % by count |
 | M1 | 4/2 | shortest length with gm/gds of 52.5 dB at 125 C (at least 48 dB); width keeps gm/Id at 95% of its value at 10 nA/um at Ibias +20 % |
-| pFET mirror unit | 4/8 | shortest length with 50 dB of intrinsic gain at hot for the rail's output resistance; narrowest width that leaves 0.361 V at the ibias pin at the cold corners and 1.62 V |
+| pFET mirror unit | 2/8 | shortest length with 50 dB of intrinsic gain at hot for the rail's output resistance; narrowest width that leaves 0.328 V at the ibias pin at the cold corners and 1.62 V |
 | nFET mirror unit (N0, M2) | 4.5/8 | gm/Id at 85% of its value at 10 nA/um at Ibias +20 %, so that M2 saturates within about 4 UT |
 | M2c | 10/1 | shortest length with 30 dB of intrinsic gain at hot; width keeps gm/Id at 95% of its value at 10 nA/um (6.5 um), widened by steps of 1.5 until a tabulated Nw gives M2 its drain-source voltage |
 | Nw | 1/16 | shortest length that leaves M2 at least 0.18 V by the tables (source on the bulk, so 0.05 V is added for M2c's body effect) at every corner and both bias ends (worst 0.186 V), which keeps the cascode gate lowest at hot (ncg 0.744 V cold, 0.677 V hot) |
@@ -34,17 +34,17 @@ The schematic figures of the last iteration are listed below, one run a line.
 
 | Run | gain (dB) | corner (Hz) | bandwidth (kHz) | PSRR 10 kHz (dB) | current (uA) | open loop (dB) | up (mV) | down (mV) | M2 (V) | Ps (V) | ibias (V) | vloc (V) |
 |-----|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 14.28 | 0.333 | 48 | 72.4 | 1.21 | 56.2 | 253.6 | 490 | 0.194 | 0.725 | 0.688 | 1.08 |
-| tt bias 0.8 | 14.29 | 0.334 | 39.4 | 70.3 | 0.971 | 57.4 | 310.3 | 429.7 | 0.185 | 0.738 | 0.703 | 1.06 |
-| tt bias 1.2 | 14.26 | 0.332 | 56.3 | 74.6 | 1.45 | 54.8 | 206.9 | 539.5 | 0.202 | 0.713 | 0.674 | 1.09 |
-| ss_cold | 14.31 | 0.334 | 46.8 | 79.5 | 0.935 | 59.1 | 326.5 | 574.3 | 0.159 | 0.436 | 0.415 | 1.18 |
-| ss_cold bias 1.2 | 14.28 | 0.332 | 66.5 | 71.6 | 1.4 | 56.8 | 223.7 | 678.6 | 0.174 | 0.416 | 0.39 | 1.2 |
-| ff_hot | 14.22 | 0.331 | 47.3 | 73.4 | 1.49 | 52.1 | 183.5 | 334.4 | 0.246 | 1.06 | 1.01 | 0.916 |
-| ff_hot bias 0.8 | 14.27 | 0.334 | 33.1 | 71 | 0.998 | 54.9 | 287.8 | 218.8 | 0.228 | 1.1 | 1.04 | 0.885 |
-| sf_cold | 14.31 | 0.333 | 47 | 77.1 | 0.937 | 59 | 326.4 | 604.3 | 0.151 | 0.409 | 0.387 | 1.21 |
-| sf_cold bias 1.2 | 14.28 | 0.331 | 66.7 | 67.2 | 1.4 | 56.8 | 223.6 | 707.9 | 0.166 | 0.388 | 0.363 | 1.23 |
-| fs_hot | 14.22 | 0.332 | 47.1 | 72.7 | 1.48 | 52.1 | 183.6 | 305.4 | 0.256 | 1.09 | 1.03 | 0.888 |
-| fs_hot bias 0.8 | 14.26 | 0.334 | 33 | 70.6 | 0.996 | 54.8 | 287.8 | 188.6 | 0.236 | 1.12 | 1.07 | 0.857 |
+| tt | 14.28 | 0.333 | 47.9 | 72.3 | 1.21 | 56.2 | 253.7 | 489.9 | 0.193 | 0.725 | 0.656 | 1.08 |
+| tt bias 0.8 | 14.29 | 0.334 | 39.3 | 70.2 | 0.968 | 57.4 | 310.3 | 429.6 | 0.185 | 0.739 | 0.675 | 1.06 |
+| tt bias 1.2 | 14.26 | 0.332 | 56.2 | 74.7 | 1.44 | 54.8 | 207 | 539.3 | 0.202 | 0.713 | 0.639 | 1.09 |
+| ss_cold | 14.31 | 0.334 | 46.6 | 79.6 | 0.932 | 59.1 | 326.6 | 574.2 | 0.159 | 0.436 | 0.39 | 1.18 |
+| ss_cold bias 1.2 | 14.28 | 0.332 | 66.3 | 67.6 | 1.4 | 56.8 | 223.8 | 678.4 | 0.174 | 0.416 | 0.359 | 1.2 |
+| ff_hot | 14.22 | 0.331 | 47.2 | 73.2 | 1.48 | 52.1 | 183.5 | 334.3 | 0.246 | 1.06 | 0.966 | 0.916 |
+| ff_hot bias 0.8 | 14.27 | 0.334 | 33.1 | 70.8 | 0.996 | 54.9 | 287.8 | 218.8 | 0.228 | 1.1 | 1.01 | 0.885 |
+| sf_cold | 14.31 | 0.333 | 46.8 | 73.8 | 0.933 | 59 | 326.4 | 604.3 | 0.151 | 0.409 | 0.361 | 1.21 |
+| sf_cold bias 1.2 | 14.28 | 0.331 | 66.5 | 63.6 | 1.4 | 56.8 | 223.6 | 707.8 | 0.166 | 0.388 | 0.331 | 1.23 |
+| fs_hot | 14.22 | 0.332 | 47 | 72.5 | 1.48 | 52.1 | 183.7 | 305.2 | 0.256 | 1.09 | 0.995 | 0.888 |
+| fs_hot bias 0.8 | 14.26 | 0.334 | 32.9 | 70.4 | 0.994 | 54.8 | 287.8 | 188.5 | 0.236 | 1.12 | 1.04 | 0.857 |
 
 ## 3. Margins
 
@@ -54,20 +54,20 @@ Each row is listed below with its limit, the margin that the loop holds, and the
 |-----|--------|-------|--------|-------|----|-------|
 | gain_db | specification | 13.5 to 14.5 dB | 0.15 | 14.31 | ss_cold | 0.0429 |
 | corner_hz | specification | at most 1 Hz | 0.3 | 0.3339 | fs_hot bias 0.8 | 0.366 |
-| psrr_10k_db | specification | at least 30 dB | 10 | 67.24 | sf_cold bias 1.2 | 27.2 |
-| supply_current_ua | specification | at most 2 uA | 0.2 | 1.486 | ff_hot | 0.314 |
-| area_um2 | specification | at most 10000 um2 | 1000 | 3332 | layout | 5.67e+03 |
-| hold_pct | locked limits | at most 1 % | 0.5 | 0.0007711 | fs_hot | 0.499 |
-| vsd_shift_mv_corners | project | at most 60 mV | 20 | 0.9911 | sf_cold | 39 |
-| vsd_shift_mv | project | at most 60 mV | 20 | 0.9911 | sf_cold | 39 |
+| psrr_10k_db | specification | at least 30 dB | 10 | 63.59 | sf_cold bias 1.2 | 23.6 |
+| supply_current_ua | specification | at most 2 uA | 0.2 | 1.482 | ff_hot | 0.318 |
+| area_um2 | specification | at most 10000 um2 | 1000 | 3180 | layout | 5.82e+03 |
+| hold_pct | locked limits | at most 1 % | 0.5 | 0.0002365 | sf_cold | 0.5 |
+| vsd_shift_mv_corners | project | at most 60 mV | 20 | 0.9977 | sf_cold | 39 |
+| vsd_shift_mv | project | at most 60 mV | 20 | 0.9977 | sf_cold | 39 |
 | swing_up_mv | project | at least 100 mV | 20 | 183.5 | ff_hot | 63.5 |
-| swing_down_mv | project | at least 100 mV | 20 | 188.6 | fs_hot bias 0.8 | 68.6 |
-| ibias_compliance_v | project | at least 0.2 V | 0.05 | 0.3629 | sf_cold bias 1.2 | 0.113 |
+| swing_down_mv | project | at least 100 mV | 20 | 188.5 | fs_hot bias 0.8 | 68.5 |
+| ibias_compliance_v | project | at least 0.2 V | 0.05 | 0.3311 | sf_cold bias 1.2 | 0.0811 |
 | fg_low_recovery_fa | project | at least 0 fA | 5 | 25.69 | sf_cold bias 1.2 | 20.7 |
-| open_loop_db | plan budget | at least 45 dB | 3 | 52.12 | ff_hot | 4.12 |
-| bandwidth_hz | plan budget | at least 10000 Hz | 2000 | 3.296e+04 | fs_hot bias 0.8 | 2.1e+04 |
-| vds_m2_v | plan budget | at least 0.1 V | 0.01 | 0.1506 | sf_cold | 0.0406 |
-| vsd_ps_v | plan budget | at least 0.15 V | 0.02 | 0.3883 | sf_cold bias 1.2 | 0.218 |
+| open_loop_db | plan budget | at least 45 dB | 3 | 52.13 | ff_hot | 4.13 |
+| bandwidth_hz | plan budget | at least 10000 Hz | 2000 | 3.29e+04 | fs_hot bias 0.8 | 2.09e+04 |
+| vds_m2_v | plan budget | at least 0.1 V | 0.01 | 0.1505 | sf_cold | 0.0405 |
+| vsd_ps_v | plan budget | at least 0.15 V | 0.02 | 0.3885 | sf_cold bias 1.2 | 0.218 |
 
 ## 4. Against the hand-sized cell
 
@@ -75,5 +75,5 @@ The hand-sized cell is the one signed off before the sizing tool (sign-off at 1a
 
 | Figure | Hand-sized | Sized |
 |--------|-----------|-------|
-| area (um2) | 3527.6 | 3331.6 |
-| largest supply current (uA) | 1.42 | 1.49 (ff_hot) |
+| area (um2) | 3527.6 | 3179.5 |
+| largest supply current (uA) | 1.42 | 1.48 (ff_hot) |

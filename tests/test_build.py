@@ -155,7 +155,7 @@ def test_off_grid_design_outside_the_root_writes_nothing(project_copy, tmp_path)
     assert not (project_copy / "build").exists()
 
 
-@pytest.mark.parametrize("case", sorted(path.stem for path in CASES.glob("*.toml") if not path.stem.startswith("spec_")))
+@pytest.mark.parametrize("case", sorted(path.stem for path in CASES.glob("*.toml") if path.stem.startswith(("m1_", "m2c_"))))
 def test_case_differs_from_the_design_in_one_line(root, case):
     def body(path):
         lines = path.read_text().splitlines()

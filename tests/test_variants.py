@@ -6,6 +6,7 @@ import math
 import subprocess
 import sys
 from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
 
 import pytest
 
@@ -179,3 +180,18 @@ def test_gain_26db_sizes(size_runs):
 def test_corner_0hz1_sizes(size_runs):
     result = size_runs("corner_0hz1")
     assert result.returncode == 0, result.stderr[-2000:]
+
+
+# ---------------------------------------------------------------------------
+# Sized variants come from the present tool
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name", SIZED)
+def test_sized_variant_is_what_the_tool_makes(size_runs, name):
+    result = size_runs(name)
+    assert isinstance(result, subprocess.CompletedProcess), f"size run for {name} passed {SIZE_GUARD} s"
+    assert result.returncode == 0, result.stderr[-2000:]
+    out = Path(result.args[result.args.index("--out") + 1])
+    for suffix in (".toml", ".sizing.md"):
+        built = out.with_name(f"sized_{name}{suffix}")
+        assert built.read_bytes() == (CASES / f"sized_{name}{suffix}").read_bytes(), suffix

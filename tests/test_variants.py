@@ -170,13 +170,13 @@ def test_size_run_ends_with_the_tools_own_message(size_runs, name):
     assert result.returncode == 0 or (result.returncode in (1, 2) and lines[-1].startswith("talus-gate: "))
 
 
-@pytest.mark.miss("sizing:variant_gain_26db")
+@pytest.mark.miss("sizing:specification:variant_gain_26db")
 def test_gain_26db_sizes(size_runs):
     result = size_runs("gain_26db")
     assert result.returncode == 0, result.stderr[-2000:]
 
 
-@pytest.mark.miss("sizing:variant_corner_0hz1")
+@pytest.mark.miss("sizing:specification:variant_corner_0hz1")
 def test_corner_0hz1_sizes(size_runs):
     result = size_runs("corner_0hz1")
     assert result.returncode == 0, result.stderr[-2000:]

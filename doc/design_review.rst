@@ -292,7 +292,7 @@ pending row.
 5. CI time
 ==========
 
-The whole of ``.ci/run`` was run on a fresh clone of commit ``2adad6a``,
+The whole of ``.ci/run`` was run on a fresh clone of commit ``daf19d6``,
 pinned to two cores with ``taskset -c 0,1``, with an empty home folder and a
 copy of the locked files beside the clone. The times it printed are listed
 below.
@@ -302,21 +302,23 @@ below.
 
    * - Step
      - Time
-   * - pytest (194 tests)
-     - 75 s
+   * - pytest (306 tests and 2 listed misses, three of which run the sizing
+       tool on the variants)
+     - 378 s
+   * - sizing of the cell by ``make build``
+     - 140 s
    * - sign-off spec check (45 runs of the ac bench on the extracted layout)
-     - 537 s
+     - 661 s
    * - sign-off faults check (four faults: the doubled C2 on 30 samples,
        the two Vsd0 faults on 10 runs each, the small M1 by the antenna
        check)
-     - 776 s
-   * - ``make test`` in all
-     - 1400 s
+     - 750 s
+   * - ``.ci/run`` in all
+     - 1941 s
 
-The limit is 50 minutes on two cores. Each run of the ac bench now carries a
-201-point sweep of the held ``fg`` for the swing, which costs about 10 s under
-the HSPICE mode that sign-off sets. The supply bench, which the first review
-expected to dominate, is not built yet, so this time leaves it out.
+The limit is 50 minutes on two cores. The fault copies keep the sized design
+of ``build/``, so they do not size again. The supply bench, which the first
+review expected to dominate, is not built yet, so this time leaves it out.
 
 6. Output swing before and after the source-drain form
 ======================================================

@@ -17,7 +17,7 @@ The two commands are listed below. Both run from the repository root, on a fresh
 
 The first `make` creates `.venv` and installs the project into it with its test extra (`pip install -e '.[test]'`), which needs the Python package index. The environment is made again only when `pyproject.toml` changes, and a failed install is retried by the next `make`.
 
-On a fresh clone with an empty `HOME`, `.ci/run` took 565 s on 8 cores (commit 61d3056), of which the tests took 65 s, the spec check of sign-off 179 s and its faults check 311 s. Pinned to 2 cores with `taskset -c 0,1` (commit 2adad6a) it took 1400 s, of which the tests took 75 s, the spec check 537 s and the faults check 776 s.
+On a fresh clone of commit daf19d6 with an empty `HOME`, `.ci/run` took 1941 s pinned to 2 cores with `taskset -c 0,1`, of which the tests took 378 s, the sizing 140 s, the spec check of sign-off 661 s and its faults check 750 s. The same commit on the other 6 cores, run at the same time, took 1461 s. The tests take several minutes because three of them run the sizing tool on the specification variants in `tests/cases/`.
 
 Sign-off prints nothing for several minutes while it simulates, so a quiet terminal is normal. Its figures land in `build/signoff/autozero_sky130/report.json`, and the table of spec rows with their worst values and corners is written to `build/signoff/autozero_sky130/spec/table.md`.
 

@@ -10,6 +10,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import ngspice
+from .model import thermal_voltage
 
 TYPES     = ("pfet", "nfet")
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
@@ -27,8 +28,6 @@ KEYS      = ("kit", "model", "section", "type", "device", "w", "l",
 # junction leakage of the models sets the floor instead.
 GMIN      = 1e-15    # S
 
-BOLTZMANN = 1.380649e-23
-CHARGE    = 1.602176634e-19
 
 # Operating-point vectors of the device inside the kit's subcircuit
 VECTORS = {
@@ -81,10 +80,6 @@ class Point:
 
 def number(value):
     return format(float(value), ".9g")
-
-
-def thermal_voltage(temp):
-    return BOLTZMANN * (temp + 273.15) / CHARGE
 
 
 # ---------------------------------------------------------------------------

@@ -14,14 +14,18 @@ def limits_file(root, kit):
     return Path(root) / "signoff" / f"autozero_{kit.name}.limits.toml"
 
 
+def _read(path):
+    if not path.is_file():
+        raise LimitsError(f"{path} does not exist")
+    try:
+        return tomllib.loads(path.read_text())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise LimitsError(f"{path} cannot be read: {error}") from error
+
+
 def row(root, kit, name):
     path = limits_file(root, kit)
-    if not path.is_file():
-        raise LimitsError(f"limits file {path} does not exist")
-    try:
-        table = tomllib.loads(path.read_text())
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise LimitsError(f"limits file {path} cannot be read: {error}") from error
+    table = _read(path)
     found = [spec for spec in table.get("spec", []) if spec.get("name") == name]
     if len(found) != 1:
         raise LimitsError(f"{path}: {len(found)} rows named '{name}', not one")
@@ -38,15 +42,6 @@ def gain_window(root, kit):
     if not low < high:
         raise LimitsError(f"{limits_file(root, kit)}: gain_db min {low} is not below max {high}")
     return float(low), float(high)
-
-
-def _read(path):
-    if not path.is_file():
-        raise LimitsError(f"{path} does not exist")
-    try:
-        return tomllib.loads(path.read_text())
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise LimitsError(f"{path} cannot be read: {error}") from error
 
 
 def _value(path, where, table, key):

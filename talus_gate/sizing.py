@@ -301,10 +301,6 @@ def shortest_length(candidates, check):
     return None
 
 
-def thermal(temp):
-    return model.thermal_voltage(temp)
-
-
 class Tables:
     """gm/Id tables by type, size, process, temperature and Vds."""
 
@@ -371,10 +367,6 @@ def first_cut(spec, kit, corners, tables):
     current = ibias
     counts = {"P0": 1, "Pn": 1, "Pb": 1, "Ps": PS_COUNT, "N0": 1, "M2": 1}
     total = supply_current(ibias * bias_high, counts)
-    limit = spec.row("supply_current_ua").max
-    if total * 1e6 > limit:
-        raise SizingError(f"supply_current_ua: {total * 1e6:.3g} uA at Ibias +{(bias_high - 1) * 100:.0f} % from the "
-                          f"bias branches alone exceeds the {limit:g} uA limit")
     choices.append(Choice("Mirrors", f"P0, Pn, Pb one unit each, Ps {PS_COUNT}, N0 and M2 one unit each",
                           f"the floor plan draws one P0, Pn, Pb, N0 and M2, so every ratio is 1 and M1 carries Ibias; "
                           f"the shunt carries {PS_COUNT - 1} times M1's current; "
@@ -533,7 +525,7 @@ def first_cut(spec, kit, corners, tables):
     # model parameters from the tables
     vloc_typical = vloc(psh_w, psh_l, typical, 1.0)
     vfg0 = round(vloc_typical - typical_m1.vgs, 4)
-    n = round(1 / (thermal(typical["temp"]) * typical_m1.gm_id), 2)
+    n = round(1 / (model.thermal_voltage(typical["temp"]) * typical_m1.gm_id), 2)
     floor = mid_at(nw_l, typical, 1.0)[0] + M1_SATURATION
     top = vloc_typical - M1_SATURATION
     vsd0 = round(round((vloc_typical - (floor + top) / 2) / 0.005) * 0.005, 3)

@@ -7,14 +7,29 @@ from pathlib import Path
 from . import limits, model
 from .render import render
 
+# Pin orders of the kits' cells. The SG13G2 flip-flop has a reset, held high.
 LOGIC = {
     "sky130": {
-        "stages": 16,
-        "flop": "dfxbp_1",
-        "buffers": ["buf_2", "buf_4", "buf_16"],
-        "load": "200f",
-        "decap": "decap_12",
-        "decaps": 8,
+        "stages":      16,
+        "flop":        "dfxbp_1",
+        "flop_pins":   "{clock} {d} {vgnd} {vgnd} {vpwr} {vpwr} {q} {qn}",
+        "buffers":     ["buf_2", "buf_4", "buf_16"],
+        "buffer_pins": "{a} {vgnd} {vgnd} {vpwr} {vpwr} {x}",
+        "load":        "200f",
+        "decap":       "decap_12",
+        "decap_pins":  "{vgnd} {vgnd} {vpwr} {vpwr}",
+        "decaps":      8,
+    },
+    "sg13g2": {
+        "stages":      16,
+        "flop":        "dfrbp_1",
+        "flop_pins":   "{q} {qn} {clock} {d} {vpwr} {vpwr} {vgnd}",
+        "buffers":     ["buf_2", "buf_4", "buf_16"],
+        "buffer_pins": "{x} {a} {vpwr} {vgnd}",
+        "load":        "200f",
+        "decap":       "decap_8",
+        "decap_pins":  "{vpwr} {vgnd}",
+        "decaps":      12,
     },
 }
 
@@ -95,4 +110,4 @@ def simulate_ac(root, sized, kit, folder, corner="tt", temp=27.0, vdd=None, bias
         netlist.write_text(cell_netlist(root, sized, kit, "designs"))
     head = ngspice.header(kit, netlist, deck, corner=corner, temp=temp, vdd=vdd,
                           params={"bias_scale": bias_scale})
-    return ngspice.run(ngspice.assemble(deck, head), folder)
+    return ngspice.run(ngspice.assemble(deck, head), folder, init=ngspice.init_lines(kit))

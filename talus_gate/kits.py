@@ -20,7 +20,9 @@ class Kit:
     pfet: str
     nfet: str
     mim: str
-    model_lib: str
+    model_libs: tuple           # (library, section) pairs; {process} is the corner's
+    osdi: str                   # folder of compiled models that ngspice loads first, or ""
+    unit: str                   # suffix of W and L in a netlist
     stdcell_spice: str
     stdcell_prefix: str
     mim_area_cap: float         # F/um2, typical
@@ -30,6 +32,9 @@ class Kit:
 
     def path(self, relative):
         return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / self.pdk / relative
+
+    def osdi_files(self):
+        return sorted(self.path(self.osdi).glob("*.osdi")) if self.osdi else []
 
 
 KITS = {
@@ -41,13 +46,37 @@ KITS = {
         pfet="sky130_fd_pr__pfet_01v8",
         nfet="sky130_fd_pr__nfet_01v8",
         mim="sky130_fd_pr__cap_mim_m3_1",
-        model_lib="libs.tech/combined/sky130.lib.spice",
+        model_libs=(("libs.tech/combined/sky130.lib.spice", "{process}"),),
+        osdi="",
+        unit="",
         stdcell_spice="libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice",
         stdcell_prefix="sky130_fd_sc_hd__",
         mim_area_cap=2.00e-15,
         mim_perimeter_cap=0.19e-15,
         mim_min_side=2.0,
         gate_cap=3.9 * 8.854e-18 / 4.23e-3,
+    ),
+    "sg13g2": Kit(
+        name="sg13g2",
+        pdk="ihp-sg13g2",
+        vdd=1.2,
+        grid=0.005,
+        pfet="sg13_hv_pmos",
+        nfet="sg13_lv_nmos",
+        mim="cap_cmim",
+        model_libs=(
+            ("libs.tech/ngspice/models/cornerMOSlv.lib", "mos_{process}"),
+            ("libs.tech/ngspice/models/cornerMOShv.lib", "mos_{process}"),
+            ("libs.tech/ngspice/models/cornerCAP.lib", "cap_typ"),
+        ),
+        osdi="libs.tech/ngspice/osdi",
+        unit="u",
+        stdcell_spice="libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",
+        stdcell_prefix="sg13g2_",
+        mim_area_cap=1.5e-15,
+        mim_perimeter_cap=0.04e-15,
+        mim_min_side=2.0,
+        gate_cap=3.9 * 8.854e-18 / 6.945e-3,
     ),
 }
 

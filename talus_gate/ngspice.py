@@ -58,13 +58,24 @@ def used_cells(deck_text, prefix):
     return sorted(set(re.findall(rf"\b({re.escape(prefix)}\w+)", deck_text)))
 
 
+def model_lines(kit, process):
+    """The kit's device models at one process corner, section by section."""
+    return "".join(library_section(kit.path(library), section.format(process=process))
+                   for library, section in kit.model_libs)
+
+
+def init_lines(kit):
+    """Start-up lines that load the kit's compiled models."""
+    return [f"osdi {path}" for path in kit.osdi_files()]
+
+
 def header(kit, cell_netlist, deck_text, corner="tt", temp=27.0, vdd=None, params=None):
     """Models, kit cells, the cell and the corner, as sign-off would supply them."""
     values = {"vdd": kit.vdd if vdd is None else vdd, "bias_scale": 1.0}
     values.update(params or {})
     cells = library_cells(kit.path(kit.stdcell_spice).read_text(), used_cells(deck_text, kit.stdcell_prefix))
     lines = [
-        library_section(kit.path(kit.model_lib), corner).rstrip("\n"),
+        model_lines(kit, corner).rstrip("\n"),
         cells.rstrip("\n"),
         f".include {Path(cell_netlist).resolve()}",
         f".temp {temp}",
@@ -95,9 +106,17 @@ def parse_figures(text):
     return figures
 
 
-def run(deck_text, folder, timeout=600):
+def run(deck_text, folder, timeout=600, init=()):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+
+    # ngspice reads .spiceinit from its working folder before the deck, which
+    # is where compiled models must be loaded.
+    start = folder / ".spiceinit"
+    if init:
+        start.write_text("\n".join(init) + "\n")
+    else:
+        start.unlink(missing_ok=True)
     deck = folder / "deck.spice"
     deck.write_text(deck_text)
     env = dict(os.environ, OMP_NUM_THREADS="1")

@@ -110,7 +110,7 @@ def drain_current(folder, kit, device, vgs, vds):
                 f"Xdut d g s s {model} w={device.w} l={device.l}"]
     deck = "\n".join([
         "* operating point for a finite difference",
-        ngspice.library_section(kit.path(kit.model_lib), "tt"),
+        ngspice.model_lines(kit, "tt"),
         ".temp 27",
         ".option num_threads=1",
         *bias,

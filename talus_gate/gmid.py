@@ -32,6 +32,7 @@ GMIN      = 1e-15    # S
 # Operating-point vectors of the device inside the kit's subcircuit
 VECTORS = {
     "sky130": "@m.x{instance}.m{model}[{quantity}]",
+    "sg13g2": "@n.x{instance}.n{model}[{quantity}]",
 }
 
 
@@ -268,7 +269,7 @@ def deck(kit, condition, devices):
     columns = []
     for device in devices:
         name = device.instance
-        size = f"w={number(device.w)} l={number(device.l)}"
+        size = f"w={number(device.w)}{kit.unit} l={number(device.l)}{kit.unit}"
         lines.append(f"* {name}")
         if device.type == "nfet":
             lines += [

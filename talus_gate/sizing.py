@@ -17,8 +17,6 @@ from .kits import get_kit
 # Rules of the first cut
 # ---------------------------------------------------------------------------
 
-LENGTHS = (1, 2, 3, 4, 8, 12, 16)          # um, tabulated lengths
-WIDTHS = (1, 2, 4, 8, 20)                  # um, tabulated widths
 TABLE_VDS = (0.1, 0.4)                     # V, drain-source voltages of the tables
 WIDTH_STEP = 0.5                           # um, widths are rounded up to this
 CORNER_MARGIN = 3.0                        # C2 puts the corner a third of the limit
@@ -32,19 +30,60 @@ REFERENCE_DENSITY = 1e-8                   # A/um, on the weak-inversion plateau
 M1_WEAK = 0.95                             # share of gm/Id at the reference kept by M1
 M2C_WEAK = 0.95                            # kept by M2c, for the lowest floor
 M2_WEAK = 0.85                             # kept by M2, whose floor is about 4 UT
-PSH_WEAK = 0.9                             # kept by Psh, whose gm sets the rail's rejection
 M2_VDS = 0.10                              # V, M2's drain-source budget
 M2_VDS_MARGIN = 0.03
 M2C_STEPS = 6                              # widenings of M2c tried for the cascode gate
 BODY_ALLOWANCE = 0.05                      # V, M2c's body effect, absent from the tables
 PS_HEADROOM = 0.15                         # V, Ps at the cold corner
 PS_HEADROOM_MARGIN = 0.05
-COMPLIANCE_MARGIN = 0.10                   # V above the ibias row, first cut only
 M1_SATURATION = 0.10                       # V, M1 and the cascode each
-NW_WIDTH = 1.0                             # um, narrowest without the negative-pclm bins
 PS_COUNT = 3                               # the shunt carries twice M1's current
 BYPASS_SIDE = 12.0                         # um
 BENCH = {"supply_r": 0.5, "supply_l": 1e-9, "mirror_w": 2.0, "mirror_l": 4.0}
+
+
+@dataclass(frozen=True)
+class Rules:
+    lengths: tuple          # um, tabulated lengths
+    widths: tuple           # um, tabulated widths
+    nw_width: float         # um, width of the cascode gate diode
+    widest_unit: float      # um, widest pFET mirror unit and shunt
+    mirror_db_n: float      # dB, intrinsic gain of the nFET mirror unit at hot
+    compliance_margin: float  # V above the ibias row, first cut only
+    psh_weak: float         # share of gm/Id at 10 nA/um kept by Psh, whose gm sets the rail's rejection
+    m1_extra_db: float      # dB asked of M1's table above the open-loop budget and its margin
+    cascode_w: float        # um, width of the table that sets M2c's length and density
+    flat_cascode: bool      # M2c and Nw chosen for the flattest mid over the corners
+
+
+# SKY130's Nw keeps to W 1 because some narrower long bins carry a negative
+# pclm at ss and ff. The SG13G2 1.2 V nFET reaches only about 36 dB of
+# intrinsic gain at 125 C at any length, so its mirror unit is held to 30 dB;
+# M2 works under the cascode, and the rail's rejection rests on the pFETs.
+# At 1.08 V the SG13G2 first cut asks the ibias pin for no more margin than
+# the loop holds, which the widest mirror unit just gives. Its thick-oxide
+# shunt drifts by about 0.2 V from -40 to 125 C, and only a shunt out of deep
+# weak inversion leaves the rail high enough at hot for the output's range.
+# M1 then works at about 0.15 V at hot, where the table at 0.4 V overstates
+# its gain, so its length is chosen for 10 dB more. A 1.2 V nFET 20 um wide
+# leaks more than Ibias at 125 C with its gate on its source, so the cascode
+# is tabulated 4 um wide, and M2c and Nw are chosen together for the lowest
+# mid at hot: a wide M2c sits near zero Vgs at hot and leaves mid at the
+# full diode voltage of Nw.
+RULES = {
+    "sky130": Rules(lengths=(1, 2, 3, 4, 8, 12, 16), widths=(1, 2, 4, 8, 20), nw_width=1.0, widest_unit=8,
+                    mirror_db_n=50.0, compliance_margin=0.10, psh_weak=0.9,
+                    m1_extra_db=0.0, cascode_w=20, flat_cascode=False),
+    "sg13g2": Rules(lengths=(1, 2, 4, 8, 12, 20, 30), widths=(1, 2, 4, 8, 20), nw_width=0.5, widest_unit=20,
+                    mirror_db_n=30.0, compliance_margin=0.05, psh_weak=0.6,
+                    m1_extra_db=10.0, cascode_w=4, flat_cascode=True),
+}
+
+
+def rules_for(kit):
+    if kit.name not in RULES:
+        raise SizingError(f"no sizing rules for kit '{kit.name}'")
+    return RULES[kit.name]
 
 # ---------------------------------------------------------------------------
 # Verification loop
@@ -351,6 +390,8 @@ def precheck(spec):
 
 
 def first_cut(spec, kit, corners, tables):
+    rules = rules_for(kit)
+    lengths, widths, nw_width = rules.lengths, rules.widths, rules.nw_width
     choices = []
     window = spec.gain_window()
     gain = (window[0] + window[1]) / 2
@@ -373,39 +414,45 @@ def first_cut(spec, kit, corners, tables):
                           f"supply {total * 1e6:.3g} uA at Ibias +{(bias_high - 1) * 100:.0f} % by count"))
 
     # M1: length for the open-loop gain at hot, width for weak inversion
-    need = 10 ** ((OPEN_LOOP_DB + OPEN_LOOP_MARGIN_DB) / 20)
+    asked = OPEN_LOOP_DB + OPEN_LOOP_MARGIN_DB + rules.m1_extra_db
+    need = 10 ** (asked / 20)
 
     def m1_gain(length):
         return min(tables.point("pfet", 8, length, c["process"], c["temp"], 0.4, current * b, 8).gm_gds
                    for c in hot for b in (bias_low, bias_high))
 
-    m1_l = shortest_length(LENGTHS, lambda length: m1_gain(length) >= need)
+    m1_l = shortest_length(lengths, lambda length: m1_gain(length) >= need)
     if m1_l is None:
-        raise SizingError(f"open_loop_db: no tabulated M1 length reaches {OPEN_LOOP_DB + OPEN_LOOP_MARGIN_DB:g} dB at "
-                          f"{hot[0]['temp']:g} C (best {20 * math.log10(m1_gain(LENGTHS[-1])):.1f} dB)")
+        raise SizingError(f"open_loop_db: no tabulated M1 length reaches {asked:g} dB at "
+                          f"{hot[0]['temp']:g} C (best {20 * math.log10(m1_gain(lengths[-1])):.1f} dB)")
     density = weak_density(tables.get("pfet", 8, m1_l, typical["process"], typical["temp"], 0.4), M1_WEAK)
     m1_w = round_width(current * bias_high / density)
     choices.append(Choice("M1", f"{m1_w:g}/{m1_l:g}",
                           f"shortest length with gm/gds of {20 * math.log10(m1_gain(m1_l)):.1f} dB at "
-                          f"{hot[0]['temp']:g} C (at least {OPEN_LOOP_DB + OPEN_LOOP_MARGIN_DB:g} dB); width keeps "
+                          f"{hot[0]['temp']:g} C (at least {asked:g} dB); width keeps "
                           f"gm/Id at {M1_WEAK:.0%} of its value at 10 nA/um at Ibias +{(bias_high - 1) * 100:.0f} %"))
 
     # mirror units: length for output resistance, pFET width for the bias compliance
     def intrinsic(kind, w, length, amps):
-        return min(tables.point(kind, w, length, c["process"], c["temp"], 0.4, amps, w).gm_gds for c in hot)
+        """Lowest gm/gds at hot; zero where the current lies below the table, under the device's leakage."""
+        try:
+            return min(tables.point(kind, w, length, c["process"], c["temp"], 0.4, amps, w).gm_gds for c in hot)
+        except SizingError:
+            return 0.0
 
-    unit_l = shortest_length(LENGTHS, lambda length: intrinsic("pfet", 2, length, ibias * bias_high)
+    unit_l = shortest_length(lengths, lambda length: intrinsic("pfet", 2, length, ibias * bias_high)
                              >= 10 ** (MIRROR_DB / 20) and intrinsic("nfet", 2, length, ibias * bias_high)
-                             >= 10 ** (MIRROR_DB / 20))
+                             >= 10 ** (rules.mirror_db_n / 20))
     if unit_l is None:
-        raise SizingError(f"psrr_10k_db: no tabulated mirror length reaches {MIRROR_DB:g} dB of intrinsic gain at hot")
+        raise SizingError(f"psrr_10k_db: no tabulated mirror length reaches {MIRROR_DB:g} dB (pFET) and "
+                          f"{rules.mirror_db_n:g} dB (nFET) of intrinsic gain at hot")
     compliance = limits_compliance = None
     unit_w = None
-    for w in (w for w in WIDTHS if w <= 8):
+    for w in (w for w in widths if w <= rules.widest_unit):
         vsg = max(tables.point("pfet", w, unit_l, c["process"], c["temp"], 0.4, ibias * bias_high, w).vgs
                   for c in cold)
         compliance = vdd_low - vsg
-        if compliance >= 0.2 + COMPLIANCE_MARGIN:
+        if compliance >= 0.2 + rules.compliance_margin:
             unit_w = float(w)
             limits_compliance = compliance
             break
@@ -424,44 +471,77 @@ def first_cut(spec, kit, corners, tables):
                           f"saturates within about 4 UT"))
 
     # cascode
-    m2c_l = shortest_length(LENGTHS, lambda length: intrinsic("nfet", 20, length, current * bias_high)
+    m2c_l = shortest_length(lengths, lambda length: intrinsic("nfet", rules.cascode_w, length, current * bias_high)
                             >= 10 ** (CASCODE_DB / 20))
     if m2c_l is None:
         raise SizingError(f"open_loop_db: no tabulated cascode length reaches {CASCODE_DB:g} dB at hot")
-    density = weak_density(tables.get("nfet", 20, m2c_l, typical["process"], typical["temp"], 0.4), M2C_WEAK)
+    density = weak_density(tables.get("nfet", rules.cascode_w, m2c_l, typical["process"], typical["temp"], 0.4),
+                           M2C_WEAK)
     weak_w = round_width(current * bias_high / density)
 
     # cascode gate: Nw long enough for M2's drain-source budget at every
     # corner; M2c is widened when no tabulated Nw is long enough
     def mid(length, width, c, b):
-        ncg = tables.point("nfet", 1, length, c["process"], c["temp"], 0.4, ibias * b, NW_WIDTH).vgs
-        m2c = tables.point("nfet", 20, m2c_l, c["process"], c["temp"], 0.4, current * b, width).vgs
+        ncg = tables.point("nfet", 1, length, c["process"], c["temp"], 0.4, ibias * b, nw_width).vgs
+        try:
+            m2c = tables.point("nfet", rules.cascode_w, m2c_l, c["process"], c["temp"], 0.4, current * b, width).vgs
+        except SizingError:
+            # below the table's leakage at zero Vgs: taking 0 V understates mid
+            m2c = 0.0
         return ncg - m2c, ncg
 
     def worst_mid(length, width):
         return min(mid(length, width, c, b)[0] for c in corners for b in (bias_low, bias_high))
 
+    def tabulated(width):
+        try:
+            for c in corners:
+                for b in (bias_low, bias_high):
+                    tables.point("nfet", rules.cascode_w, m2c_l, c["process"], c["temp"], 0.4, current * b, width)
+        except SizingError:
+            return False
+        return True
+
+    def highest_mid(length, width):
+        return max(mid(length, width, c, b)[0] for c in corners for b in (bias_low, bias_high))
+
     need_mid = M2_VDS + M2_VDS_MARGIN + BODY_ALLOWANCE
     nw_l = None
-    for step in range(M2C_STEPS):
-        m2c_w = round_width(weak_w * 1.5 ** step)
-        nw_l = shortest_length([l for l in LENGTHS if l >= 2], lambda length: worst_mid(length, m2c_w) >= need_mid)
-        if nw_l is not None:
-            break
+    if rules.flat_cascode:
+        found = []
+        for m2c_w in sorted({round_width(weak_w * 1.5 ** step) for step in range(-M2C_STEPS, M2C_STEPS)}):
+            for length in (l for l in lengths if l >= 2):
+                if not tabulated(m2c_w):
+                    continue
+                if worst_mid(length, m2c_w) >= need_mid:
+                    found.append((round(highest_mid(length, m2c_w), 3), m2c_w * m2c_l + nw_width * length,
+                                  m2c_w, length))
+        if found:
+            _, _, m2c_w, nw_l = min(found)
+        best = f"{max((worst_mid(l, weak_w) for l in lengths if l >= 2)):.3f} V"
+        widened = (f"then M2c's width and Nw's length are chosen together for the lowest highest mid "
+                   f"({highest_mid(nw_l, m2c_w):.3f} V) that leaves M2 its drain-source voltage at every corner"
+                   if nw_l else "")
+    else:
+        for step in range(M2C_STEPS):
+            m2c_w = round_width(weak_w * 1.5 ** step)
+            nw_l = shortest_length([l for l in lengths if l >= 2], lambda length: worst_mid(length, m2c_w) >= need_mid)
+            if nw_l is not None:
+                break
+        best = f"{worst_mid(lengths[-1], m2c_w):.3f} V with M2c up to {m2c_w:g} um"
+        widened = "widened by steps of 1.5 until a tabulated Nw gives M2 its drain-source voltage"
     if nw_l is None:
-        raise SizingError(f"vds_m2_v: no tabulated Nw length leaves M2 {need_mid:g} V with M2c up to {m2c_w:g} um "
-                          f"(best {worst_mid(LENGTHS[-1], m2c_w):.3f} V)")
+        raise SizingError(f"vds_m2_v: no tabulated Nw length leaves M2 {need_mid:g} V (best {best})")
     choices.append(Choice("M2c", f"{m2c_w:g}/{m2c_l:g}",
                           f"shortest length with {CASCODE_DB:g} dB of intrinsic gain at hot; width keeps gm/Id at "
-                          f"{M2C_WEAK:.0%} of its value at 10 nA/um ({weak_w:g} um), widened by steps of 1.5 "
-                          f"until a tabulated Nw gives M2 its drain-source voltage"))
+                          f"{M2C_WEAK:.0%} of its value at 10 nA/um ({weak_w:g} um), {widened}"))
 
     def mid_at(length, c, b):
         return mid(length, m2c_w, c, b)
 
     cold_ncg = mid_at(nw_l, cold[0], bias_low)[1]
     hot_ncg = mid_at(nw_l, hot[0], bias_high)[1]
-    choices.append(Choice("Nw", f"{NW_WIDTH:g}/{nw_l:g}",
+    choices.append(Choice("Nw", f"{nw_width:g}/{nw_l:g}",
                           f"shortest length that leaves M2 at least {need_mid:g} V by the tables (source on the bulk, so "
                           f"{BODY_ALLOWANCE:g} V is added for M2c's body effect) at every corner and "
                           f"both bias ends (worst {worst_mid(nw_l, m2c_w):.3f} V), which keeps the cascode gate lowest at hot "
@@ -479,9 +559,9 @@ def first_cut(spec, kit, corners, tables):
         return tables.point("pfet", w, length, typical["process"], typical["temp"], 0.4, shunt, w).gm_id / plateau
 
     best = None
-    for w in (w for w in WIDTHS if w <= 8):
-        for length in (l for l in LENGTHS if l <= 8):
-            if shunt_weak(w, length) < PSH_WEAK:
+    for w in (w for w in widths if w <= rules.widest_unit):
+        for length in (l for l in lengths if l <= 8):
+            if shunt_weak(w, length) < rules.psh_weak:
                 continue
             headroom = min(c["vdd"] - vloc(w, length, c, bias_high) for c in cold)
             if headroom < PS_HEADROOM + PS_HEADROOM_MARGIN:
@@ -496,7 +576,7 @@ def first_cut(spec, kit, corners, tables):
     _, psh_w, psh_l, headroom, hot_vloc = best
     choices.append(Choice("Psh", f"{psh_w:g}/{psh_l:g}",
                           f"highest vloc at hot ({hot_vloc:.3f} V at Ibias -{(1 - bias_low) * 100:.0f} %) among the "
-                          f"shunts that keep gm/Id at {PSH_WEAK:.0%} of its value at 10 nA/um and leave Ps "
+                          f"shunts that keep gm/Id at {rules.psh_weak:.0%} of its value at 10 nA/um and leave Ps "
                           f"{headroom:.3f} V at the cold corners with Ibias "
                           f"+{(bias_high - 1) * 100:.0f} %"))
 
@@ -549,7 +629,7 @@ def first_cut(spec, kit, corners, tables):
             "M1": mos("pfet", m1_w, m1_l),
             "N0": mos("nfet", n_unit_w, unit_l),
             "M2": mos("nfet", n_unit_w, unit_l),
-            "Nw": mos("nfet", NW_WIDTH, nw_l),
+            "Nw": mos("nfet", nw_width, nw_l),
             "M2c": mos("nfet", m2c_w, m2c_l),
         },
         "capacitor": {
@@ -636,8 +716,8 @@ def centring_shift(runs, results):
     return (down - up) / 2e3
 
 
-def next_length(length):
-    larger = [l for l in LENGTHS if l > length]
+def next_length(length, lengths):
+    larger = [l for l in lengths if l > length]
     return float(larger[0]) if larger else None
 
 
@@ -656,8 +736,9 @@ class Result:
     history: list
 
 
-def table_requests(corners):
-    devices = [gmid.Device(kind, float(w), float(l)) for kind in ("pfet", "nfet") for w in WIDTHS for l in LENGTHS]
+def table_requests(corners, rules):
+    devices = [gmid.Device(kind, float(w), float(l)) for kind in ("pfet", "nfet")
+               for w in rules.widths for l in rules.lengths]
     seen = []
     for corner in corners:
         for vds in TABLE_VDS:
@@ -686,7 +767,8 @@ def size(root, spec, kit, jobs=None, log=None, work=None):
     window = spec.gain_window()
 
     log(f"size: gm/Id tables for {kit.name}")
-    devices, conditions = table_requests(corners)
+    rules = rules_for(kit)
+    devices, conditions = table_requests(corners, rules)
     try:
         tables = Tables(gmid.tables(root, kit, devices, conditions))
     except gmid.GmidError as error:
@@ -703,7 +785,7 @@ def size(root, spec, kit, jobs=None, log=None, work=None):
         log(f"  {choice.step}: {choice.choice}")
     design = cut.design
     choices = list(cut.choices)
-    drawable(design, choices, log)
+    drawable(design, choices, log, rules)
     history = []
     coldest = min(c["temp"] for c in corners)
     refused = set()
@@ -748,7 +830,7 @@ def size(root, spec, kit, jobs=None, log=None, work=None):
         # one size change for the first failing row that has a remedy
         if not changes:
             for verdict in failing:
-                remedy = _remedy(design, verdict)
+                remedy = _remedy(design, verdict, rules)
                 if remedy:
                     changes.append(remedy)
                     break
@@ -776,15 +858,15 @@ def size(root, spec, kit, jobs=None, log=None, work=None):
     raise SizingError(f"no settled design after {ITERATIONS} iterations, the last change not simulated{where}")
 
 
-def drawable(design, choices, log):
+def drawable(design, choices, log, rules):
     """Lengthen M1 until the floor plan can draw it under the fg spine."""
     m1 = design["device"]["M1"]
     first = m1["l"]
-    for _ in range(len(LENGTHS)):
+    for _ in range(len(rules.lengths)):
         try:
             layout.plan(design)
         except layout.LayoutError as error:
-            length = next_length(m1["l"])
+            length = next_length(m1["l"], rules.lengths)
             if length is None:
                 raise Unreachable(f"the floor plan cannot draw the design: {error}") from error
             log(f"  floor plan: {error}; M1 length {m1['l']:g} -> {length:g} um")
@@ -806,38 +888,39 @@ def _limit_text(row):
     return f"at most {row.max:g} {row.unit}"
 
 
-def _remedy(design, verdict):
+def _remedy(design, verdict, rules):
     device = design["device"]
+    widest = rules.widest_unit
     name = verdict.row.name
     if name == "vds_m2_v":
-        length = next_length(device["Nw"]["l"])
+        length = next_length(device["Nw"]["l"], rules.lengths)
         if length:
             old = device["Nw"]["l"]
             device["Nw"]["l"] = length
             return f"Nw length {old:g} -> {length:g} um (M2 {verdict.value:.3f} V at {verdict.run})"
     if name == "vsd_ps_v":
-        if device["Psh"]["w"] < 8:
+        if device["Psh"]["w"] < widest:
             old = device["Psh"]["w"]
             device["Psh"]["w"] = old * 2
             return f"Psh width {old:g} -> {old * 2:g} um (Ps {verdict.value:.3f} V at {verdict.run})"
     if name == "ibias_compliance_v":
         old = device["P0"]["w"]
-        if old < 8:
+        if old < widest:
             for key in ("P0", "Pn", "Pb", "Ps"):
                 device[key]["w"] = old * 2
             return f"pFET mirror unit width {old:g} -> {old * 2:g} um (ibias pin {verdict.value:.3f} V at {verdict.run})"
     if name == "open_loop_db":
-        length = next_length(device["M1"]["l"])
+        length = next_length(device["M1"]["l"], rules.lengths)
         if length:
             old = device["M1"]["l"]
             device["M1"]["l"] = length
             return f"M1 length {old:g} -> {length:g} um ({name} {verdict.value:.4g} at {verdict.run})"
-    if name == "psrr_10k_db" and device["Psh"]["w"] < 8:
+    if name == "psrr_10k_db" and device["Psh"]["w"] < widest:
         old = device["Psh"]["w"]
         device["Psh"]["w"] = old * 2
         return f"Psh width {old:g} -> {old * 2:g} um, more gm on the rail (PSRR {verdict.value:.1f} dB at {verdict.run})"
     if name == "psrr_10k_db":
-        length = next_length(device["P0"]["l"])
+        length = next_length(device["P0"]["l"], rules.lengths)
         if length:
             old = device["P0"]["l"]
             for key in ("P0", "Pn", "Pb", "Ps"):

@@ -104,10 +104,10 @@ def drain_current(folder, kit, device, vgs, vds):
     circuit (pFET source and bulk on the supply)."""
     model = kit.nfet if device.type == "nfet" else kit.pfet
     if device.type == "nfet":
-        bias = [f"Vgate g 0 dc {vgs!r}", f"Vdrain d 0 dc {vds!r}", f"Xdut d g 0 0 {model} w={device.w} l={device.l}"]
+        bias = [f"Vgate g 0 dc {vgs!r}", f"Vdrain d 0 dc {vds!r}", f"Xdut d g 0 0 {model} w={device.w}{kit.unit} l={device.l}{kit.unit}"]
     else:
         bias = [f"Vsupply s 0 dc {kit.vdd}", f"Vgate s g dc {vgs!r}", f"Vdrain s d dc {vds!r}",
-                f"Xdut d g s s {model} w={device.w} l={device.l}"]
+                f"Xdut d g s s {model} w={device.w}{kit.unit} l={device.l}{kit.unit}"]
     deck = "\n".join([
         "* operating point for a finite difference",
         ngspice.model_lines(kit, "tt"),
@@ -122,7 +122,7 @@ def drain_current(folder, kit, device, vgs, vds):
         ".endc",
         ".end",
     ]) + "\n"
-    return ngspice.run(deck, folder)["drain"]
+    return ngspice.run(deck, folder, init=ngspice.init_lines(kit))["drain"]
 
 
 @pytest.mark.parametrize("device, current", [(NFET, 100e-9), (PFET, 200e-9)])

@@ -29,7 +29,7 @@ $(VENV): pyproject.toml
 # sign-off holds the two equal. A fresh sizing runs only when the
 # specification, the limits or the tool change.
 SIZED   := $(foreach kit,$(KITS),build/$(kit)/autozero_amp.toml)
-SOURCES := specs/autozero_amp.toml $(wildcard talus_gate/*.py templates/*.j2 templates/*/*.j2 signoff/*.toml)
+SOURCES := specs/autozero_amp.toml $(wildcard talus_gate/*.py talus_gate/*/*.py templates/*.j2 templates/*/*.j2 signoff/*.toml)
 
 build/%/autozero_amp.toml: $(SOURCES) | $(VENV)
 	$(PYTHON) -m talus_gate.cli size --kit $* --out $@

@@ -9,8 +9,11 @@ import pytest
 
 from talus_gate.design import DesignError, load
 from talus_gate.kits import get_kit
-from talus_gate.layout import (MAX_COPIES, MAX_FINGERS, MAX_UNITS, LayoutError, _joined, array_grid,
-                               devices_of, plan, write_layout)
+from talus_gate.layout import (MAX_COPIES, MAX_FINGERS, MAX_UNITS, LayoutError, array_grid, devices_of,
+                               part_for, plan, write_layout)
+from talus_gate.layout import parts, sky130
+from talus_gate.layout.drawing import _joined
+from talus_gate.layout.kit import LayoutKit
 
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "designs" / "sky130" / "autozero_amp.toml"
@@ -88,7 +91,7 @@ def test_plan_caps_the_fingers(fingers, capped):
 def test_fingers_split_the_width_evenly():
     design = copy.deepcopy(load(DESIGN))
     design["device"]["M2c"]["w"] = 20.01
-    mos = devices_of(design)["M2c"]
+    mos = devices_of(design, part_for("sky130"))["M2c"]
     assert (mos.fingers, mos.w) == (3, pytest.approx(6.67))
     assert mos.params == "w 6.67 l 1 nf 3 m 1 guard 1 full_metal 1"
 
@@ -97,3 +100,46 @@ def test_joined_places():
     assert _joined({(0, 0), (0, 1), (1, 1)})
     assert not _joined({(0, 0), (1, 1)})
     assert not _joined({(0, 0), (0, 1), (2, 1), (2, 2)})
+
+
+# ---------------------------------------------------------------------------
+# Kit parts
+# ---------------------------------------------------------------------------
+
+def test_sky130_part_is_chosen(sized):
+    drawing = plan(sized)
+    assert drawing.kit is sky130.PART
+    assert (ROOT / "templates" / drawing.kit.name / "autozero_amp.tcl.j2").is_file()
+
+
+def test_unknown_kit_has_no_layout(tmp_path, sized):
+    sized["kit"] = "nokit"
+    with pytest.raises(LayoutError, match="no layout for kit 'nokit'"):
+        plan(sized)
+    with pytest.raises(LayoutError, match="nokit"):
+        write_layout(ROOT, sized, get_kit("sky130"), tmp_path)
+    assert not (tmp_path / "autozero_amp.tcl").exists()
+
+
+def test_part_lacking_a_rule_is_refused():
+    with pytest.raises(TypeError, match="lacks .*RING_GAP"):
+        type("Partial", (LayoutKit,), {"name": "nokit"})
+
+
+class Renamed(sky130.Sky130):
+    DEVICE_METAL = "device"
+    TRACK_METAL  = "track"
+    LINE_METAL   = "line"
+    BOTTOM_PLATE = "bottom"
+    TOP_METAL    = "top"
+    WELL         = "well"
+
+
+def test_floor_plan_reaches_layers_only_through_roles(monkeypatch, sized):
+    roles = {"li": "device", "m1": "track", "m2": "line", "m3": "bottom", "m4": "top", "nwell": "well"}
+    cuts = {"mcon", "via1", "via2", "via3"}
+    expected = [(roles.get(layer, layer), *box) for layer, *box in plan(sized).shapes]
+    monkeypatch.setitem(parts.PARTS, "sky130", Renamed())
+    shapes = plan(sized).shapes
+    assert {layer for layer, *_ in shapes} == set(roles.values()) | cuts
+    assert shapes == expected

@@ -83,10 +83,14 @@ class Result:
     violations: list = field(default_factory=list)
 
     def lines(self):
-        count = len(self.violations)
-        summary = (f"antenna: {NET} ratio {self.ratio:.1f} (limit {self.limit:g}) on {self.plane}, "
-                   f"{count} violation{'' if count == 1 else 's'}")
-        return [violation.describe() for violation in self.violations] + [summary]
+        return ([violation.describe() for violation in self.violations]
+                + [summary(NET, self.ratio, self.limit, self.plane, len(self.violations))])
+
+
+def summary(net, ratio, limit, where, count):
+    """The closing line of every kit's antenna check."""
+    return (f"antenna: {net} ratio {ratio:.1f} (limit {limit:g}) on {where}, "
+            f"{count} violation{'' if count == 1 else 's'}")
 
 
 # ---------------------------------------------------------------------------

@@ -7,13 +7,17 @@ import sys
 import tomllib
 from pathlib import Path
 
-from . import antenna, benches, design, kits, limits, spec as specification
+from . import antenna, antenna_sg13g2, benches, design, kits, limits, spec as specification
 
 CELL = "autozero_amp"
 
 # The templates and build/ belong to the tree that holds this package, which
 # need not be the working directory.
 ROOT = Path(__file__).resolve().parents[1]
+
+
+# Magic holds the SKY130 antenna rules, KLayout those of SG13G2.
+ANTENNA_CHECKS = {"sky130": antenna.check, "sg13g2": antenna_sg13g2.check}
 
 
 class BuildError(RuntimeError):
@@ -140,7 +144,8 @@ def run_size(kit_name, spec_file=None, out_file=None, jobs=None):
 
 def run_antenna(kit_name):
     try:
-        result = antenna.check(ROOT, kits.get_kit(kit_name), CELL, ROOT / "build" / kit_name)
+        kit = kits.get_kit(kit_name)
+        result = ANTENNA_CHECKS[kit.name](ROOT, kit, CELL, ROOT / "build" / kit_name)
     except kits.KitError as error:
         print(f"talus-gate: {error}", file=sys.stderr)
         return 2

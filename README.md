@@ -23,6 +23,8 @@ Sign-off prints nothing for several minutes while it simulates, so a quiet termi
 
 `make antenna` (run by `make all` and `make test`) runs Magic's antenna check with the kit's rules on each built layout, because sign-off checks no antennas and the floating gate `fg` has no diode by design. It prints the worst ratio of `fg` against the kit's limit (for example `antenna: fg ratio 61.1 (limit 400) on metal4, 0 violations`), and fails on any violation or on Magic output that it cannot read.
 
+On SG13G2 the antenna rules are the kit's KLayout deck `antenna.drc`, which `talus-gate antenna --kit sg13g2` runs through the kit's `run_drc.py --antenna_only` in `build/sg13g2/antenna/`. Any marker in its report is a violation. The deck judges metal by area, summed from Metal1 up to each metal layer (rule Ant.b, a limit of 200 for a gate without a protection diode), so the line names the rule and the highest layer of the worst sum (for example `antenna: fg ratio 33.8 (limit 200) on Ant.b_Metal2, 0 violations`). The ratio of `fg` comes from a second run of the same deck with every antenna limit divided by 10^6, which marks every gate with its ratios, and the marker on the gate of the net labelled `fg` is read. The check needs `klayout` on the path and `PYTHON_EXE` naming a Python with the `klayout` module, and it fails on a missing or unreadable report, a crash or a run longer than 10 minutes.
+
 `talus-gate size --kit sky130` turns the specification into `designs/sky130/autozero_amp.toml` and writes the sizing report `designs/sky130/autozero_amp.sizing.md` beside it, with each step's choice and reason, each run's figures and each row's margin. It makes gm/Id tables of the kit's devices with ngspice DC sweeps (cached under `build/gmid/`), sizes a first cut from them, and then runs the schematic ac bench at every locked corner and at both ends of the bias range, for at most six iterations, until every row holds with its margin. `--spec FILE` and `--out FILE` take other paths, and `--jobs N` sets the number of parallel ngspice runs (one a core that the process may use, by default). A specification that cannot be read, or that asks for what no size can give, ends with exit status 2 and one line naming the cause, and a loop that does not settle ends with exit status 1, naming the row, the run and the best figure. Neither writes anything under `designs/`. The sizing is deterministic. `make build` sizes into `build/sky130/`, then builds the cell from the committed design file, and sign-off holds the two equal. A new sizing runs only when the specification, the limits, the templates or the package change. `make views` copies the sized design and its report over the committed ones.
 
 `talus-gate build --kit sky130` alone renders `build/sky130/autozero_amp.spice`, `build/sky130/ac.spice` and the Magic script, then runs Magic to write `build/sky130/autozero_amp.gds`. It builds into the tree that holds the package, from any folder, and `--design FILE` takes a design file from anywhere. A design whose drawn lengths or finger widths are off the kit's manufacturing grid (5 nm on SKY130) is refused with exit status 2 before anything is written. `make views` copies the rebuilt netlist and bench over the committed ones in `cells/` and `benches/`, which sign-off holds equal to the rebuilt ones.
@@ -36,7 +38,7 @@ The project needs the tools below on the machine. `.ci/run` installs the package
 | `signoff` | the project's sign-off: DRC, LVS, extraction, the benches over corners and mismatch on the extracted layout, the committed views and the planted faults |
 | ngspice | the benches, inside and outside sign-off |
 | Magic | the layout, from the generated Tcl script |
-| Netgen, KLayout | called by `signoff` |
+| Netgen, KLayout | called by `signoff`, and KLayout by the SG13G2 antenna check |
 | Python 3.11 with `venv` | the generator and its tests, with Jinja2 and pytest installed into `.venv` by `make` |
 
 Only a run of `signoff` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list. It exits 0, so `make test` passes, but it signs nothing off.

@@ -81,3 +81,19 @@ def project_rows(root, kit):
     """The project's own [[spec]] rows of signoff/autozero_KIT.toml."""
     path = Path(root) / "signoff" / f"autozero_{kit.name}.toml"
     return [dict(spec) for spec in _read(path).get("spec", [])]
+
+
+def pending_keys(root):
+    """The keys of signoff/pending, the project's one list of what is not met or not built."""
+    path = Path(root) / "signoff" / "pending"
+    if not path.is_file():
+        raise LimitsError(f"{path} does not exist")
+    keys = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        if len(words) < 2:
+            raise LimitsError(f"{path}, line {number}: a key with no reason")
+        keys.append(words[0])
+    return keys

@@ -35,11 +35,10 @@ M2_VDS_MARGIN = 0.03
 M2C_STEPS = 6                              # widenings of M2c tried for the cascode gate
 BODY_ALLOWANCE = 0.05                      # V, M2c's body effect, absent from the tables
 PS_HEADROOM = 0.15                         # V, Ps at the cold corner
-PS_HEADROOM_MARGIN = 0.05
 M1_SATURATION = 0.10                       # V, M1 and the cascode each
 PS_COUNT = 3                               # the shunt carries twice M1's current
 BYPASS_SIDE = 12.0                         # um
-BENCH = {"supply_r": 0.5, "supply_l": 1e-9, "mirror_w": 2.0, "mirror_l": 4.0}
+BENCH = {"supply_r": 0.5, "supply_l": 1e-9}
 
 
 @dataclass(frozen=True)
@@ -51,9 +50,12 @@ class Rules:
     mirror_db_n: float      # dB, intrinsic gain of the nFET mirror unit at hot
     compliance_margin: float  # V above the ibias row, first cut only
     psh_weak: float         # share of gm/Id at 10 nA/um kept by Psh, whose gm sets the rail's rejection
+    ps_margin: float        # V above Ps's headroom at cold, first cut only
     m1_extra_db: float      # dB asked of M1's table above the open-loop budget and its margin
     cascode_w: float        # um, width of the table that sets M2c's length and density
     flat_cascode: bool      # M2c and Nw chosen for the flattest mid over the corners
+    bench_mirror: tuple = (2.0, 4.0)  # um, W and L of the platform reference's mirror in the benches
+    open_runs: tuple = ()   # runs simulated and reported, at which no row is held
 
 
 # SKY130's Nw keeps to W 1 because some narrower long bins carry a negative
@@ -63,20 +65,26 @@ class Rules:
 # At 1.08 V the SG13G2 first cut asks the ibias pin for no more margin than
 # the loop holds, which the widest mirror unit just gives. Its thick-oxide
 # shunt drifts by about 0.2 V from -40 to 125 C, and only a shunt out of deep
-# weak inversion leaves the rail high enough at hot for the output's range.
+# weak inversion, with Ps at its bare headroom at cold, leaves the rail high
+# enough at hot for the output's range.
 # M1 then works at about 0.15 V at hot, where the table at 0.4 V overstates
 # its gain, so its length is chosen for 10 dB more. A 1.2 V nFET 20 um wide
 # leaks more than Ibias at 125 C with its gate on its source, so the cascode
 # is tabulated 4 um wide, and M2c and Nw are chosen together for the lowest
 # mid at hot: a wide M2c sits near zero Vgs at hot and leaves mid at the
-# full diode voltage of Nw.
+# full diode voltage of Nw. At ff_hot with the bias 20 % low the equilibrium
+# falls onto the cascode floor with every size tried, so that run is an open
+# case with its own row in signoff/pending. The benches' platform reference
+# is a 20 um long mirror, because a 4 um long 1.2 V nFET mirror sinks 30 %
+# more than Ibias at the ibias pin's voltage.
 RULES = {
     "sky130": Rules(lengths=(1, 2, 3, 4, 8, 12, 16), widths=(1, 2, 4, 8, 20), nw_width=1.0, widest_unit=8,
-                    mirror_db_n=50.0, compliance_margin=0.10, psh_weak=0.9,
+                    mirror_db_n=50.0, compliance_margin=0.10, psh_weak=0.9, ps_margin=0.05,
                     m1_extra_db=0.0, cascode_w=20, flat_cascode=False),
     "sg13g2": Rules(lengths=(1, 2, 4, 8, 12, 20, 30), widths=(1, 2, 4, 8, 20), nw_width=0.5, widest_unit=20,
-                    mirror_db_n=30.0, compliance_margin=0.05, psh_weak=0.6,
-                    m1_extra_db=10.0, cascode_w=4, flat_cascode=True),
+                    mirror_db_n=30.0, compliance_margin=0.05, psh_weak=0.45, ps_margin=0.0,
+                    m1_extra_db=10.0, cascode_w=4, flat_cascode=True, bench_mirror=(2.0, 20.0),
+                    open_runs=("ff_hot bias 0.8",)),
 }
 
 
@@ -124,7 +132,7 @@ SPEC_FIGURES = {
     "area_um2": "area_um2",
 }
 
-HAND_SIZED = {"area_um2": 3527.6, "isupply_ua": 1.42, "run": "sign-off at 1aa497e, ff_hot"}
+HAND_SIZED = {"sky130": {"area_um2": 3527.6, "isupply_ua": 1.42, "run": "sign-off at 1aa497e, ff_hot"}}
 
 
 class SizingError(RuntimeError):
@@ -184,6 +192,11 @@ def plan_runs(corners, bias_range):
             name = corner["name"] if own else f"{corner['name']} bias {bias:g}"
             runs.append(Run(name, corner["name"], corner["process"], corner["vdd"], corner["temp"], bias))
     return runs
+
+
+def pending_key(kit, row_name):
+    """The signoff/pending key under which a loop row may stay unmet."""
+    return f"sizing:specification:{kit.name}_{row_name}"
 
 
 def _margin(name, limit=None):
@@ -564,14 +577,14 @@ def first_cut(spec, kit, corners, tables):
             if shunt_weak(w, length) < rules.psh_weak:
                 continue
             headroom = min(c["vdd"] - vloc(w, length, c, bias_high) for c in cold)
-            if headroom < PS_HEADROOM + PS_HEADROOM_MARGIN:
+            if headroom < PS_HEADROOM + rules.ps_margin:
                 continue
             low = min(vloc(w, length, c, bias_low) for c in hot)
             key = (-round(low, 3), w * length)
             if best is None or key < best[0]:
                 best = (key, float(w), float(length), headroom, low)
     if best is None:
-        raise SizingError(f"vsd_ps_v: no tabulated shunt leaves Ps {PS_HEADROOM + PS_HEADROOM_MARGIN:g} V at the cold "
+        raise SizingError(f"vsd_ps_v: no tabulated shunt leaves Ps {PS_HEADROOM + rules.ps_margin:g} V at the cold "
                           f"corners")
     _, psh_w, psh_l, headroom, hot_vloc = best
     choices.append(Choice("Psh", f"{psh_w:g}/{psh_l:g}",
@@ -641,7 +654,8 @@ def first_cut(spec, kit, corners, tables):
             "itun0": model_values["itun0"], "iinj0": model_values["iinj0"],
             "vfg0": vfg0, "vsd0": vsd0, "n": n,
         },
-        "bench": dict({"ibias": ibias, "cload": spec.cload}, **BENCH),
+        "bench": dict({"ibias": ibias, "cload": spec.cload}, **BENCH,
+                      mirror_w=rules.bench_mirror[0], mirror_l=rules.bench_mirror[1]),
     }
     return FirstCut(design, choices)
 
@@ -734,6 +748,8 @@ class Result:
     verdicts: list
     iterations: int
     history: list
+    open_runs: list = field(default_factory=list)
+    unmet: list = field(default_factory=list)
 
 
 def table_requests(corners, rules):
@@ -763,11 +779,16 @@ def size(root, spec, kit, jobs=None, log=None, work=None):
             raise SizingError(f"corner {corner['name']} at {corner['vdd']:g} V lies outside the specification's "
                               f"supply {low:g} to {high:g} V")
     rows = loop_rows(spec, limits.locked_rows(root, kit), limits.project_rows(root, kit))
-    runs = plan_runs(corners, spec.bias_range())
+    rules = rules_for(kit)
+    pending = set(limits.pending_keys(root))
+    every_run = plan_runs(corners, spec.bias_range())
+    unknown = [name for name in rules.open_runs if name not in {r.name for r in every_run}]
+    if unknown:
+        raise SizingError(f"open runs {', '.join(unknown)} are not runs of the loop")
+    runs = [r for r in every_run if r.name not in rules.open_runs]
     window = spec.gain_window()
 
     log(f"size: gm/Id tables for {kit.name}")
-    rules = rules_for(kit)
     devices, conditions = table_requests(corners, rules)
     try:
         tables = Tables(gmid.tables(root, kit, devices, conditions))
@@ -793,8 +814,8 @@ def size(root, spec, kit, jobs=None, log=None, work=None):
     for iteration in range(1, ITERATIONS + 1):
         area = layout.area_um2(layout.plan(design))
         log(f"size: iteration {iteration}: {len(runs)} schematic runs, area {area:.1f} um2")
-        results = simulate(root, design, kit, runs, work / f"iteration{iteration}", window, jobs, log)
-        failed = [name for name, figures in results.items() if "error" in figures]
+        results = simulate(root, design, kit, every_run, work / f"iteration{iteration}", window, jobs, log)
+        failed = [r.name for r in runs if "error" in results[r.name]]
         if failed:
             raise SizingError(f"run {failed[0]} failed in iteration {iteration}: {results[failed[0]]['error']}")
 
@@ -827,9 +848,12 @@ def size(root, spec, kit, jobs=None, log=None, work=None):
             changes.append(f"Vsd0 {design['model']['vsd0']:g} -> {vsd0:g} V (narrowest swings evened)")
             design["model"]["vsd0"] = vsd0
 
-        # one size change for the first failing row that has a remedy
+        # one size change for the first failing row that has a remedy; a row
+        # listed as pending is reported, not remedied
         if not changes:
             for verdict in failing:
+                if pending_key(kit, verdict.row.name) in pending:
+                    continue
                 remedy = _remedy(design, verdict, rules)
                 if remedy:
                     changes.append(remedy)
@@ -842,15 +866,24 @@ def size(root, spec, kit, jobs=None, log=None, work=None):
         for change in changes:
             log(f"  change: {change}")
         if not changes:
-            if failing:
-                worst = failing[0]
+            held = [v for v in failing if pending_key(kit, v.row.name) not in pending]
+            if held:
+                worst = held[0]
                 raise SizingError(f"row {worst.row.name} does not hold with its margin at {worst.run}: best figure "
                                   f"{worst.value:.4g} {worst.row.unit} against limit "
                                   f"{_limit_text(worst.row)} with margin {worst.row.margin:g}")
             log(f"size: done in {time.monotonic() - started:.0f} s after {iteration} iterations")
-            choices.append(Choice("Loop", f"{iteration} iterations",
-                                  "every row holds with its margin at every run"))
-            return Result(design, choices, runs, results, verdicts, iteration, history)
+            where = "every held run" if rules.open_runs else "every run"
+            if failing:
+                names = ", ".join(v.row.name for v in failing)
+                choices.append(Choice("Loop", f"{iteration} iterations",
+                                      f"every row holds with its margin at {where} but {names}, which "
+                                      f"signoff/pending lists"))
+            else:
+                choices.append(Choice("Loop", f"{iteration} iterations",
+                                      f"every row holds with its margin at {where}"))
+            return Result(design, choices, runs, results, verdicts, iteration, history,
+                          [r for r in every_run if r.name in rules.open_runs], failing)
 
     worst = history[-1][1][0] if history[-1][1] else None
     where = (f"; in the last runs, row {worst.row.name} at {worst.run}, best figure {worst.value:.4g} "
@@ -1044,26 +1077,39 @@ def report_text(result, spec_source, design_name, kit):
               "The schematic figures of the last iteration are listed below, one run a line.", "",
               "| Run | " + " | ".join(title for _, title, _ in REPORT_FIGURES) + " |",
               "|-----|" + "|".join("---" for _ in REPORT_FIGURES) + "|"]
-    for run in result.runs:
+    for run in result.runs + result.open_runs:
         figures = result.results[run.name]
+        name = f"{run.name} (open)" if run in result.open_runs else run.name
+        if "error" in figures:
+            lines.append(f"| {name} | " + " | ".join("-" for _ in REPORT_FIGURES) + " |")
+            continue
         cells = []
         for key, _, digits in REPORT_FIGURES:
             value = figures[key] / 1e3 if key == "bandwidth_hz" else figures[key]
             cells.append(_cell(value, digits))
-        lines.append(f"| {run.name} | " + " | ".join(cells) + " |")
+        lines.append(f"| {name} | " + " | ".join(cells) + " |")
+    if result.open_runs:
+        names = ", ".join(run.name for run in result.open_runs)
+        lines += ["", f"No row is held at the open runs ({names}), which signoff/pending lists with their figures."]
+        for run in result.open_runs:
+            if "error" in result.results[run.name]:
+                lines.append(f"The run {run.name} printed no figures: {result.results[run.name]['error']}.")
 
     lines += ["", "## 3. Margins", "",
               "Each row is listed below with its limit, the margin that the loop holds, and the worst figure.", "",
               "| Row | Source | Limit | Margin | Worst | At | Slack |",
               "|-----|--------|-------|--------|-------|----|-------|"]
     for v in result.verdicts:
+        slack = _cell(v.slack, 3) + (" (unmet, pending)" if v in result.unmet else "")
         lines.append(f"| {v.row.name} | {v.row.source} | {_limit_text(v.row)} | {v.row.margin:g} | "
-                     f"{_cell(v.value)} | {v.run} | {_cell(v.slack, 3)} |")
+                     f"{_cell(v.value)} | {v.run} | {slack} |")
 
-    lines += ["", "## 4. Against the hand-sized cell", "",
-              f"The hand-sized cell is the one signed off before the sizing tool ({HAND_SIZED['run']}). Its figures "
-              f"are from extraction, the sized cell's from the floor plan and the schematic runs above.", "",
-              "| Figure | Hand-sized | Sized |", "|--------|-----------|-------|",
-              f"| area (um2) | {HAND_SIZED['area_um2']:g} | {area:.1f} |",
-              f"| largest supply current (uA) | {HAND_SIZED['isupply_ua']:g} | {current:.3g} ({current_run.name}) |"]
+    hand = HAND_SIZED.get(kit.name)
+    if hand:
+        lines += ["", "## 4. Against the hand-sized cell", "",
+                  f"The hand-sized cell is the one signed off before the sizing tool ({hand['run']}). Its figures "
+                  f"are from extraction, the sized cell's from the floor plan and the schematic runs above.", "",
+                  "| Figure | Hand-sized | Sized |", "|--------|-----------|-------|",
+                  f"| area (um2) | {hand['area_um2']:g} | {area:.1f} |",
+                  f"| largest supply current (uA) | {hand['isupply_ua']:g} | {current:.3g} ({current_run.name}) |"]
     return "\n".join(lines) + "\n"

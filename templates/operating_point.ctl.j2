@@ -1,6 +1,10 @@
 * pass 1: sweep the held fg, exponential term of Is/Is0 at one
+* The net current is read from the model's own sources. The held source's
+* current carries a few fA of rounding from the kit's MIM models (55 mOhm in
+* series with each top plate), as large as the currents being balanced.
+save all @Btun[i] @Binj[i]
 dc Vhold {{ search.start }} {{ search.stop }} {{ search.step }}
-let net = i(Vhold)
+let net = @Btun[i] - @Binj[i]
 let count = length(net) - 1
 set points = "$&count"
 set found = 0
@@ -42,7 +46,7 @@ while $rounds < {{ search.rounds }}
   let held = $base_text + $middle_text * {{ search.resolution }}
   alter @Vhold[dc] = held
   op
-  let middle_current = i(Vhold)
+  let middle_current = @Btun[i] - @Binj[i]
   if middle_current > 0
     set low = $middle_text
     set low_current_text = "$&middle_current"
@@ -80,7 +84,7 @@ set out_pass1_text = "$&out_pass1"
 alter @Vsgq[dc] = vsg
 alter @Vkexp[dc] = 1
 op
-let hold = 100 * abs(i(Vhold)) / {{ model.itun0 }}
+let hold = 100 * abs(@Btun[i] - @Binj[i]) / {{ model.itun0 }}
 let isupply = i(Vsense) * 1e6
 let vibias = v(ibias)
 let vout = v(out)

@@ -99,6 +99,7 @@ def plan(design):
     amplifier_lines(floor)
     mirror_well(floor)
     mirror_lines(floor)
+    settle_bypass(floor)
     supply(floor)
     bypass_plates(floor)
     bypass_returns(floor)
@@ -109,6 +110,7 @@ def plan(design):
 
     floor.drawing.check_lines()
     floor.drawing.grid = floor.grid
+    kit.verify(floor.drawing)
     return floor.drawing
 
 
@@ -191,12 +193,9 @@ def place_array(floor):
 
 
 def short_dummies(floor):
-    """Top plate of every dummy shorted to its bottom plate's strip."""
-    kit, unit = floor.kit, floor.unit
+    """Top plate of every dummy shorted to its bottom plate."""
     for i, j in floor.grid.where("D"):
-        x = floor.cx(j) + unit.offset + unit.plate_half_x
-        floor.drawing.rect(kit.TOP_METAL, x - kit.DUMMY_OVERLAP, floor.cy(i) - kit.DUMMY_HALF,
-                           floor.cx(j) + unit.strip_x + kit.DUMMY_REACH, floor.cy(i) + kit.DUMMY_HALF)
+        floor.kit.short_dummy(floor, i, j)
 
 
 def join_plates(floor):
@@ -224,14 +223,34 @@ def join_plates(floor):
 # ---------------------------------------------------------------------------
 
 def place_bypass(floor):
+    """The bypass row's height; its places along x wait for the islands."""
     kit, bypass, at = floor.kit, floor.bypass, floor.at
     at["bypass_y"] = floor.array_h + kit.ISLAND_GAP
     at["island_y"] = floor.array_h + kit.ISLAND_GAP / 2
-    pitch = 2 * bypass.half_x + kit.CAP_GAP
-    at["bypass_x"] = {name: bypass.half_x + k * pitch for k, name in enumerate(BYPASS)}
     at["bypass_cy"] = at["bypass_y"] + bypass.half_y
-    for x in at["bypass_x"].values():
-        floor.drawing.place(bypass, x, at["bypass_cy"])
+    floor.drawing.cell(bypass)
+    at["bypass_slot"] = len(floor.drawing.instances)
+
+
+def settle_bypass(floor):
+    """Bypass plates packed from the west edge, each moved east just far
+    enough that the top metal strap from its island stays within the
+    kit's STRAP_REACH."""
+    kit, bypass, at, drawing = floor.kit, floor.bypass, floor.at, floor.drawing
+    pitch = 2 * bypass.half_x + kit.CAP_GAP
+    reach = bypass.plate_half_x - kit.PLATE_MARGIN
+    at["bypass_x"], east = {}, None
+    for k, name in enumerate(BYPASS):
+        x = bypass.half_x + k * pitch
+        if east is not None and x < east + pitch - kit.GRID / 2:
+            x = east + pitch
+        needed = floor.islands[name][1] + kit.ISLAND_VIA_STEP - kit.STRAP_REACH - reach - bypass.offset
+        if needed > x + kit.GRID / 2:
+            x = needed
+        at["bypass_x"][name] = east = x
+    slot = at["bypass_slot"]
+    drawing.instances[slot:slot] = [(bypass.name, drawing.snap(x), drawing.snap(at["bypass_cy"]))
+                                    for x in at["bypass_x"].values()]
 
 
 def device_row(floor):
@@ -283,7 +302,7 @@ def cascode(floor):
     y = y0 + m2c.half_y
     drawing.place(m2c, x, y)
     gate = y - m2c.gate_y
-    drawing.hline(kit.TRACK_METAL, x + m2c.gates[0] - m2c.gate_half, x + m2c.gates[-1] + m2c.gate_half, gate,
+    drawing.hline(kit.STRAP_METAL, x + m2c.gates[0] - m2c.gate_half, x + m2c.gates[-1] + m2c.gate_half, gate,
                   kit.GATE_STRAP)
     low = y - m2c.w / 2 + kit.LOW_CONTACT
     for k, column in enumerate(m2c.columns):
@@ -314,7 +333,7 @@ def amplifier_well(floor):
     m1, psh = floor.device["M1"], floor.device["Psh"]
     spine_offset = (kit.SPINE_SKEW + floor.pitch_x) / 2
     natural = floor.at["line_cb3"] + kit.SPINE_CLEARANCE + m1.half_x + kit.WELL_ENCLOSURE
-    spine_gap = next((j for j in range(floor.grid.cols - 1) if floor.cx(j) + spine_offset >= natural), None)
+    spine_gap = next((j for j in kit.spine_gaps(floor.grid) if floor.cx(j) + spine_offset >= natural), None)
     if spine_gap is None:
         raise LayoutError("the array is too narrow to put M1 under a column gap")
     x_spine = drawing.snap(floor.cx(spine_gap) + spine_offset)
@@ -323,7 +342,8 @@ def amplifier_well(floor):
     x_psh, y_psh = x_m1 + m1.half_x + kit.RING_GAP + psh.half_x, y0 + psh.half_y
     drawing.place(m1, x_m1, y_m1)
     drawing.place(psh, x_psh, y_psh)
-    tie_source(drawing, m1, x_m1, y_m1)
+    if m1.fingers == 1:
+        tie_source(drawing, m1, x_m1, y_m1)
     tie_source(drawing, psh, x_psh, y_psh)
     y_join = y0 + min(m1.half_y, psh.half_y)
     drawing.rect(kit.DEVICE_METAL, x_m1 + m1.bar_x - kit.BAR_HALF, y_join - kit.JOIN_HALF,
@@ -340,18 +360,30 @@ def amplifier_lines(floor):
     m1, psh = floor.device["M1"], floor.device["Psh"]
     x_m1, y_m1, y0, island_y = at["x_spine"], at["y_m1"], at["y0"], at["island_y"]
 
-    drain = x_m1 + m1.columns[0]
+    # A one-finger M1 has its source tied to the ring; with more fingers
+    # every column gets a line and the gates a strap.
     low = y_m1 - m1.w / 2 + kit.LOW_CONTACT
-    kit.track_via(drawing, drain, low)
-    floor.line("out", drain, low, tracks["out"])
-
-    # floating gate island
-    x_plate_via = at["x_spine"] - kit.ISLAND_VIA_STEP
     gate = y_m1 - m1.gate_y
+    columns = m1.columns if m1.fingers > 1 else m1.columns[:1]
+    for k, column in enumerate(columns):
+        net = "out" if k % 2 == 0 else "vloc"
+        kit.track_via(drawing, x_m1 + column, low)
+        floor.line(net, x_m1 + column, low, tracks[net])
+    if m1.fingers > 1:
+        drawing.hline(kit.STRAP_METAL, x_m1 + m1.gates[0] - m1.gate_half, x_m1 + m1.gates[-1] + m1.gate_half, gate,
+                      kit.GATE_STRAP)
+
+    # floating gate island, its line moved onto the middle of the nearest
+    # gate when a column line would crowd it
+    x_plate_via = at["x_spine"] - kit.ISLAND_VIA_STEP
+    least = kit.LINE_PITCH - kit.LINE_TOLERANCE
+    if any(abs(x_plate_via - x_m1 - column) < least for column in columns):
+        x_plate_via = x_m1 + min(m1.gates, key=lambda g: abs(x_m1 + g - x_plate_via))
     kit.track_via(drawing, x_plate_via, gate)
     drawing.line("fg", x_plate_via, island_y, gate)
-    drawing.rect(kit.BOTTOM_PLATE, x_plate_via - kit.ISLAND_END, island_y - kit.ISLAND_HALF,
-                 at["x_spine"] + kit.ISLAND_END, island_y + kit.ISLAND_HALF)
+    span = (min(x_plate_via, at["x_spine"]) - kit.ISLAND_END, max(x_plate_via, at["x_spine"]) + kit.ISLAND_END)
+    drawing.rect(kit.BOTTOM_PLATE, span[0], island_y - kit.ISLAND_HALF, span[1], island_y + kit.ISLAND_HALF)
+    at["island_spans"] = [span]
     kit.plate_via(drawing, x_plate_via, island_y)
     kit.top_via(drawing, at["x_spine"], island_y)
 
@@ -395,12 +427,17 @@ def mirror_well(floor):
             tie_source(drawing, mos, x, y)
             kit.track_via(drawing, x, y - mos.gate_y)
         bridge_column(drawing, column)
+    # The Ps rings are bridged to each other, so the copies that reach
+    # above the west column need no join of their own.
+    joins = 0
     for mos, (x, y) in zip(right, right_at):
         beside = [m for m, (_, y_left) in zip(left, left_at) if abs(y - y_left) < m.bar_y - kit.JOIN_OVERLAP]
-        if not beside:
-            raise LayoutError(f"no mirror ring beside the one at y={y:.3f} to join it to")
-        drawing.rect(kit.DEVICE_METAL, x_l + beside[0].bar_x - kit.BAR_HALF, y - kit.JOIN_HALF,
-                     x - mos.bar_x + kit.BAR_HALF, y + kit.JOIN_HALF)
+        if beside:
+            drawing.rect(kit.DEVICE_METAL, x_l + beside[0].bar_x - kit.BAR_HALF, y - kit.JOIN_HALF,
+                         x - mos.bar_x + kit.BAR_HALF, y + kit.JOIN_HALF)
+            joins += 1
+    if not joins:
+        raise LayoutError("no Ps ring lies beside a ring of the west column to join it to")
     at.update(line_ncg=line_ncg, line_nb=line_nb, x_l=x_l, x_r=x_r, left_at=left_at, right_at=right_at)
 
 
@@ -454,14 +491,26 @@ def bypass_plates(floor):
     """Each bypass top plate reached from its net's line through an island."""
     kit, drawing, bypass, at = floor.kit, floor.drawing, floor.bypass, floor.at
     island_y = at["island_y"]
+    taken = [(at["x_spine"] - kit.SPINE / 2, at["x_spine"] + kit.SPINE / 2)]
     for name, (net, x_line) in floor.islands.items():
         centre = at["bypass_x"][name] + bypass.offset
         low, high = centre - bypass.plate_half_x + kit.PLATE_MARGIN, centre + bypass.plate_half_x - kit.PLATE_MARGIN
-        side = 1 if x_line < centre else -1
-        x_top_via = x_line + side * kit.ISLAND_VIA_STEP
-        x_drop = min(max(x_top_via, low), high)
-        drawing.rect(kit.BOTTOM_PLATE, min(x_line, x_top_via) - kit.ISLAND_END, island_y - kit.ISLAND_HALF,
-                     max(x_line, x_top_via) + kit.ISLAND_END, island_y + kit.ISLAND_HALF)
+
+        # The top via steps towards the plate's centre, or away from it
+        # when that keeps its top metal clear of the islands before it.
+        toward = 1 if x_line < centre else -1
+        for side in (toward, -toward):
+            x_top_via = x_line + side * kit.ISLAND_VIA_STEP
+            x_drop = min(max(x_top_via, low), high)
+            west, east = min(x_drop, x_top_via) - kit.STUB / 2, max(x_drop, x_top_via) + kit.STUB / 2
+            if all(west >= b + kit.TOP_SPACE or east <= a - kit.TOP_SPACE for a, b in taken):
+                break
+        else:
+            raise LayoutError(f"the {name} island at x={x_line:.3f} has no room beside the other islands")
+        taken.append((west, east))
+        span = (min(x_line, x_top_via) - kit.ISLAND_END, max(x_line, x_top_via) + kit.ISLAND_END)
+        drawing.rect(kit.BOTTOM_PLATE, span[0], island_y - kit.ISLAND_HALF, span[1], island_y + kit.ISLAND_HALF)
+        at["island_spans"].append(span)
         kit.plate_via(drawing, x_line, island_y)
         kit.top_via(drawing, x_top_via, island_y)
         drawing.vline(kit.TOP_METAL, x_drop, island_y - kit.TOP_VIA_REACH,
@@ -474,13 +523,18 @@ def bypass_plates(floor):
 
 def bypass_returns(floor):
     """Bypass bottom plates on vss reach the dummy ring through the gap, at
-    the plate's end away from its island."""
+    the plate's end away from its island, or at the other end when an
+    island's plate level lies in the way."""
     kit, bypass, at = floor.kit, floor.bypass, floor.at
     for name in BYPASS[:3]:
         centre = at["bypass_x"][name] + bypass.offset
-        x = centre - bypass.plate_half_x + kit.RETURN_INSET
-        if floor.islands[name][1] < centre:
-            x = centre + bypass.plate_half_x - (kit.RETURN_INSET + kit.RETURN)
+        west = centre - bypass.plate_half_x + kit.RETURN_INSET
+        east = centre + bypass.plate_half_x - (kit.RETURN_INSET + kit.RETURN)
+        ends = (east, west) if floor.islands[name][1] < centre else (west, east)
+        x = next((x for x in ends if all(x >= b + kit.PLATE_SPACE or x + kit.RETURN <= a - kit.PLATE_SPACE
+                                         for a, b in at["island_spans"])), None)
+        if x is None:
+            raise LayoutError(f"both ends of the {name} plate lie under an island; its vss return has no room")
         floor.drawing.rect(kit.BOTTOM_PLATE, x, floor.array_h - kit.RETURN_OVERLAP,
                            x + kit.RETURN, at["bypass_y"] + kit.RETURN_OVERLAP)
 
@@ -550,14 +604,23 @@ def floating_gate(floor):
 def tracks(floor):
     """One track a net across its taps; the vss risers land on it directly."""
     kit, drawing, taps = floor.kit, floor.drawing, floor.taps
+    least = kit.LINE_PITCH - kit.LINE_TOLERANCE
     for net, y in floor.tracks.items():
         xs = sorted(set(taps[net]))
         if not xs:
             raise LayoutError(f"the {net} track has no taps")
+        last = None
         for x in xs:
             if net == "vss" and x in floor.at["risers"]:
                 continue
+            # Lines of one net that land closer than a line pitch share
+            # the first one's via, so that the cuts keep their spacing.
+            # Vias that overlap are left to merge into one in Magic.
+            if last is not None and kit.VIA_SIDE <= x - last < least:
+                drawing.hline(kit.LINE_METAL, last, x, y, kit.LINE)
+                continue
             kit.track_via(drawing, x, y)
+            last = x
         drawing.hline(kit.TRACK_METAL, xs[0] - kit.TRACK_END, xs[-1] + kit.TRACK_END, y, kit.TRACK)
     for net in ("vss", "out", "vloc"):
         drawing.label(net, kit.TRACK_METAL, min(taps[net]) + kit.LABEL_INSET, floor.tracks[net])

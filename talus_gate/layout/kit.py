@@ -81,10 +81,6 @@ class Capacitor(Cell, Protocol):
     def band_x(self) -> float:
         """x of the bottom plate's free band, where a line via lands."""
 
-    @property
-    def strip_x(self) -> float:
-        """x of the bottom plate's strip on top metal, where a dummy's top plate is shorted."""
-
 
 # ---------------------------------------------------------------------------
 # Kit part
@@ -103,6 +99,7 @@ class LayoutKit:
     BOTTOM_PLATE: str         # MIM bottom plate and the islands on its level
     TOP_METAL: str            # MIM top plate contact and the fg network
     WELL: str                 # n-well drawn around the pFETs
+    STRAP_METAL: str          # joins the gate contacts of several fingers
 
     # spacings
     RING_GAP: float           # tap ring to tap ring of neighbouring devices
@@ -119,12 +116,14 @@ class LayoutKit:
     TRACK: float              # track width
     TRACK_PITCH: float        # track pitch
     WIRE: float               # track metal strap width
-    GATE_STRAP: float         # track metal strap across the cascode gates
+    GATE_STRAP: float         # strap across the gate contacts of several fingers
     STUB: float               # top metal stub on an active top plate
     BUS: float                # fg bus in a row gap of the array
     SPINE: float              # fg spine from the buses to the M1 island
     TOP_STRAP: float          # top metal jog on a bypass island
     VSS_JOG_WIDTH: float      # line metal jog from the array's vss via
+    TOP_SPACE: float          # least top metal space between islands
+    PLATE_SPACE: float        # least plate level space from a return to an island
 
     # generator offsets
     BAR_HALF: float           # half width of a ring bar
@@ -137,6 +136,7 @@ class LayoutKit:
     JOIN_OVERLAP: float       # least overlap of side by side rings to join them
     LOW_CONTACT: float        # line via above the diffusion bottom
     VIA_PAD_HALF: float       # half the track metal pad of a track via
+    VIA_SIDE: float           # side of a track via's cut square
 
     # floor plan offsets
     EDGE_LINE: float          # first line from the cell's west edge
@@ -154,6 +154,7 @@ class LayoutKit:
     IBIAS_DROP: float         # ibias strap below the device row
     VDD_RISE: float           # vdd line from its strap to the Cb1 plate via
     ISLAND_VIA_STEP: float    # plate via to top via on an island
+    STRAP_REACH: float        # longest top metal strap from an island to its bypass plate
     ISLAND_END: float         # island past its outer vias
     ISLAND_HALF: float        # half height of an island
     PLATE_MARGIN: float       # top metal drop inside a bypass top plate
@@ -164,9 +165,6 @@ class LayoutKit:
     VSS_JOG: float            # array vss via to its track via
     VSS_REACH: float          # lines this far above the vss track crowd its via
     STUB_OVERHANG: float      # top plate stub past the MIM cell
-    DUMMY_OVERLAP: float      # dummy short over the top plate's edge
-    DUMMY_HALF: float         # half height of a dummy short
-    DUMMY_REACH: float        # dummy short past the bottom plate strip
     IN_LABEL: float           # in label above the cell's south edge
     FG_LABEL: float           # fg label above the array top
     LABEL_INSET: float        # track label east of the first tap
@@ -200,3 +198,14 @@ class LayoutKit:
     def top_via(self, drawing, x, y):
         """Stack from the bottom plate level up to top metal."""
         raise NotImplementedError
+
+    def short_dummy(self, floor, i, j):
+        """Short the top plate of the dummy unit in row i, column j to its bottom plate."""
+        raise NotImplementedError
+
+    def spine_gaps(self, grid):
+        """Column gaps of the array, west to east, that the fg spine may take."""
+        return range(grid.cols - 1)
+
+    def verify(self, drawing):
+        """Checks of the kit's own on the finished drawing; raises LayoutError."""

@@ -2,10 +2,10 @@
 # parts.py : layout part of each kit, by kit name
 # ---------------------------------------------------------------------------
 
-from . import sky130
+from . import sg13g2, sky130
 from .drawing import LayoutError
 
-PARTS = {part.name: part for part in (sky130.PART,)}
+PARTS = {part.name: part for part in (sky130.PART, sg13g2.PART)}
 
 
 def part_for(name):

@@ -2,6 +2,7 @@
 # sky130.py : SKY130 generators, layers and rules of the floor plan
 # ---------------------------------------------------------------------------
 
+import math
 from dataclasses import dataclass
 
 from talus_gate.kits import KITS
@@ -99,6 +100,7 @@ class Sky130(LayoutKit):
     BOTTOM_PLATE    = "m3"
     TOP_METAL       = "m4"
     WELL            = "nwell"
+    STRAP_METAL     = property(lambda self: self.TRACK_METAL)
 
     # spacings (um)
     RING_GAP        = 0.34
@@ -121,6 +123,8 @@ class Sky130(LayoutKit):
     SPINE           = 0.5
     TOP_STRAP       = 0.5
     VSS_JOG_WIDTH   = 0.38
+    TOP_SPACE       = 0.30
+    PLATE_SPACE     = 0.30
 
     # generator offsets
     BAR_HALF        = 0.085
@@ -133,6 +137,7 @@ class Sky130(LayoutKit):
     JOIN_OVERLAP    = 0.3
     LOW_CONTACT     = 0.25
     VIA_PAD_HALF    = 0.16
+    VIA_SIDE        = 0.26
 
     # floor plan offsets
     EDGE_LINE       = 0.5
@@ -150,6 +155,7 @@ class Sky130(LayoutKit):
     IBIAS_DROP      = 0.5
     VDD_RISE        = 0.8
     ISLAND_VIA_STEP = 0.7
+    STRAP_REACH     = math.inf
     ISLAND_END      = 0.35
     ISLAND_HALF     = 0.45
     PLATE_MARGIN    = 0.5
@@ -160,9 +166,9 @@ class Sky130(LayoutKit):
     VSS_JOG         = 0.55
     VSS_REACH       = 0.5
     STUB_OVERHANG   = 0.6
-    DUMMY_OVERLAP   = 0.3
-    DUMMY_HALF      = 0.6
-    DUMMY_REACH     = 0.2
+    DUMMY_OVERLAP   = 0.3     # dummy short over the top plate's edge
+    DUMMY_HALF      = 0.6     # half height of a dummy short
+    DUMMY_REACH     = 0.2     # dummy short past the bottom plate strip
     IN_LABEL        = 0.3
     FG_LABEL        = 0.6
     LABEL_INSET     = 0.1
@@ -193,6 +199,13 @@ class Sky130(LayoutKit):
         drawing.square(self.BOTTOM_PLATE, x, y, 0.50)
         drawing.square(self.TOP_METAL, x, y, 0.50)
         drawing.square("via3", x, y, 0.32)
+
+    def short_dummy(self, floor, i, j):
+        """Top metal from the top plate to the strip of the bottom plate."""
+        unit, x, y = floor.unit, floor.cx(j), floor.cy(i)
+        edge = x + unit.offset + unit.plate_half_x
+        floor.drawing.rect(self.TOP_METAL, edge - self.DUMMY_OVERLAP, y - self.DUMMY_HALF,
+                           x + unit.strip_x + self.DUMMY_REACH, y + self.DUMMY_HALF)
 
 
 PART = Sky130()

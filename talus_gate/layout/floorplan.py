@@ -18,6 +18,7 @@ TRACKS = ("vss", "mid", "nb", "ncg", "vloc", "out")
 PORTS  = ("vdd", "vss", "in", "out", "fg", "ibias")
 SINGLE = ("P0", "Pn", "Pb", "Psh", "M1", "N0", "M2", "Nw", "M2c")
 NMOS   = ("M2", "N0", "Nw")
+FINGERED = ("M1", "M2c")  # wired column by column; the others have one finger
 BYPASS = ("Cb2", "Cb3", "Cb4", "Cb1")
 
 # Caps on the counts that drive the floor plan's loops. They lie far above
@@ -125,6 +126,8 @@ def start(design, kit):
     for name, mos in device.items():
         if mos.fingers > MAX_FINGERS:
             raise LayoutError(f"{name} needs {mos.fingers} fingers, more than the floor plan's {MAX_FINGERS}")
+        if mos.fingers > 1 and name not in FINGERED:
+            raise LayoutError(f"{name} needs {mos.fingers} fingers; the floor plan wires it as one")
 
     capacitor = design["capacitor"]
     grid = array_grid(capacitor["c1_units"], capacitor["c2_units"])
@@ -146,9 +149,13 @@ def tie_source(drawing, mos, x, y):
 
 
 def tie_diode(drawing, mos, x, y):
+    """Track metal from the drain column up to the gate contact. It runs down
+    to the drain's centre when it would otherwise end just above it, where a
+    stub or a via may sit, to leave no notch."""
     kit = drawing.kit
     drain = x + mos.columns[0]
-    drawing.rect(kit.TRACK_METAL, drain - kit.COLUMN_HALF, y + mos.w / 2 - kit.DIODE_INSET,
+    low = mos.w / 2 - kit.DIODE_INSET
+    drawing.rect(kit.TRACK_METAL, drain - kit.COLUMN_HALF, y + (0 if low < kit.DIODE_JOIN else low),
                  x - mos.gate_half + kit.DIODE_REACH, y + mos.gate_y + kit.COLUMN_HALF)
 
 
@@ -374,10 +381,12 @@ def amplifier_lines(floor):
                       kit.GATE_STRAP)
 
     # floating gate island, its line moved onto the middle of the nearest
-    # gate when a column line would crowd it
+    # gate when it would miss the gate contacts or crowd a column line
     x_plate_via = at["x_spine"] - kit.ISLAND_VIA_STEP
     least = kit.LINE_PITCH - kit.LINE_TOLERANCE
-    if any(abs(x_plate_via - x_m1 - column) < least for column in columns):
+    reach = m1.gate_half - kit.VIA_PAD_HALF
+    on_gate = any(abs(x_plate_via - x_m1 - g) <= reach for g in m1.gates)
+    if not on_gate or any(abs(x_plate_via - x_m1 - column) < least for column in columns):
         x_plate_via = x_m1 + min(m1.gates, key=lambda g: abs(x_m1 + g - x_plate_via))
     kit.track_via(drawing, x_plate_via, gate)
     drawing.line("fg", x_plate_via, island_y, gate)
@@ -387,8 +396,8 @@ def amplifier_lines(floor):
     kit.plate_via(drawing, x_plate_via, island_y)
     kit.top_via(drawing, at["x_spine"], island_y)
 
-    # well tap
-    tap = x_m1 + kit.WELL_TAP_OFFSET
+    # well tap, on the first source column's line when M1 has several
+    tap = x_m1 + (m1.columns[1] if m1.fingers > 1 else kit.WELL_TAP_OFFSET)
     kit.contact(drawing, tap, y0 + kit.BAR_HALF)
     drawing.vline(kit.TRACK_METAL, tap, y0 + kit.BAR_HALF, y0 - kit.TAP_DROP, kit.WIRE)
     kit.track_via(drawing, tap, y0 - kit.TAP_DROP)
@@ -497,18 +506,19 @@ def bypass_plates(floor):
         low, high = centre - bypass.plate_half_x + kit.PLATE_MARGIN, centre + bypass.plate_half_x - kit.PLATE_MARGIN
 
         # The top via steps towards the plate's centre, or away from it
-        # when that keeps its top metal clear of the islands before it.
+        # when that keeps the island clear of the islands before it, on the
+        # plate level and on top metal.
         toward = 1 if x_line < centre else -1
         for side in (toward, -toward):
             x_top_via = x_line + side * kit.ISLAND_VIA_STEP
             x_drop = min(max(x_top_via, low), high)
-            west, east = min(x_drop, x_top_via) - kit.STUB / 2, max(x_drop, x_top_via) + kit.STUB / 2
-            if all(west >= b + kit.TOP_SPACE or east <= a - kit.TOP_SPACE for a, b in taken):
+            top = (min(x_drop, x_top_via) - kit.STUB / 2, max(x_drop, x_top_via) + kit.STUB / 2)
+            span = (min(x_line, x_top_via) - kit.ISLAND_END, max(x_line, x_top_via) + kit.ISLAND_END)
+            if apart(top, taken, kit.TOP_SPACE) and apart(span, at["island_spans"], kit.PLATE_SPACE):
                 break
         else:
             raise LayoutError(f"the {name} island at x={x_line:.3f} has no room beside the other islands")
-        taken.append((west, east))
-        span = (min(x_line, x_top_via) - kit.ISLAND_END, max(x_line, x_top_via) + kit.ISLAND_END)
+        taken.append(top)
         drawing.rect(kit.BOTTOM_PLATE, span[0], island_y - kit.ISLAND_HALF, span[1], island_y + kit.ISLAND_HALF)
         at["island_spans"].append(span)
         kit.plate_via(drawing, x_line, island_y)
@@ -521,22 +531,55 @@ def bypass_plates(floor):
             drawing.line(net, x_line, island_y, floor.tracks[net])
 
 
+def apart(span, spans, space):
+    """Whether span (west, east) keeps space from every one of spans."""
+    return all(span[0] >= b + space or span[1] <= a - space for a, b in spans)
+
+
 def bypass_returns(floor):
     """Bypass bottom plates on vss reach the dummy ring through the gap, at
     the plate's end away from its island, or at the other end when an
-    island's plate level lies in the way."""
+    island's plate level lies in the way. A plate with neither end over
+    the array takes a vss line down to the track instead."""
     kit, bypass, at = floor.kit, floor.bypass, floor.at
+    array_east = floor.cx(floor.grid.cols - 1) + floor.unit.half_x
+
+    def free(x):
+        return x >= 0 and x + kit.RETURN <= array_east and apart((x, x + kit.RETURN), at["island_spans"], kit.PLATE_SPACE)
+
     for name in BYPASS[:3]:
         centre = at["bypass_x"][name] + bypass.offset
         west = centre - bypass.plate_half_x + kit.RETURN_INSET
         east = centre + bypass.plate_half_x - (kit.RETURN_INSET + kit.RETURN)
         ends = (east, west) if floor.islands[name][1] < centre else (west, east)
-        x = next((x for x in ends if all(x >= b + kit.PLATE_SPACE or x + kit.RETURN <= a - kit.PLATE_SPACE
-                                         for a, b in at["island_spans"])), None)
-        if x is None:
-            raise LayoutError(f"both ends of the {name} plate lie under an island; its vss return has no room")
-        floor.drawing.rect(kit.BOTTOM_PLATE, x, floor.array_h - kit.RETURN_OVERLAP,
-                           x + kit.RETURN, at["bypass_y"] + kit.RETURN_OVERLAP)
+        x = next((x for x in ends if free(x)), None)
+        if x is not None:
+            floor.drawing.rect(kit.BOTTOM_PLATE, x, floor.array_h - kit.RETURN_OVERLAP,
+                               x + kit.RETURN, at["bypass_y"] + kit.RETURN_OVERLAP)
+            continue
+        x = vss_drop(floor, centre)
+        y = at["bypass_y"] + (bypass.half_y - bypass.plate_half_y) / 2
+        kit.plate_via(floor.drawing, x, y)
+        floor.line("vss", x, y, floor.tracks["vss"])
+
+
+def vss_drop(floor, centre):
+    """x on a bypass plate's south rim, on the line pitch, freest of the
+    lines that a vss line from there down to its track would pass."""
+    kit, at, drawing = floor.kit, floor.at, floor.drawing
+    least = kit.LINE_PITCH - kit.LINE_TOLERANCE
+    reach = floor.bypass.half_x - kit.LINE_PITCH
+    steps = int(reach // kit.LINE_PITCH)
+    low, high = floor.tracks["vss"], at["bypass_y"]
+
+    def clearance(x):
+        return min((abs(x - line[1]) for line in drawing.lines
+                    if line[0] != "vss" and line[2] < high and line[3] > low), default=NO_LINE)
+
+    x = max((centre + k * kit.LINE_PITCH for k in range(-steps, steps + 1)), key=clearance)
+    if clearance(x) < least:
+        raise LayoutError(f"no room for a vss line from the bypass plate at x={centre:.3f}")
+    return x
 
 
 # ---------------------------------------------------------------------------

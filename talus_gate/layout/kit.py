@@ -123,7 +123,7 @@ class LayoutKit:
     TOP_STRAP: float          # top metal jog on a bypass island
     VSS_JOG_WIDTH: float      # line metal jog from the array's vss via
     TOP_SPACE: float          # least top metal space between islands
-    PLATE_SPACE: float        # least plate level space from a return to an island
+    PLATE_SPACE: float        # least plate level space between islands and returns
 
     # generator offsets
     BAR_HALF: float           # half width of a ring bar
@@ -131,6 +131,7 @@ class LayoutKit:
     COLUMN_HALF: float        # half width of a column's or gate's track metal
     DIODE_INSET: float        # diode strap start below the diffusion top
     DIODE_REACH: float        # diode strap end past the west gate edge
+    DIODE_JOIN: float         # diode strap ending closer above the drain's centre runs down to it
     BRIDGE_OVERLAP: float     # ring bridge past each bar
     JOIN_HALF: float          # half width of a join between side by side rings
     JOIN_OVERLAP: float       # least overlap of side by side rings to join them

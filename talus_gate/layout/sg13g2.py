@@ -205,7 +205,7 @@ class Sg13g2(LayoutKit):
     TOP_STRAP       = TOP_WIDTH
     VSS_JOG_WIDTH   = 0.38
     TOP_SPACE       = TOP_SPACE
-    PLATE_SPACE     = WIDE_SPACE
+    PLATE_SPACE     = 0.30    # M5.e 0.24 beside islands and returns
 
     # generator offsets
     BAR_HALF        = RING_METAL
@@ -213,6 +213,7 @@ class Sg13g2(LayoutKit):
     COLUMN_HALF     = COLUMN_M2 / 2
     DIODE_INSET     = 0.3
     DIODE_REACH     = 0.3
+    DIODE_JOIN      = 0.4     # a 0.3 um stub or 0.29 um pad at the centre, 0.21 of M2.b
     BRIDGE_OVERLAP  = RING_METAL
     JOIN_HALF       = 0.2
     JOIN_OVERLAP    = 0.3
@@ -235,7 +236,7 @@ class Sg13g2(LayoutKit):
     TAP_DROP        = 0.45
     IBIAS_DROP      = 0.5
     VDD_RISE        = 0.8
-    ISLAND_VIA_STEP = 0.7
+    ISLAND_VIA_STEP = 1.3     # two islands 0.69 um apart keep 1.64 um of TopMetal1 between them
     STRAP_REACH     = 0.0
     ISLAND_END      = 0.35
     ISLAND_HALF     = 0.45

@@ -132,6 +132,7 @@ class Sky130(LayoutKit):
     COLUMN_HALF     = 0.115
     DIODE_INSET     = 0.3
     DIODE_REACH     = 0.4
+    DIODE_JOIN      = 0.0
     BRIDGE_OVERLAP  = 0.17
     JOIN_HALF       = 0.2
     JOIN_OVERLAP    = 0.3

@@ -349,3 +349,11 @@ def test_sg13g2_islands_of_short_mirrors(sg_plan, length, fails):
 def test_spans_keep_their_space(span, kept):
     assert floorplan.apart(span, [(0.0, 1.7)], 0.3) == kept
     assert floorplan.apart(span, [(5.0, 6.0), (0.0, 1.7)], 0.3) == kept
+
+
+# The sizing tool lengthens M1 until the floor plan stops refusing it, so a
+# one-finger M1 whose drain line meets the fg line must still be refused.
+@pytest.mark.parametrize("length, refused", [(3.0, False), (2.0, True)])
+def test_sky130_m1_drain_line_beside_the_fg_line(sized, length, refused):
+    sized["device"]["M1"]["l"] = length
+    assert ("lines out" in plan_message(sized) and "and fg" in plan_message(sized)) == refused

@@ -380,13 +380,10 @@ def amplifier_lines(floor):
         drawing.hline(kit.STRAP_METAL, x_m1 + m1.gates[0] - m1.gate_half, x_m1 + m1.gates[-1] + m1.gate_half, gate,
                       kit.GATE_STRAP)
 
-    # floating gate island, its line moved onto the middle of the nearest
-    # gate when it would miss the gate contacts or crowd a column line
-    x_plate_via = at["x_spine"] - kit.ISLAND_VIA_STEP
-    least = kit.LINE_PITCH - kit.LINE_TOLERANCE
-    reach = m1.gate_half - kit.VIA_PAD_HALF
-    on_gate = any(abs(x_plate_via - x_m1 - g) <= reach for g in m1.gates)
-    if not on_gate or any(abs(x_plate_via - x_m1 - column) < least for column in columns):
+    # floating gate island; with several fingers its line takes the middle
+    # of the nearest gate, clear of the column lines
+    x_plate_via = at["x_spine"] - kit.FG_VIA_STEP
+    if m1.fingers > 1:
         x_plate_via = x_m1 + min(m1.gates, key=lambda g: abs(x_m1 + g - x_plate_via))
     kit.track_via(drawing, x_plate_via, gate)
     drawing.line("fg", x_plate_via, island_y, gate)

@@ -154,6 +154,7 @@ class LayoutKit:
     TAP_DROP: float           # well tap via below the device row
     IBIAS_DROP: float         # ibias strap below the device row
     VDD_RISE: float           # vdd line from its strap to the Cb1 plate via
+    FG_VIA_STEP: float        # fg line west of the spine's top via on the fg island
     ISLAND_VIA_STEP: float    # plate via to top via on an island
     STRAP_REACH: float        # longest top metal strap from an island to its bypass plate
     ISLAND_END: float         # island past its outer vias

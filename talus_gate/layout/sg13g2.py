@@ -5,6 +5,7 @@
 import math
 from dataclasses import dataclass
 
+from talus_gate.design import MAX_FINGER
 from talus_gate.kits import KITS
 
 from .drawing import LayoutError
@@ -90,7 +91,7 @@ MIN_LENGTH     = 0.75     # shorter gates leave Metal2 under M2.d
 # Each nFET sits in its own p+ ring, the pSD-PWell tie of LU.b. Its bars
 # across the channel are at most this far apart, for the widest finger
 # that the layout draws.
-TIE_PITCH      = 10.0 + 2 * (POLY_END + GUARD_Y)
+TIE_PITCH      = MAX_FINGER + 2 * (POLY_END + GUARD_Y)
 
 
 @dataclass(frozen=True)
@@ -186,7 +187,7 @@ class Sg13g2(LayoutKit):
     # spacings (um)
     RING_GAP        = 0.34
     WELL_GAP        = 1.9     # NW.b1 with 0.1 to spare
-    WELL_ENCLOSURE  = 0.6     # the generator's n-well, 0.62 past the ring
+    WELL_ENCLOSURE  = 0.6     # covers the generator's n-well, 0.62 past the ring's Activ
     CAP_GAP         = 3.4     # a 1.64 TopMetal1 bus or spine, 1.64 off the plates
     ISLAND_GAP      = 5.6     # islands 1.64 off the dummy shorts of the top row
     ROW_GAP         = 4.4
@@ -236,7 +237,8 @@ class Sg13g2(LayoutKit):
     TAP_DROP        = 0.45
     IBIAS_DROP      = 0.5
     VDD_RISE        = 0.8
-    ISLAND_VIA_STEP = 1.3     # two islands 0.69 um apart keep 1.64 um of TopMetal1 between them
+    FG_VIA_STEP     = 0.0     # on the gate's middle, clear of the column lines
+    ISLAND_VIA_STEP = 1.3     # pads 2.6 um further apart than the Cb4 and Cb1 lines, for TM1.b
     STRAP_REACH     = 0.0
     ISLAND_END      = 0.35
     ISLAND_HALF     = 0.45

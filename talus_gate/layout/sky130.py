@@ -155,6 +155,7 @@ class Sky130(LayoutKit):
     TAP_DROP        = 0.45
     IBIAS_DROP      = 0.5
     VDD_RISE        = 0.8
+    FG_VIA_STEP     = 0.7
     ISLAND_VIA_STEP = 0.7
     STRAP_REACH     = math.inf
     ISLAND_END      = 0.35

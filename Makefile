@@ -4,7 +4,8 @@
 
 VENV   := .venv
 PYTHON ?= $(VENV)/bin/python
-KITS   := sky130
+KITS   := sky130 sg13g2
+SIZED_KITS := sky130
 
 .PHONY: all size build views antenna signoff test clean
 
@@ -27,8 +28,9 @@ $(VENV): pyproject.toml
 
 # The cell is sized into build/ and built from the committed design file;
 # sign-off holds the two equal. A fresh sizing runs only when the
-# specification, the limits or the tool change.
-SIZED   := $(foreach kit,$(KITS),build/$(kit)/autozero_amp.toml)
+# specification, the limits or the tool change. The SG13G2 loop does not
+# settle yet, so that kit is built from its committed design file alone.
+SIZED   := $(foreach kit,$(SIZED_KITS),build/$(kit)/autozero_amp.toml)
 SOURCES := specs/autozero_amp.toml $(wildcard talus_gate/*.py talus_gate/*/*.py templates/*.j2 templates/*/*.j2 signoff/*.toml)
 
 build/%/autozero_amp.toml: $(SOURCES) | $(VENV)
@@ -46,7 +48,8 @@ build: $(VENV) $(SIZED)
 # Copies the sized design, its report and the rebuilt netlists and benches
 # over the committed ones.
 views: build
-	$(foreach kit,$(KITS),cp build/$(kit)/autozero_amp.toml build/$(kit)/autozero_amp.sizing.md designs/$(kit)/ && \
+	$(foreach kit,$(SIZED_KITS),cp build/$(kit)/autozero_amp.toml build/$(kit)/autozero_amp.sizing.md designs/$(kit)/ &&) true
+	$(foreach kit,$(KITS),mkdir -p cells/$(kit) benches/$(kit) && \
 	    cp build/$(kit)/autozero_amp.spice cells/$(kit)/ && cp build/$(kit)/ac.spice benches/$(kit)/ &&) true
 
 # ---------------------------------------------------------------------------

@@ -7,7 +7,9 @@ from pathlib import Path
 from . import limits, model
 from .render import render
 
-# Pin orders of the kits' cells. The SG13G2 flip-flop has a reset, held high.
+# Pin orders of the kits' cells. The SG13G2 flip-flop has a reset, which the
+# benches with a static clock hold low: its latches otherwise leave the
+# operating point undecided, and ngspice fails to find one at -40 C.
 LOGIC = {
     "sky130": {
         "stages":      16,
@@ -23,7 +25,7 @@ LOGIC = {
     "sg13g2": {
         "stages":      16,
         "flop":        "dfrbp_1",
-        "flop_pins":   "{q} {qn} {clock} {d} {vpwr} {vpwr} {vgnd}",
+        "flop_pins":   "{q} {qn} {clock} {d} {reset} {vpwr} {vgnd}",
         "buffers":     ["buf_2", "buf_4", "buf_16"],
         "buffer_pins": "{x} {a} {vpwr} {vgnd}",
         "load":        "200f",
@@ -89,6 +91,7 @@ def ac_deck(root, design, kit, source, gain_window=None, probes=False):
         sources=model.spice_sources(params, vloc="xdut.vloc") + model.spice_equilibrium(params),
         logic=LOGIC[kit.name],
         clock="dc 0",
+        logic_reset="vgnd",
         search=search_window(kit),
         recovery=0.3,
         swing=swing_window(root, design, kit, gain_window),

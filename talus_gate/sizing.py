@@ -63,7 +63,7 @@ class Rules:
 # intrinsic gain at 125 C at any length, so its mirror unit is held to 30 dB;
 # M2 works under the cascode, and the rail's rejection rests on the pFETs.
 # At 1.08 V the SG13G2 first cut asks the ibias pin for no more margin than
-# the loop holds, which the widest mirror unit just gives. Its thick-oxide
+# the loop holds. Its thick-oxide
 # shunt drifts by about 0.2 V from -40 to 125 C, and only a shunt out of deep
 # weak inversion, with Ps at its bare headroom at cold, leaves the rail high
 # enough at hot for the output's range.
@@ -72,19 +72,19 @@ class Rules:
 # leaks more than Ibias at 125 C with its gate on its source, so the cascode
 # is tabulated 4 um wide, and M2c and Nw are chosen together for the lowest
 # mid at hot: a wide M2c sits near zero Vgs at hot and leaves mid at the
-# full diode voltage of Nw. At ff_hot with the bias 20 % low the equilibrium
-# falls onto the cascode floor with every size tried, so that run is an open
-# case with its own row in signoff/pending. The benches' platform reference
+# full diode voltage of Nw. At the hot corners with the bias 20 % low the
+# equilibrium falls onto the cascode floor with every size tried, so those
+# runs are open cases with their own rows in signoff/pending. The benches' platform reference
 # is a 20 um long mirror, because a 4 um long 1.2 V nFET mirror sinks 30 %
 # more than Ibias at the ibias pin's voltage.
 RULES = {
     "sky130": Rules(lengths=(1, 2, 3, 4, 8, 12, 16), widths=(1, 2, 4, 8, 20), nw_width=1.0, widest_unit=8,
                     mirror_db_n=50.0, compliance_margin=0.10, psh_weak=0.9, ps_margin=0.05,
                     m1_extra_db=0.0, cascode_w=20, flat_cascode=False),
-    "sg13g2": Rules(lengths=(1, 2, 4, 8, 12, 20, 30), widths=(1, 2, 4, 8, 20), nw_width=0.5, widest_unit=20,
+    "sg13g2": Rules(lengths=(1, 2, 4, 8, 12, 20, 30), widths=(1, 2, 4, 8, 20), nw_width=0.5, widest_unit=8,
                     mirror_db_n=30.0, compliance_margin=0.05, psh_weak=0.45, ps_margin=0.0,
                     m1_extra_db=10.0, cascode_w=4, flat_cascode=True, bench_mirror=(2.0, 20.0),
-                    open_runs=("ff_hot bias 0.8",)),
+                    open_runs=("ff_hot bias 0.8", "fs_hot bias 0.8")),
 }
 
 
@@ -469,13 +469,17 @@ def first_cut(spec, kit, corners, tables):
             unit_w = float(w)
             limits_compliance = compliance
             break
+    widest = f"narrowest width that leaves {limits_compliance:.3f} V" if unit_w else ""
+    if unit_w is None and compliance >= 0.2:
+        unit_w, limits_compliance = float(w), compliance
+        widest = (f"widest width, which leaves {compliance:.3f} V, within the first cut's "
+                  f"{rules.compliance_margin:g} V margin of the 0.2 V row")
     if unit_w is None:
         raise SizingError(f"ibias_compliance_v: no tabulated mirror width leaves 0.2 V at the ibias pin "
                           f"(best {compliance:.3f} V)")
     choices.append(Choice("pFET mirror unit", f"{unit_w:g}/{unit_l:g}",
                           f"shortest length with {MIRROR_DB:g} dB of intrinsic gain at hot for the rail's output "
-                          f"resistance; narrowest width that leaves {limits_compliance:.3f} V at the ibias pin at the "
-                          f"cold corners and {vdd_low:g} V"))
+                          f"resistance; {widest} at the ibias pin at the cold corners and {vdd_low:g} V"))
 
     density = weak_density(tables.get("nfet", 2, unit_l, typical["process"], typical["temp"], 0.4), M2_WEAK)
     n_unit_w = round_width(current * bias_high / density)

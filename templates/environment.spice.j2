@@ -19,7 +19,7 @@ Xlogic vdd_shared 0 clock logic_block
 
 .subckt logic_block vpwr vgnd clock
 {%- for stage in range(logic.stages) %}
-Xdivide{{ stage + 1 }} {{ logic.flop_pins.format(clock="clock" if stage == 0 else "q%d" % stage, d="qn%d" % (stage + 1), q="q%d" % (stage + 1), qn="qn%d" % (stage + 1), vpwr="vpwr", vgnd="vgnd") }} {{ kit.stdcell_prefix }}{{ logic.flop }}
+Xdivide{{ stage + 1 }} {{ logic.flop_pins.format(clock="clock" if stage == 0 else "q%d" % stage, d="qn%d" % (stage + 1), q="q%d" % (stage + 1), qn="qn%d" % (stage + 1), vpwr="vpwr", vgnd="vgnd", reset=logic_reset) }} {{ kit.stdcell_prefix }}{{ logic.flop }}
 {%- endfor %}
 {%- for cell in logic.buffers %}
 Xbuffer{{ loop.index }} {{ logic.buffer_pins.format(a="clock" if loop.first else "buffered%d" % (loop.index - 1), x="buffered%d" % loop.index, vpwr="vpwr", vgnd="vgnd") }} {{ kit.stdcell_prefix }}{{ cell }}

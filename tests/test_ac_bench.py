@@ -50,10 +50,17 @@ def test_figures_against_hand_calculations(typical, sized):
 
 @pytest.mark.parametrize("share", [0.99, 1.01])
 def test_hold_resolves_either_side_of_one_percent(tmp_path, root, sized, sky130, share):
-    # A current that appears only in the second pass is carried by the choke
-    itun0 = sized["model"]["itun0"]
-    extra = [f"Bheld 0 fg I = {share / 100 * itun0:.6e}*v(kexp)"]
-    figures = benches.simulate_ac(root, sized, sky130, tmp_path, extra_lines=extra)
+    # The held current is read from the model's sources, so the planted
+    # error is a tunnelling term that grows by the share in the second pass
+    from talus_gate import ngspice
+
+    deck = benches.ac_deck(root, sized, sky130, "designs")
+    planted = deck.replace("Btun 0 fg I = ", f"Btun 0 fg I = (1+{share / 100:.6e}*v(kexp))*", 1)
+    assert planted != deck
+    netlist = tmp_path / "autozero_amp.spice"
+    netlist.write_text((root / "cells/sky130/autozero_amp.spice").read_text())
+    head = ngspice.header(sky130, netlist, planted)
+    figures = ngspice.run(ngspice.assemble(planted, head), tmp_path)
     assert figures["hold_pct"] == pytest.approx(share, abs=0.005)
 
 
@@ -115,3 +122,24 @@ def test_uncapped_source_term_latches(tmp_path, root, sized, sky130, typical):
     # The plan's first expression: Is/Is0 follows exp(Vsg) upward too
     figures = net_current_with_fg_low(tmp_path, root, sized, sky130, typical, capped=False)
     assert figures["net_fa"] < -10 * sized["model"]["itun0"] * 1e15
+
+
+def test_held_current_from_the_sources_against_the_model(tmp_path, sized):
+    # The bench reads the held current as @Btun[i] - @Binj[i]; at a point
+    # 100 mV off the equilibrium drain voltage it must equal the model's own
+    # net current, which is far from zero there.
+    from talus_gate import ngspice
+
+    params = model.Parameters.from_design(sized)
+    vfg, vloc, out = params.vfg0 + 0.01, 1.1, 1.1 - params.vsd0 - 0.1
+    lines = model.spice_sources(params) + [
+        f"Vfg fg 0 dc {vfg}", f"Vloc vloc 0 dc {vloc}", f"Vout out 0 dc {out}",
+        "Vkexp kexp 0 dc 0", "Vsgq sgq 0 dc 0", ".param bias_scale=1.0",
+    ]
+    deck = "\n".join(["* held current", ".temp 27", *lines, ".control", "op",
+                      "let net_fa = (@Btun[i] - @Binj[i]) * 1e15", "echo \"net_fa = $&net_fa\"",
+                      ".endc", ".end"]) + "\n"
+    figures = ngspice.run(deck, tmp_path)
+    by_hand = model.net_current(params, vfg, vloc - out, vloc - vfg, 0.0, 1.0, 27.0) * 1e15
+    assert abs(by_hand) > 5
+    assert figures["net_fa"] == pytest.approx(by_hand, rel=1e-4)

@@ -4,7 +4,7 @@ talus-gate generates `autozero_amp`, the autozeroing floating-gate amplifier of 
 
 ## 1. Status
 
-The SKY130 cell is sized from the specification `specs/autozero_amp.toml` by `talus-gate size`, laid out by the project's own Magic Tcl writer and judged by sign-off with the ac bench, which also measures the output swing inside the gain window. Every row that the ac bench judges is met on the extracted layout, and `doc/autozero_amp.rst` gives the figures with the run that made them. The SG13G2 cell, the supply and step benches, the SG13G2 rule script and the two studies are not built yet. Every open item is listed in `signoff/pending`, which CI prints.
+The SKY130 cell is sized from the specification `specs/autozero_amp.toml` by `talus-gate size`, laid out by the project's own Magic Tcl writer and judged by sign-off with the ac bench, which also measures the output swing inside the gain window. Every row that the ac bench judges is met on the extracted layout, and `doc/autozero_amp.rst` gives the figures with the run that made them. The SG13G2 cell has the same topology and floor plan, with thick-oxide pFETs and 1.2 V nFETs, and is signed off in CI beside the SKY130 cell. Its design file is written by hand for now, because the sizing loop does not settle on that kit, and several of its rows are not met. The supply and step benches, the SG13G2 rule script and the two studies are not built yet. Every open item is listed in `signoff/pending`, which CI prints.
 
 ## 2. Commands
 
@@ -12,22 +12,22 @@ The two commands are listed below. Both run from the repository root, on a fresh
 
 | Command | Does |
 |---------|------|
-| `make all` | sizes every kit that exists from the specification, builds its netlist, benches and layout, and signs each one off |
-| `make test` | the test command: runs the project's tests, sizes and builds every netlist and layout from source, runs the antenna check, runs `signoff run signoff/autozero_sky130.toml` whole, fails when either fails, and prints `signoff/pending` |
+| `make all` | sizes the SKY130 cell from the specification, builds the netlist, benches and layout of both kits, runs the antenna checks and signs each kit off |
+| `make test` | the test command: runs the project's tests, sizes and builds every netlist and layout from source, runs the antenna checks, runs `signoff run signoff/autozero_sky130.toml` and `signoff run signoff/autozero_sg13g2.toml` whole, fails when any of them fails, and prints `signoff/pending` |
 
 The first `make` creates `.venv` and installs the project into it with its test extra (`pip install -e '.[test]'`), which needs the Python package index. The environment is made again only when `pyproject.toml` changes, and a failed install is retried by the next `make`.
 
 On a fresh clone of commit daf19d6 with an empty `HOME`, `.ci/run` took 1941 s pinned to 2 cores with `taskset -c 0,1`, of which the tests took 378 s, the sizing 140 s, the spec check of sign-off 661 s and its faults check 750 s. The same commit on the other 6 cores, run at the same time, took 1461 s. The tests take several minutes because three of them run the sizing tool on the specification variants in `tests/cases/`.
 
-Sign-off prints nothing for several minutes while it simulates, so a quiet terminal is normal. Its figures land in `build/signoff/autozero_sky130/report.json`, and the table of spec rows with their worst values and corners is written to `build/signoff/autozero_sky130/spec/table.md`.
+Sign-off prints nothing for several minutes while it simulates, so a quiet terminal is normal. Its figures land in `build/signoff/autozero_KIT/report.json`, and the table of spec rows with their worst values and corners is written to `build/signoff/autozero_KIT/spec/table.md`.
 
 `make antenna` (run by `make all` and `make test`) runs Magic's antenna check with the kit's rules on each built layout, because sign-off checks no antennas and the floating gate `fg` has no diode by design. It prints the worst ratio of `fg` against the kit's limit (for example `antenna: fg ratio 61.1 (limit 400) on metal4, 0 violations`), and fails on any violation or on Magic output that it cannot read.
 
 On SG13G2 the antenna rules are the kit's KLayout deck `antenna.drc`, which `talus-gate antenna --kit sg13g2` runs through the kit's `run_drc.py --antenna_only` in `build/sg13g2/antenna/`. Any marker in its report is a violation. The deck judges metal by area, summed from Metal1 up to each metal layer (rule Ant.b, a limit of 200 for a gate without a protection diode), so the line names the rule and the highest layer of the worst sum (for example `antenna: fg ratio 33.8 (limit 200) on Ant.b_Metal2, 0 violations`). The ratio of `fg` comes from a second run of the same deck with every antenna limit divided by 10^6, which marks every gate with its ratios, and the marker on the gate of the net labelled `fg` is read. The check needs `klayout` on the path and `PYTHON_EXE` naming a Python with the `klayout` module, and it fails on a missing or unreadable report, a crash or a run longer than 10 minutes.
 
-`talus-gate size --kit sky130` turns the specification into `designs/sky130/autozero_amp.toml` and writes the sizing report `designs/sky130/autozero_amp.sizing.md` beside it, with each step's choice and reason, each run's figures and each row's margin. It makes gm/Id tables of the kit's devices with ngspice DC sweeps (cached under `build/gmid/`), sizes a first cut from them, and then runs the schematic ac bench at every locked corner and at both ends of the bias range, for at most six iterations, until every row holds with its margin. `--spec FILE` and `--out FILE` take other paths, and `--jobs N` sets the number of parallel ngspice runs (one a core that the process may use, by default). A specification that cannot be read, or that asks for what no size can give, ends with exit status 2 and one line naming the cause, and a loop that does not settle ends with exit status 1, naming the row, the run and the best figure. Neither writes anything under `designs/`. The sizing is deterministic. `make build` sizes into `build/sky130/`, then builds the cell from the committed design file, and sign-off holds the two equal. A new sizing runs only when the specification, the limits, the templates or the package change. `make views` copies the sized design and its report over the committed ones.
+`talus-gate size --kit KIT` turns the specification into `designs/sky130/autozero_amp.toml` and writes the sizing report `designs/sky130/autozero_amp.sizing.md` beside it, with each step's choice and reason, each run's figures and each row's margin. It makes gm/Id tables of the kit's devices with ngspice DC sweeps (cached under `build/gmid/`), sizes a first cut from them, and then runs the schematic ac bench at every locked corner and at both ends of the bias range, for at most six iterations, until every row holds with its margin. `--spec FILE` and `--out FILE` take other paths, and `--jobs N` sets the number of parallel ngspice runs (one a core that the process may use, by default). A specification that cannot be read, or that asks for what no size can give, ends with exit status 2 and one line naming the cause, and a loop that does not settle ends with exit status 1, naming the row, the run and the best figure. Neither writes anything under `designs/`. The sizing is deterministic. `make build` sizes into `build/sky130/`, then builds the cell from the committed design file, and sign-off holds the two equal. On SG13G2 the loop ends with exit status 1 after six iterations, so `make build` builds that kit from its committed, hand-written design file, and `signoff/pending` carries the miss. Rows that `signoff/pending` lists under `sizing:specification:KIT_ROW` are reported by the loop but not held, and the runs named as open in the kit's sizing rules are simulated and reported with no row held at them. A new sizing runs only when the specification, the limits, the templates or the package change. `make views` copies the sized design and its report over the committed ones.
 
-`talus-gate build --kit sky130` alone renders `build/sky130/autozero_amp.spice`, `build/sky130/ac.spice` and the Magic script, then runs Magic to write `build/sky130/autozero_amp.gds`. It builds into the tree that holds the package, from any folder, and `--design FILE` takes a design file from anywhere. A design whose drawn lengths or finger widths are off the kit's manufacturing grid (5 nm on SKY130) is refused with exit status 2 before anything is written. `make views` copies the rebuilt netlist and bench over the committed ones in `cells/` and `benches/`, which sign-off holds equal to the rebuilt ones.
+`talus-gate build --kit sky130` alone renders `build/sky130/autozero_amp.spice`, `build/sky130/ac.spice` and the Magic script, then runs Magic to write `build/sky130/autozero_amp.gds`. It builds into the tree that holds the package, from any folder, and `--design FILE` takes a design file from anywhere. A design whose drawn lengths or finger widths are off the kit's manufacturing grid (5 nm on both kits) is refused with exit status 2 before anything is written. `make views` copies the rebuilt netlist and bench over the committed ones in `cells/` and `benches/`, which sign-off holds equal to the rebuilt ones.
 
 ## 3. Tools
 

@@ -7,7 +7,8 @@ autozero_amp: autozeroing floating-gate amplifier
 
 ``autozero_amp`` is the autozeroing amplifier of "An Autozeroing Amplifier
 Using pFET Hot-Electron Injection" (Hasler, Minch, Diorio, Mead), Figure 1,
-drawn on SKY130 with 1.8 V devices. A pFET M1 with a floating gate drives
+drawn on SKY130 with 1.8 V devices and on IHP SG13G2 at 1.2 V (section 6).
+Sections 1 to 5 describe the SKY130 cell. A pFET M1 with a floating gate drives
 ``out`` against an nFET current source M2 with its cascode M2c. C1 couples
 ``in`` to the floating gate ``fg`` and C2 feeds ``out`` back to it, so the
 midband gain is close to -C1/C2. C1 is 21 and C2 is 2 units of one
@@ -180,7 +181,14 @@ The operating point is found in two passes. In the first, ``fg`` is held on
 the source ``Vhold`` with the exponential term of Is/Is0 switched off, and the
 falling zero of the net floating-gate current is bracketed and bisected to
 1 uV. In the second, ``fg`` is held through a 1e24 H choke, a short at DC and
-open at every frequency of the ac runs, with the term switched on. The bench
+open at every frequency of the ac runs, with the term switched on. The net
+current is read from the two model sources, ``Btun`` and ``Binj``, and not
+from ``Vhold``. On SG13G2 the current of ``Vhold`` carries a few fA of
+rounding from the 55 mOhm resistor that the kit's MIM model puts in series
+with each top plate, as much as a tenth of Itun0, and with it the
+bisection stopped up to 23 % of Itun0 away from the model's equilibrium. A
+current onto ``fg`` from outside the model, such as gate leakage of M1, is
+therefore not in ``hold_pct``. Neither kit's model of M1 carries one. The bench
 nets that carry this are listed below.
 
 .. list-table::
@@ -226,8 +234,9 @@ figure that lacks its unit prefix.
    * - vout_dc_v, vloc_v, vibias_v
      - equilibrium voltages of ``out``, ``vloc`` and ``ibias``
    * - hold_pct
-     - current carried by the choke, as a share of Itun0; a small value
-       shows that the operating point is the model's own equilibrium
+     - net current of the model sources at the held point, as a share of
+       Itun0; a small value shows that the operating point is the model's
+       own equilibrium
    * - vsd_shift_mv
      - M1's equilibrium source-drain voltage from ``vsd_expected``
    * - open_loop_db
@@ -377,7 +386,156 @@ whole current and the shunt is wider for the rail's rejection. PSRR at
 10 kHz rose from 55.7 to 67.6 dB, and the narrowest swings fell from 163.0 and
 167.3 mV to 149.3 and 157.9 mV.
 
-6. Not covered
+6. SG13G2 cell
+==============
+
+The SG13G2 cell has the topology, ports and floor plan of the SKY130 cell and
+runs from 1.2 V (1.08 V at ss_cold and sf_cold). Every pFET is the
+thick-oxide ``sg13_hv_pmos`` and every nFET the 1.2 V ``sg13_lv_nmos``. The
+thin-oxide pFET model carries about 39 pA of gate leakage at 0.6 V (W 4,
+L 2), a thousand times Itun0. The thick-oxide model has no gate-current term
+at all, so the leakage of M1 onto ``fg`` reads as zero in every run without
+being known to be zero. C1 and C2 are 21 and 2 units of one 5.59 x 5.59 um
+``cap_cmim``, and the four bypass capacitors sit in a row beside the array,
+because the kit has one MIM layer. The floating gate runs on TopMetal1 over
+the top plates.
+
+The sizing loop does not settle on this kit (see ``signoff/pending``), so the
+design file ``designs/sg13g2/autozero_amp.toml`` is written by hand from the
+loop's state after its second iteration, with C1 one unit below the loop's
+22 because 22 units gave 20.53 dB at tt on the extracted cell. The devices
+are listed below (W and L in um). The model values are Vfg0 0.1819 V, Vsd0
+0.245 V and n 1.78.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Type
+     - W
+     - L
+     - Count
+   * - P0, Pn, Pb
+     - sg13_hv_pmos
+     - 8.0
+     - 4.0
+     - 1 each
+   * - Ps
+     - sg13_hv_pmos
+     - 8.0
+     - 4.0
+     - 3
+   * - Psh
+     - sg13_hv_pmos
+     - 2.0
+     - 2.0
+     - 1
+   * - M1
+     - sg13_hv_pmos
+     - 18.0
+     - 2.0
+     - 1 (2 fingers)
+   * - N0, M2
+     - sg13_lv_nmos
+     - 4.5
+     - 4.0
+     - 1 each
+   * - Nw
+     - sg13_lv_nmos
+     - 0.5
+     - 20.0
+     - 1
+   * - M2c
+     - sg13_lv_nmos
+     - 8.0
+     - 4.0
+     - 1
+
+Every nFET is drawn inside its own p+ guard ring, which is its substrate tie.
+The ring bars of the widest 10 um finger are 11.58 um apart, so every N+ area
+lies within 20 um of a tie (LU.b). The floor plan computes the farthest N+
+point from a tie on every build and refuses a layout past 20 um, and on this
+design that distance is 2.55 um. The kit's own KLayout antenna deck gives
+``fg`` a ratio of 35.0 against its limit of 200 (rule Ant.b, summed up to
+TopMetal1), with no violation, from ``make antenna`` in the CI run of commit
+``ca82f13``.
+
+The figures below come from ``signoff run signoff/autozero_sg13g2.toml
+--only spec,drc,lvs,pex`` on the tree of commit ``ca82f13``, run on 6 cores.
+DRC (the kit's KLayout deck), LVS and extraction passed, and 16 of the 21
+rows were met. The three rows of the supply and step benches are not
+measured, and the two swing rows are missed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Worst at the corners
+     - Worst of 30 samples at tt
+   * - midband gain
+     - 19.5 to 20.5 dB
+     - 19.63 dB (ff_hot) to 20.24 dB (ss_cold)
+     - 20.11 to 20.15 dB
+   * - high-pass corner
+     - below 1 Hz
+     - 0.329 Hz (sf_cold)
+     - 0.310 Hz
+   * - PSRR at 10 kHz
+     - 30 dB or more
+     - 36.0 dB (ss_cold)
+     - 38.6 dB
+   * - PSRR at 1 MHz (stretch)
+     - 30 dB or more
+     - 29.9 dB (ff_hot), missed
+     - not sampled
+   * - supply current
+     - 2 uA or less
+     - 1.58 uA (ff_hot)
+     - 1.31 uA
+   * - area
+     - 10,000 um2 or less
+     - 7972.1 um2
+     - the same layout
+   * - held current on ``fg``
+     - 1 % of Itun0 or less
+     - 0.00014 % (sf_cold)
+     - 0.076 %
+   * - equilibrium shift of M1's source-drain voltage
+     - 60 mV or less
+     - 11.2 mV (fs_hot)
+     - 2.0 mV
+   * - voltage at ``ibias`` with Ibias +20 %
+     - 0.2 V or more
+     - 0.251 V (ss_cold)
+     - not sampled
+   * - net current into ``fg`` held 0.3 V low
+     - 0 fA or more
+     - 14.9 fA (ff_hot)
+     - not sampled
+   * - upward swing, bias 0.8 and 1.2
+     - 100 mV or more
+     - 0 mV (ff_hot, bias 0.8), missed
+     - not sampled
+   * - downward swing, bias 0.8 and 1.2
+     - 100 mV or more
+     - 0 mV (ff_hot, bias 0.8), missed
+     - not sampled
+
+The swing rows fail at the hot corners. From -40 to 125 C the rail ``vloc``
+falls from 0.89 to 0.65 V (ss_cold to ff_hot), while M2's drain ``mid``
+rises from 0.18 to 0.31 V (the schematic runs of the same sizes with 22 C1
+units in the sizing loop's third iteration), because the cascode gate diode
+Nw and M2c differ in current density and their difference of gate voltages
+grows with temperature. At ff_hot the output then
+has 23 and 24 mV of swing inside the gain window, and with the bias 20 % low
+the equilibrium falls onto the cascode floor (gain 17.98 dB, no swing). At
+the cold corners and at tt the downward swing is 208 mV or more, and the
+upward swing is 70 to 95 mV with the bias 20 % high, because the equilibrium
+rises with the bias and M1 leaves saturation. A rail that drifts less with
+temperature is the likely cure.
+
+7. Not covered
 ==============
 
 The supply bench (PSRR with the logic block toggling, rejection from ``vss``),

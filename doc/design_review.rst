@@ -535,3 +535,68 @@ are listed below.
      - The same specification gives a byte-identical design file and report.
      - The sign-off check ``rebuilt`` compares the committed design file and
        report with the ones that ``make build`` has just sized.
+
+8. SG13G2 cell
+==============
+
+The SG13G2 cell is drawn by the same floor plan as the SKY130 cell, through a
+kit part of its own (``talus_gate/layout/sg13g2.py``), and signed off in CI by
+``signoff/autozero_sg13g2.toml``. The findings that bear on this kit, and the
+tests and runs that cover them, are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 36 34
+
+   * - Finding or rule
+     - What was done
+     - Test or run
+   * - Gate leakage of the thin-oxide pFET onto ``fg``
+     - Every pFET is ``sg13_hv_pmos``. Its model has no gate-current term,
+       which the datasheet states.
+     - The netlist ``cells/sg13g2/autozero_amp.spice``, held equal to the
+       rebuilt one by the sign-off check ``rebuilt``.
+   * - Bias compliance at ss, -40 C, 1.08 V with Ibias +20 %
+     - The sizing loop holds the row at 0.2 V plus 0.05 V at every corner
+       with the bias 20 % high, and the sign-off row holds it on the
+       extracted cell.
+     - 0.251 V at ss_cold with Ibias 20 % high in the sign-off run of
+       ``ca82f13`` (``--only spec,drc,lvs,pex``).
+   * - Swing of 100 mV each way at every corner and both bias ends
+     - Not met. The loop's open runs are ff_hot and fs_hot with the bias
+       20 % low, and the two rows stand in ``signoff/pending`` with their
+       figures.
+     - The sign-off rows ``swing_up_mv`` and ``swing_down_mv`` (0 mV at
+       ff_hot with the bias 20 % low).
+   * - Sizing by the tool
+     - Not met. ``talus-gate size --kit sg13g2`` ends after six iterations
+       without settling, and the design file is written by hand from its
+       second iteration.
+     - ``signoff/pending`` row ``sizing:specification``.
+   * - DC convergence of the benches at -40 C
+     - The SG13G2 flip-flops of the logic block are held in reset while the
+       clock is static. Their latches otherwise left ngspice with no
+       operating point at ss_cold.
+     - ``tests/test_sg13g2_bench.py``.
+   * - Held current under the MIM model's rounding
+     - The held current and the search read the model's sources, not the
+       held source.
+     - ``tests/test_ac_bench.py::test_held_current_from_the_sources_against_the_model``
+       and ``test_hold_resolves_either_side_of_one_percent``.
+   * - Substrate ties within 20 um of every N+ area (LU.b)
+     - Every nFET sits in its own p+ ring, and the floor plan refuses a
+       layout whose farthest N+ point lies more than 20 um from a tie.
+     - ``tests/test_layout.py`` (cases at 19.99, 20.00 and 20.01 um). The
+       rule script of the project is not built yet (``rules:sg13g2``).
+   * - One MIM layer
+     - The bypass capacitors sit in a row beside the array.
+     - Sign-off DRC and LVS of the built cell.
+   * - Antenna ratio of ``fg``
+     - The kit's KLayout antenna deck runs on every built layout, and the
+       ratio of ``fg`` is printed.
+     - ``make antenna``: 35.0 against 200 (Ant.b up to TopMetal1), and
+       ``tests/test_antenna_sg13g2.py``.
+   * - Doubled C2 must fail the gain row
+     - ``tests/faults/sg13g2_double_c2.patch`` is a [[fault]] entry of the
+       SG13G2 sign-off.
+     - The sign-off check ``faults`` in CI.

@@ -86,6 +86,20 @@ class Capacitor(Cell, Protocol):
 # Kit part
 # ---------------------------------------------------------------------------
 
+class Fingers:
+    """Contact columns and gate centres of a transistor drawn in fingers along x,
+    for a kit's transistor class with fingers and pitch."""
+
+    @property
+    def columns(self):
+        """Diffusion contact columns, drain first, alternating with source."""
+        return [(k - self.fingers / 2) * self.pitch for k in range(self.fingers + 1)]
+
+    @property
+    def gates(self):
+        return [(k - (self.fingers - 1) / 2) * self.pitch for k in range(self.fingers)]
+
+
 class LayoutKit:
     """Generators, layers by role, via stacks and rule values of one kit."""
 

@@ -9,7 +9,7 @@ from talus_gate.design import MAX_FINGER
 from talus_gate.kits import KITS
 
 from .drawing import LayoutError
-from .kit import LayoutKit
+from .kit import Fingers, LayoutKit
 
 GRID = KITS["sg13g2"].grid
 
@@ -95,7 +95,7 @@ TIE_PITCH      = MAX_FINGER + 2 * (POLY_END + GUARD_Y)
 
 
 @dataclass(frozen=True)
-class Mos:
+class Mos(Fingers):
     """One SG13G2 MOS cell as the kit's generator draws it, centred on its origin."""
     name: str
     kind: str
@@ -112,15 +112,6 @@ class Mos:
     bar_y = property(lambda self: self.w / 2 + POLY_END + GUARD_Y)
     half_x = property(lambda self: self.bar_x + RING_HALF + OUTLINE)
     half_y = property(lambda self: self.bar_y + RING_HALF + OUTLINE)
-
-    @property
-    def columns(self):
-        """Diffusion contact columns, drain first, alternating with source."""
-        return [(k - self.fingers / 2) * self.pitch for k in range(self.fingers + 1)]
-
-    @property
-    def gates(self):
-        return [(k - (self.fingers - 1) / 2) * self.pitch for k in range(self.fingers)]
 
     @property
     def ring(self):

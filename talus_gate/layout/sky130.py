@@ -7,7 +7,7 @@ from dataclasses import dataclass
 
 from talus_gate.kits import KITS
 
-from .kit import LayoutKit
+from .kit import Fingers, LayoutKit
 
 
 # ---------------------------------------------------------------------------
@@ -18,7 +18,7 @@ from .kit import LayoutKit
 # against them, because the wiring lands on these positions blind.
 
 @dataclass(frozen=True)
-class Mos:
+class Mos(Fingers):
     """One sky130 MOS cell as the kit's generator draws it, centred on its origin."""
     name: str
     kind: str
@@ -48,15 +48,6 @@ class Mos:
     @property
     def bar_y(self):
         return self.half_y - 0.085
-
-    @property
-    def columns(self):
-        """Diffusion contact columns, drain first, alternating with source."""
-        return [(k - self.fingers / 2) * self.pitch for k in range(self.fingers + 1)]
-
-    @property
-    def gates(self):
-        return [(k - (self.fingers - 1) / 2) * self.pitch for k in range(self.fingers)]
 
     @property
     def params(self):

@@ -58,14 +58,8 @@ SWING = {
 }
 
 
-# On SG13G2 an operating point solved from scratch costs about 1.6 s of gmin
-# stepping on the extracted cell, so the bracket is narrowed by four sweeps
-# of 20 steps (50 mV to 0.3 uV), which carry each point over from the last.
-REFINE = {"sky130": "bisect", "sg13g2": "sweep"}
-
-
 def search_window(kit):
-    return dict(SEARCH, stop=round(kit.vdd, 3), refine=REFINE[kit.name], stages=4, points=20)
+    return dict(SEARCH, stop=round(kit.vdd, 3))
 
 
 def swing_window(root, design, kit, gain_window=None):

@@ -32,56 +32,7 @@ if $found = 0
 end
 let base = {{ search.start }} + $bracket * {{ search.step }}
 set base_text = "$&base"
-{% if search.refine == "sweep" %}
-* narrow the bracket by sweeps of {{ search.points }} steps, each point
-* carried over from the last
-set low_text = "$base_text"
-let span = {{ search.step }}
-set span_text = "$&span"
-set stage = 0
-while $stage < {{ search.stages }}
-  let width = $span_text / {{ search.points }}
-  set width_text = "$&width"
-  let top = $low_text + $span_text + $width_text / 2
-  set top_text = "$&top"
-  dc Vhold $low_text $top_text $width_text
-  let net = @Btun[i] - @Binj[i]
-  let count = length(net) - 1
-  set points = "$&count"
-  set found = 0
-  set index = 0
-  while $index < $points
-    let after = $index + 1
-    set after_text = "$&after"
-    if net[$index] > 0
-      if net[$after_text] <= 0
-        if $found = 0
-          set found = 1
-          set bracket = $index
-          let low_current = net[$index]
-          let high_current = net[$after_text]
-          set low_current_text = "$&low_current"
-          set high_current_text = "$&high_current"
-        end
-      end
-    end
-    set index = $after_text
-  end
-  if $found = 0
-    echo "error: the net floating-gate current lost its falling zero in stage $stage of the search"
-    quit 1
-  end
-  let low = $low_text + $bracket * $width_text
-  set low_text = "$&low"
-  set span_text = "$width_text"
-  let next_stage = $stage + 1
-  set stage = "$&next_stage"
-end
 
-* last step by interpolation inside the final bracket
-let fraction = $low_current_text / ($low_current_text - $high_current_text)
-let held = $low_text + fraction * $span_text
-{%- else %}
 * bisect in steps of {{ search.resolution }} V
 set low = 0
 set high = {{ search.steps }}
@@ -114,7 +65,6 @@ end
 * last step by interpolation inside the final bracket
 let fraction = $low_current_text / ($low_current_text - $high_current_text)
 let held = $base_text + ($low + fraction) * {{ search.resolution }}
-{%- endif %}
 alter @Vhold[dc] = held
 set held_text = "$&held"
 op

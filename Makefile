@@ -50,7 +50,7 @@ build: $(VENV) $(SIZED)
 views: build
 	$(foreach kit,$(SIZED_KITS),cp build/$(kit)/autozero_amp.toml build/$(kit)/autozero_amp.sizing.md designs/$(kit)/ &&) true
 	$(foreach kit,$(KITS),mkdir -p cells/$(kit) benches/$(kit) && \
-	    cp build/$(kit)/autozero_amp.spice cells/$(kit)/ && cp build/$(kit)/ac.spice benches/$(kit)/ &&) true
+	    cp build/$(kit)/autozero_amp.spice cells/$(kit)/ && cp build/$(kit)/ac.spice build/$(kit)/swing.spice benches/$(kit)/ &&) true
 
 # ---------------------------------------------------------------------------
 # Sign-off and tests

@@ -35,43 +35,48 @@ LOGIC = {
     },
 }
 
-# Bracket of the first pass: 50 mV sweep, then bisection in 1 uV steps.
+# First pass: 50 mV steps from Vfg0 to a falling zero, then regula falsi to
+# 1e-5 of Itun0 (0.001 % held) or a 1 uV bracket. The walk may start
+# elsewhere (first), for tests.
 SEARCH = {
-    "start": -0.3,
-    "step": 0.05,
-    "resolution": 1e-6,
-    "steps": 50000,
-    "rounds": 20,
-    "out_floor": 0.2,
+    "start":        -0.3,
+    "step":         0.05,
+    "walk":         60,
+    "resolution":   1e-6,
+    "rounds":       40,
+    "tolerance":    1e-5,
+    "out_floor":    0.2,
     "out_headroom": 0.1,
 }
 
-
-# Sweep of the held fg for the output swing. The gain leaves its window within
-# 0.9 mV of the equilibrium at every locked corner on SKY130, so +/-2 mV holds
-# both edges. Under the HSPICE mode that sign-off sets, each point costs about
-# 50 ms on the extracted cell, and 20 uV steps gave the swing within 0.3 mV of
-# 4 uV steps at tt, ff_hot and fs_hot.
+# Swing edges: 250 uV steps of the held fg out to 2 mV, then bisection to
+# 1 uV, which moves out by under 0.5 mV at the edge. The open-loop gain of
+# the sizing runs is taken over +/-5 uV.
 SWING = {
-    "span": 0.002,
-    "step": 2e-5,
+    "step":       2.5e-4,
+    "walk":       8,
+    "resolution": 1e-6,
+    "rounds":     12,
+    "probe":      5e-6,
+}
+
+RECOVERY_V = 0.3
+
+# Parts of the control script in each deck, with the banner's description
+DECKS = {
+    "ac":    (("ac",), "operating point, gain and supply rejection"),
+    "swing": (("swing", "recovery"), "output swing in the gain window, recovery from a low fg"),
 }
 
 
-def search_window(kit):
-    return dict(SEARCH, stop=round(kit.vdd, 3))
+def search_window(kit, params, first=None):
+    return dict(SEARCH, stop=round(kit.vdd, 3), tolerance=f"{SEARCH['tolerance'] * params.itun0:.3g}",
+                first=f"{params.vfg0 if first is None else first:.6g}")
 
 
-def swing_window(root, design, kit, gain_window=None):
-    capacitor = design["capacitor"]
+def swing_window(root, kit, gain_window=None):
     gain_min, gain_max = gain_window or limits.gain_window(root, kit)
-    return {
-        "span": SWING["span"],
-        "step": SWING["step"],
-        "units": f"{capacitor['c1_units'] / capacitor['c2_units']:.9g}",
-        "gain_min_db": f"{gain_min:g}",
-        "gain_max_db": f"{gain_max:g}",
-    }
+    return dict(SWING, gain_min_db=f"{gain_min:g}", gain_max_db=f"{gain_max:g}")
 
 
 def cell_netlist(root, design, kit, source):
@@ -79,11 +84,16 @@ def cell_netlist(root, design, kit, source):
                   device=design["device"], capacitor=design["capacitor"])
 
 
-def ac_deck(root, design, kit, source, gain_window=None, probes=False):
+def deck(root, design, kit, source, name, gain_window=None, probes=False, parts=None, first=None):
+    """A bench deck: the shared environment, the operating point and the parts of one bench."""
     params = model.Parameters.from_design(design)
+    default_parts, about = DECKS[name]
     return render(
         root,
-        "ac.spice.j2",
+        "bench.spice.j2",
+        name=name,
+        about=about,
+        parts=parts or default_parts,
         kit=kit,
         source=source,
         bench=design["bench"],
@@ -92,25 +102,43 @@ def ac_deck(root, design, kit, source, gain_window=None, probes=False):
         logic=LOGIC[kit.name],
         clock="dc 0",
         logic_reset="vgnd",
-        search=search_window(kit),
-        recovery=0.3,
-        swing=swing_window(root, design, kit, gain_window),
+        search=search_window(kit, params, first),
+        recovery=RECOVERY_V,
+        swing=swing_window(root, kit, gain_window),
         probes=probes,
     )
 
 
-def simulate_ac(root, sized, kit, folder, corner="tt", temp=27.0, vdd=None, bias_scale=1.0,
-                netlist=None, extra_lines=(), gain_window=None, probes=False):
-    """The ac bench on the schematic outside sign-off, for tests and the sizing loop."""
+def ac_deck(root, design, kit, source, gain_window=None, probes=False):
+    return deck(root, design, kit, source, "ac", gain_window, probes)
+
+
+def swing_deck(root, design, kit, source, gain_window=None, probes=False):
+    return deck(root, design, kit, source, "swing", gain_window, probes)
+
+
+def sizing_deck(root, design, kit, source, gain_window=None):
+    """Every figure of both benches in one run, with the probes, for the sizing loop."""
+    parts = DECKS["ac"][0] + DECKS["swing"][0]
+    return deck(root, design, kit, source, "ac", gain_window, True, parts)
+
+
+def simulate(root, sized, kit, folder, corner="tt", temp=27.0, vdd=None, bias_scale=1.0,
+             netlist=None, extra_lines=(), gain_window=None, bench="all", probes=None):
+    """A bench on the schematic outside sign-off, for tests and the sizing loop.
+    bench "all" runs every part of both benches in one deck, with the probes."""
     from . import ngspice
 
-    deck = ac_deck(root, sized, kit, "designs", gain_window, probes)
+    if bench == "all":
+        text = sizing_deck(root, sized, kit, "designs", gain_window)
+    else:
+        text = deck(root, sized, kit, "designs", bench, gain_window, bool(probes))
     if extra_lines:
-        deck = deck.replace("\n.control\n", "\n" + "\n".join(extra_lines) + "\n\n.control\n", 1)
+        text = text.replace("\n.control\n", "\n" + "\n".join(extra_lines) + "\n\n.control\n", 1)
     if netlist is None:
         netlist = Path(folder) / "autozero_amp.spice"
         Path(folder).mkdir(parents=True, exist_ok=True)
         netlist.write_text(cell_netlist(root, sized, kit, "designs"))
-    head = ngspice.header(kit, netlist, deck, corner=corner, temp=temp, vdd=vdd,
+    head = ngspice.header(kit, netlist, text, corner=corner, temp=temp, vdd=vdd,
                           params={"bias_scale": bias_scale})
-    return ngspice.run(ngspice.assemble(deck, head), folder, init=ngspice.init_lines(kit))
+    return ngspice.run(ngspice.assemble(text, head), folder, init=ngspice.init_lines(kit))

@@ -40,6 +40,7 @@ def render_views(root, kit_name, design_file=None):
     views = {
         f"{CELL}.spice": benches.cell_netlist(root, sized, kit, source),
         "ac.spice": benches.ac_deck(root, sized, kit, source),
+        "swing.spice": benches.swing_deck(root, sized, kit, source),
     }
     return kit, sized, views
 

@@ -225,12 +225,12 @@ def loop_rows(spec, locked, project):
             rows.append(Row("hold_pct", "hold_pct", entry.get("min"), entry.get("max"), entry.get("unit", ""),
                             _margin("hold_pct"), "locked limits"))
     for entry in project:
-        figure = entry.get("figure", "")
-        if not figure.startswith("ac."):
+        bench, _, figure = entry.get("figure", "").partition(".")
+        if bench not in benches.DECKS:
             continue
         at = entry.get("at", {}).get("bias_scale")
         bias = tuple(at) if isinstance(at, list) else (at,) if at is not None else None
-        rows.append(Row(entry["name"], figure[3:], entry.get("min"), entry.get("max"), entry.get("unit", ""),
+        rows.append(Row(entry["name"], figure, entry.get("min"), entry.get("max"), entry.get("unit", ""),
                         _margin(entry["name"]), "project", bias))
     rows += [
         Row("open_loop_db", "open_loop_db", min=OPEN_LOOP_DB, unit="dB", margin=_margin("open_loop_db"),
@@ -673,8 +673,8 @@ def _simulate(task):
     kit = get_kit(kit_name)
     started = time.monotonic()
     try:
-        figures = benches.simulate_ac(root, design, kit, folder, corner=run.process, temp=run.temp, vdd=run.vdd,
-                                      bias_scale=run.bias, gain_window=window, probes=True)
+        figures = benches.simulate(root, design, kit, folder, corner=run.process, temp=run.temp, vdd=run.vdd,
+                                   bias_scale=run.bias, gain_window=window)
     except ngspice.SimulationError as error:
         return run.name, {"error": str(error)}, time.monotonic() - started
     return run.name, figures, time.monotonic() - started

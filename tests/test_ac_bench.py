@@ -14,7 +14,7 @@ from talus_gate import benches, model, ngspice
 def typical(tmp_path_factory, root, sky130):
     from talus_gate import design
     sized = design.load(root / "designs" / "sky130" / "autozero_amp.toml")
-    return benches.simulate_ac(root, sized, sky130, tmp_path_factory.mktemp("tt"))
+    return benches.simulate(root, sized, sky130, tmp_path_factory.mktemp("tt"))
 
 
 def shifted(sized, **changes):
@@ -68,17 +68,17 @@ def test_no_zero_in_range_fails(tmp_path, root, sized, sky130):
     # M1 would need more source-drain voltage than vloc gives
     moved = shifted(sized, vsd0=sized["model"]["vsd0"] + 0.7)
     with pytest.raises(ngspice.SimulationError, match="no falling zero"):
-        benches.simulate_ac(root, moved, sky130, tmp_path)
+        benches.simulate(root, moved, sky130, tmp_path)
 
 
 @pytest.mark.parametrize("vsd0, side", [(0.08, "above"), (0.93, "below")])
 def test_zero_outside_the_output_range_fails(tmp_path, root, sized, sky130, vsd0, side):
     with pytest.raises(ngspice.SimulationError, match=f"{side} the range"):
-        benches.simulate_ac(root, shifted(sized, vsd0=vsd0), sky130, tmp_path)
+        benches.simulate(root, shifted(sized, vsd0=vsd0), sky130, tmp_path)
 
 
 def test_bias_compliance_at_slow_cold_low_supply_high_bias(tmp_path, root, sized, sky130):
-    figures = benches.simulate_ac(root, sized, sky130, tmp_path, corner="ss", temp=-40.0,
+    figures = benches.simulate(root, sized, sky130, tmp_path, corner="ss", temp=-40.0,
                                   vdd=1.62, bias_scale=1.2)
     assert figures["vibias_v"] >= 0.2
 
@@ -143,3 +143,19 @@ def test_held_current_from_the_sources_against_the_model(tmp_path, sized):
     by_hand = model.net_current(params, vfg, vloc - out, vloc - vfg, 0.0, 1.0, 27.0) * 1e15
     assert abs(by_hand) > 5
     assert figures["net_fa"] == pytest.approx(by_hand, rel=1e-4)
+
+
+@pytest.mark.parametrize("offset", [-0.12, 0.12])
+def test_walk_reaches_the_same_zero_from_either_side(tmp_path, root, sized, sky130, typical, offset):
+    # The walk starts 0.12 V below or above the equilibrium, so it climbs in
+    # one case and descends in the other
+    from talus_gate import ngspice
+
+    first = typical["vfg_v"] + offset
+    deck = benches.deck(root, sized, sky130, "designs", "ac", first=first)
+    assert f"let here = {first:.6g}" in deck
+    netlist = tmp_path / "autozero_amp.spice"
+    netlist.write_text((root / "cells/sky130/autozero_amp.spice").read_text())
+    figures = ngspice.run(ngspice.assemble(deck, ngspice.header(sky130, netlist, deck)), tmp_path)
+    assert figures["vfg_v"] == pytest.approx(typical["vfg_v"], abs=2e-6)
+    assert figures["hold_pct"] < 0.01

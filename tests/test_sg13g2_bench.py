@@ -27,7 +27,7 @@ def test_logic_block_held_in_reset(root, drawn, sg13g2):
 
 
 def test_typical_run(tmp_path, root, drawn, sg13g2):
-    figures = benches.simulate_ac(root, drawn, sg13g2, tmp_path)
+    figures = benches.simulate(root, drawn, sg13g2, tmp_path)
     assert 19.5 <= figures["gain_db"] <= 20.5
     assert figures["hold_pct"] < 1
     assert figures["corner_hz"] < 1

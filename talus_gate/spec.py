@@ -154,6 +154,12 @@ def _rows(table, source):
         for key in bounds:
             if getattr(rows[name], key) is None:
                 raise SpecError(f"{source}: row '{name}': '{key}' is missing")
+
+    # The cell inverts, and the window is read as the magnitude of C1/C2.
+    gain = rows["gain_db"]
+    if not gain.min > 0:
+        raise SpecError(f"{source}: row 'gain_db': the cell's gain is -C1/C2 and the window gives its magnitude, "
+                        f"which must lie above 0 dB, not {gain.min:g} to {gain.max:g} dB")
     return rows
 
 

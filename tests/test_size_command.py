@@ -31,6 +31,7 @@ def size(*args):
     ("nokit", None, "unknown kit 'nokit'"),
     ("sky130", "spec_current_0u1.toml", "supply_current_ua"),
     ("sky130", "spec_gain_60db.toml", "gain_db"),
+    ("sky130", "spec_gain_minus20db.toml", "must lie above 0 dB, not -20.5 to -19.5 dB"),
 ])
 def test_bad_specification_exits_2_and_writes_nothing(kit, case, cause):
     before = tree(ROOT / "designs")

@@ -123,6 +123,8 @@ CHANGES = {
     "spec_gain_14db": (["min     = 19.5", "max     = 20.5"], ["min     = 13.5", "max     = 14.5"]),
     "spec_gain_26db": (["min     = 19.5", "max     = 20.5"], ["min     = 25.5", "max     = 26.5"]),
     "spec_corner_0hz1": (["max     = 1.0"], ["max     = 0.1"]),
+    "spec_gain_minus20db": (["min     = 19.5", "max     = 20.5"], ["min     = -20.5", "max     = -19.5"]),
+    "spec_gain_0db": (["min     = 19.5", "max     = 20.5"], ["min     = 0.0", "max     = 1.0"]),
 }
 
 
@@ -142,6 +144,10 @@ def test_case_differs_in_the_intended_lines(case):
     ("spec_garbled", "garbled TOML: "),
     ("spec_missing_row", "required row 'corner_hz' is missing"),
     ("spec_wrong_type", "row 'corner_hz': 'max' must be a number, not '1 Hz'"),
+    ("spec_gain_minus20db", "row 'gain_db': the cell's gain is -C1/C2 and the window gives its magnitude, "
+                            "which must lie above 0 dB, not -20.5 to -19.5 dB"),
+    ("spec_gain_0db", "row 'gain_db': the cell's gain is -C1/C2 and the window gives its magnitude, "
+                      "which must lie above 0 dB, not 0 to 1 dB"),
 ])
 def test_bad_case_is_refused(case, says):
     path = CASES / f"{case}.toml"
@@ -157,6 +163,11 @@ def test_nokit_has_no_supply_for_sky130():
     with pytest.raises(spec.SpecError, match="gives no supply for kit 'sky130'") as caught:
         specification.vdd_range("sky130")
     assert "\n" not in str(caught.value)
+
+
+def test_gain_window_just_above_0db_is_read():
+    text = (CASES / "spec_gain_0db.toml").read_text().replace("min     = 0.0", "min     = 0.01")
+    assert spec.parse(text, "case.toml").gain_window() == (0.01, 1.0)
 
 
 def test_cases_the_sizing_tool_refuses_still_parse():

@@ -143,6 +143,16 @@ class Unreachable(SizingError):
     """The specification asks for what the topology cannot give."""
 
 
+class Unsettled(SizingError):
+    """The loop ended with rows short of limit and margin."""
+
+    def __init__(self, cause, verdicts, pending=()):
+        super().__init__(cause)
+        self.cause = cause
+        self.verdicts = list(verdicts)
+        self.pending = frozenset(pending)
+
+
 # ---------------------------------------------------------------------------
 # Runs and rows
 # ---------------------------------------------------------------------------
@@ -869,13 +879,10 @@ def size(root, spec, kit, jobs=None, log=None, work=None):
                 f"(short of limit and margin by {-verdict.slack:.3g})")
         for change in changes:
             log(f"  change: {change}")
+        listed = [v.row.name for v in failing if pending_key(kit, v.row.name) in pending]
         if not changes:
-            held = [v for v in failing if pending_key(kit, v.row.name) not in pending]
-            if held:
-                worst = held[0]
-                raise SizingError(f"row {worst.row.name} does not hold with its margin at {worst.run}: best figure "
-                                  f"{worst.value:.4g} {worst.row.unit} against limit "
-                                  f"{_limit_text(worst.row)} with margin {worst.row.margin:g}")
+            if len(listed) < len(failing):
+                raise Unsettled(f"no remedy left after iteration {iteration}", failing, listed)
             log(f"size: done in {time.monotonic() - started:.0f} s after {iteration} iterations")
             where = "every held run" if rules.open_runs else "every run"
             if failing:
@@ -889,10 +896,10 @@ def size(root, spec, kit, jobs=None, log=None, work=None):
             return Result(design, choices, runs, results, verdicts, iteration, history,
                           [r for r in every_run if r.name in rules.open_runs], failing)
 
-    worst = history[-1][1][0] if history[-1][1] else None
-    where = (f"; in the last runs, row {worst.row.name} at {worst.run}, best figure {worst.value:.4g} "
-             f"{worst.row.unit}") if worst else ""
-    raise SizingError(f"no settled design after {ITERATIONS} iterations, the last change not simulated{where}")
+    cause = f"no settled design after {ITERATIONS} iterations, the last change not simulated"
+    if not failing:
+        raise SizingError(cause)
+    raise Unsettled(cause, failing, listed)
 
 
 def drawable(design, choices, log, rules):
@@ -923,6 +930,40 @@ def _limit_text(row):
     if row.min is not None:
         return f"at least {row.min:g} {row.unit}"
     return f"at most {row.max:g} {row.unit}"
+
+
+def _figure(value):
+    return f"{value:.0f}" if abs(value) >= 1e4 else f"{value:.4g}"
+
+
+def failure_lines(cause, verdicts, design_file, hand_written, pending=()):
+    """Closing lines of a sizing that did not settle, one for each short row at its worst run."""
+    if not verdicts:
+        raise SizingError(f"{cause}, with no row short of limit and margin to report")
+    worst = {}
+    for verdict in verdicts:
+        if not (math.isfinite(verdict.value) and math.isfinite(verdict.slack)):
+            raise SizingError(f"row {verdict.row.name} has no figure at {verdict.run} ({verdict.value!r})")
+        found = worst.get(verdict.row.name)
+        if found is None or verdict.slack < found.slack:
+            worst[verdict.row.name] = verdict
+
+    rows = []
+    for verdict in worst.values():
+        row = verdict.row
+        where = "in the floor plan" if verdict.run == "layout" else f"at {verdict.run}"
+        listed = " (signoff/pending)" if row.name in pending else ""
+        rows.append((row.name, f"{_limit_text(row)}, margin {row.margin:g}",
+                     f"worst {_figure(verdict.value)} {row.unit} {where}{listed}"))
+    name_width = max(len(name) for name, _, _ in rows)
+    limit_width = max(len(limit) for _, limit, _ in rows)
+
+    lines = [f"sizing failed: {cause}; {len(rows)} rows short of limit and margin:"]
+    lines += [f"  {name:<{name_width}}  {limit:<{limit_width}}  {figure}" for name, limit, figure in rows]
+    committed = f"{design_file}, which is written by hand" if hand_written else design_file
+    lines.append(f"no design file written; make build builds the cell from the committed {committed}, and "
+                 f"signoff/pending lists the sizing misses known so far")
+    return lines
 
 
 def _remedy(design, verdict, rules):

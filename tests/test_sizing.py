@@ -2,11 +2,17 @@
 # test_sizing.py : first-cut rules and loop judgements of the sizing tool
 # ---------------------------------------------------------------------------
 
+import dataclasses
 import math
+import tomllib
 
 import pytest
 
-from talus_gate import sizing, spec as specification
+from talus_gate import cli, sizing, spec as specification
+
+from conftest import ROOT
+
+CASES = ROOT / "tests" / "cases"
 
 RUNS = [
     sizing.Run("tt", "tt", "tt", 1.8, 27, 1.0),
@@ -213,3 +219,71 @@ def test_corner_margin_follows_its_limit(root):
     tenth = specification.parse(text, "tenth.toml")
     corner = next(row for row in sizing.loop_rows(tenth, [], []) if row.name == "corner_hz")
     assert corner.max - corner.margin == pytest.approx(0.07)
+
+
+# ---------------------------------------------------------------------------
+# Closing lines of an unsettled sizing
+# ---------------------------------------------------------------------------
+
+def short(name, value, run, unit="dB", margin=0.15, **limits):
+    verdict = sizing.judge_cell(row(name=name, unit=unit, margin=margin, **limits), value)
+    return dataclasses.replace(verdict, run=run)
+
+
+def case_verdicts():
+    case = tomllib.loads((CASES / "short_rows_sg13g2.toml").read_text())
+    verdicts = [short(entry["name"], entry["value"], entry["run"], entry["unit"], entry["margin"],
+                      min=entry.get("min"), max=entry.get("max")) for entry in case["short"]]
+    return case["cause"], verdicts
+
+
+def test_closing_lines_list_every_short_row():
+    cause, verdicts = case_verdicts()
+    lines = sizing.failure_lines(cause, verdicts, "designs/sg13g2/autozero_amp.toml", True)
+    assert lines[0] == f"sizing failed: {cause}; 5 rows short of limit and margin:"
+    rows = [line.split() for line in lines[1:-1]]
+    assert [words[0] for words in rows] == ["gain_db", "open_loop_db", "psrr_10k_db", "swing_up_mv", "swing_down_mv"]
+    assert "  gain_db        19.5 to 20.5 dB, margin 0.15  worst 19.16 dB at ff_hot" in lines
+    assert lines[3].endswith("at least 30 dB, margin 10     worst 39.7 dB at ss_cold bias 1.2")
+    assert lines[-1] == ("no design file written; make build builds the cell from the committed "
+                         "designs/sg13g2/autozero_amp.toml, which is written by hand, and signoff/pending "
+                         "lists the sizing misses known so far")
+
+
+def test_closing_lines_take_the_worst_run_in_both_orders():
+    gains = [short("gain_db", 19.4, "tt", min=19.5, max=20.5), short("gain_db", 19.16, "ff_hot", min=19.5, max=20.5)]
+    areas = [short("area_um2", 17176.0, "layout", "um2", 1000.0, max=10000.0),
+             short("area_um2", 12000.0, "layout bias 1.2", "um2", 1000.0, max=10000.0)]
+    for order in (1, -1):
+        lines = sizing.failure_lines("cause", gains[::order] + areas[::order], "designs/sky130/autozero_amp.toml",
+                                     False)
+        assert lines[0].endswith("; 2 rows short of limit and margin:")
+        assert lines[1].endswith("worst 19.16 dB at ff_hot")
+        assert lines[2].endswith("worst 17176 um2 in the floor plan")
+
+
+def test_closing_lines_mark_pending_rows():
+    cause, verdicts = case_verdicts()
+    lines = sizing.failure_lines(cause, verdicts, "designs/sky130/autozero_amp.toml", False, {"swing_up_mv"})
+    assert [line.endswith("(signoff/pending)") for line in lines[1:-1]] == [False, False, False, True, False]
+    assert "committed designs/sky130/autozero_amp.toml, and signoff/pending" in lines[-1]
+
+
+def test_closing_lines_without_a_short_row_fail():
+    with pytest.raises(sizing.SizingError, match="no row short of limit and margin"):
+        sizing.failure_lines("cause", [], "designs/sg13g2/autozero_amp.toml", True)
+
+
+@pytest.mark.parametrize("value", [math.nan, math.inf])
+def test_closing_lines_with_no_figure_fail(value):
+    _, verdicts = case_verdicts()
+    verdicts[2] = short("psrr_10k_db", value, "ss_cold bias 1.2", min=30.0, margin=10.0)
+    with pytest.raises(sizing.SizingError, match="row psrr_10k_db has no figure at ss_cold bias 1.2"):
+        sizing.failure_lines("cause", verdicts, "designs/sg13g2/autozero_amp.toml", True)
+
+
+def test_committed_design_banner_tells_a_hand_written_file(tmp_path):
+    assert cli.hand_written(ROOT / "designs/sg13g2/autozero_amp.toml")
+    assert not cli.hand_written(ROOT / "designs/sky130/autozero_amp.toml")
+    with pytest.raises(FileNotFoundError):
+        cli.hand_written(tmp_path / "missing.toml")

@@ -12,6 +12,7 @@ from pathlib import Path
 from . import antenna, antenna_sg13g2, benches, design, kits, limits, spec as specification
 
 CELL = "autozero_amp"
+LAYOUT_FILES = (f"{CELL}.gds", f"{CELL}.tcl", f"{CELL}.magic.log")
 
 # The templates and build/ belong to the tree that holds this package, which
 # need not be the working directory.
@@ -51,15 +52,24 @@ def build(root, kit_name, design_file=None, layout=True):
 
     root = Path(root).resolve()
     kit, sized, views = render_views(root, kit_name, design_file)
-    if layout:
-        try:
-            drawing.plan(sized)
-        except (KeyError, TypeError) as error:
-            raise design.DesignError(f"design cannot be laid out: {error!r}") from error
-        except drawing.LayoutError as error:
-            raise BuildError(f"design cannot be laid out: {error}") from error
+
+    # floor plan limits, with or without the layout
+    try:
+        drawing.plan(sized)
+    except (KeyError, TypeError) as error:
+        raise design.DesignError(f"design cannot be laid out: {error!r}") from error
+    except drawing.LayoutError as error:
+        if not layout:
+            raise design.DesignError(f"design cannot be laid out: {error}") from error
+        raise BuildError(f"design cannot be laid out: {error}") from error
+
+    # The layout of an earlier design is removed before any view is written,
+    # so that a folder never holds the views of two designs.
     folder = root / "build" / kit_name
     folder.mkdir(parents=True, exist_ok=True)
+    for name in LAYOUT_FILES:
+        (folder / name).unlink(missing_ok=True)
+
     for name, text in views.items():
         (folder / name).write_text(text)
     written = [folder / name for name in views]

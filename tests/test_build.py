@@ -155,7 +155,8 @@ def test_off_grid_design_outside_the_root_writes_nothing(project_copy, tmp_path)
     assert not (project_copy / "build").exists()
 
 
-@pytest.mark.parametrize("case", sorted(path.stem for path in CASES.glob("*.toml") if path.stem.startswith(("m1_", "m2c_"))))
+@pytest.mark.parametrize("case", sorted(path.stem for path in CASES.glob("*.toml")
+                                         if path.stem.startswith(("m1_", "m2c_", "ps_", "c1_"))))
 def test_case_differs_from_the_design_in_one_line(root, case):
     def body(path):
         lines = path.read_text().splitlines()
@@ -168,3 +169,66 @@ def test_case_differs_from_the_design_in_one_line(root, case):
     changed = [(old, new) for old, new in zip(design_lines, case_lines) if old != new]
     assert len(changed) == 1
     assert changed[0][0].split("=")[0] == changed[0][1].split("=")[0]
+
+
+def test_sg13g2_case_differs_from_its_design_in_one_line(root):
+    def body(path):
+        lines = path.read_text().splitlines()
+        return lines[next(k for k, line in enumerate(lines) if line.startswith("kit ")):]
+
+    changed = [(old, new) for old, new in zip(body(root / "designs/sg13g2/autozero_amp.toml"),
+                                             body(CASES / "sg13g2_ps_count_1000.toml")) if old != new]
+    assert changed == [("count = 3", "count = 1000")]
+
+
+# ---------------------------------------------------------------------------
+# Floor plan limits and the build folder
+# ---------------------------------------------------------------------------
+
+PAST_THE_PLAN = [
+    ("sky130", "ps_count_1000", "the floor plan holds at most 20 Ps, not 1000"),
+    ("sky130", "ps_count_21", "the floor plan holds at most 20 Ps, not 21"),
+    ("sky130", "m1_count_1000", "the floor plan holds one M1, not 1000"),
+    ("sky130", "c1_units_1000", "1002 capacitor units exceed the floor plan's 400"),
+    ("sky130", "c1_units_399", "401 capacitor units exceed the floor plan's 400"),
+    ("sg13g2", "sg13g2_ps_count_1000", "the floor plan holds at most 20 Ps, not 1000"),
+]
+
+
+@pytest.mark.parametrize("layout, status, prefix", [([], 1, "build failed: "), (["--no-layout"], 2, "")],
+                         ids=["layout", "no-layout"])
+@pytest.mark.parametrize("kit, case, says", PAST_THE_PLAN, ids=[case for _, case, _ in PAST_THE_PLAN])
+def test_design_past_the_floor_plan_writes_nothing(project_copy, kit, case, says, layout, status, prefix):
+    result = run_build(project_copy, "--kit", kit, "--design", str(CASES / f"{case}.toml"), *layout)
+    assert result.returncode == status
+    assert result.stderr.splitlines() == [f"talus-gate: {prefix}design cannot be laid out: {says}"]
+    assert not (project_copy / "build").exists()
+
+
+def edit_design(root, old, new):
+    path = root / "designs/sky130/autozero_amp.toml"
+    text = path.read_text()
+    assert text.count(old) == 1
+    path.write_text(text.replace(old, new))
+
+
+def test_text_views_remove_the_layout_of_an_earlier_design(project_copy):
+    folder = project_copy / "build/sky130"
+    assert run_build(project_copy, "--kit", "sky130").returncode == 0
+    assert {path.name for path in folder.iterdir()} == {"ac.spice", "autozero_amp.spice", "autozero_amp.tcl",
+                                                       "autozero_amp.gds", "autozero_amp.magic.log"}
+    edit_design(project_copy, "c1_units = 21", "c1_units = 20")
+    result = run_build(project_copy, "--kit", "sky130", "--no-layout")
+    assert result.returncode == 0, result.stderr
+    assert {path.name for path in folder.iterdir()} == {"ac.spice", "autozero_amp.spice"}
+    assert (folder / "autozero_amp.spice").read_text().count(" fg in sky130_fd_pr__cap_mim_m3_1") == 20
+
+
+def test_refused_design_leaves_the_earlier_views(project_copy):
+    folder = project_copy / "build/sky130"
+    assert run_build(project_copy, "--kit", "sky130", "--no-layout").returncode == 0
+    before = {path.name: path.read_text() for path in folder.iterdir()}
+    edit_design(project_copy, "c1_units = 21", "c1_units = 1000")
+    result = run_build(project_copy, "--kit", "sky130", "--no-layout")
+    assert result.returncode == 2
+    assert {path.name: path.read_text() for path in folder.iterdir()} == before

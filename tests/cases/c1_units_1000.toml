@@ -1,0 +1,114 @@
+# ---------------------------------------------------------------------------
+# c1_units_1000.toml : 1000 C1 units
+# ---------------------------------------------------------------------------
+# designs/sky130/autozero_amp.toml with c1_units set to 1000.
+
+kit  = "sky130"
+cell = "autozero_amp"
+
+# ---------------------------------------------------------------------------
+# Transistors (W and L in um; count is the number of repeated instances)
+# ---------------------------------------------------------------------------
+
+[device.P0]
+type  = "pfet"
+w     = 2.0
+l     = 8.0
+count = 1
+
+[device.Pn]
+type  = "pfet"
+w     = 2.0
+l     = 8.0
+count = 1
+
+[device.Pb]
+type  = "pfet"
+w     = 2.0
+l     = 8.0
+count = 1
+
+[device.Ps]
+type  = "pfet"
+w     = 2.0
+l     = 8.0
+count = 3
+
+[device.Psh]
+type  = "pfet"
+w     = 8.0
+l     = 4.0
+count = 1
+
+[device.M1]
+type  = "pfet"
+w     = 4.0
+l     = 3.0
+count = 1
+
+[device.N0]
+type  = "nfet"
+w     = 4.5
+l     = 8.0
+count = 1
+
+[device.M2]
+type  = "nfet"
+w     = 4.5
+l     = 8.0
+count = 1
+
+[device.Nw]
+type  = "nfet"
+w     = 1.0
+l     = 16.0
+count = 1
+
+[device.M2c]
+type  = "nfet"
+w     = 10.0
+l     = 1.0
+count = 1
+
+# ---------------------------------------------------------------------------
+# Capacitors (MIM, sizes in um)
+# ---------------------------------------------------------------------------
+
+[capacitor]
+unit_w   = 4.7
+unit_l   = 4.7
+c1_units = 1000
+c2_units = 2
+bypass_w = 12.0
+bypass_l = 12.0
+
+# ---------------------------------------------------------------------------
+# Tunnelling and injection model
+# ---------------------------------------------------------------------------
+
+[model]
+vx    = 1.0
+vinj  = 0.25
+alpha = 0.9
+itun0 = 5e-14
+iinj0 = 5e-14
+vfg0  = 0.0374
+vsd0  = 0.415
+n     = 2.26
+
+[model.source]
+vfg0 = "V(fg) at equilibrium in the sizing run at tt (schematic ac bench, iteration 3)"
+vsd0 = "M1's source-drain voltage that evens the narrowest upward and downward swings over every corner and both bias ends (schematic ac bench, sizing loop)"
+n    = "Id/(gm*UT) of M1 at its current density at tt, from the gm/Id table of the sizing tool"
+
+# ---------------------------------------------------------------------------
+# Testbench environment
+# ---------------------------------------------------------------------------
+
+[bench]
+ibias       = 2e-07
+cload       = 1e-12
+supply_r    = 0.5
+supply_l    = 1e-09
+mirror_w    = 2.0
+mirror_l    = 4.0

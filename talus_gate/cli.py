@@ -47,6 +47,14 @@ def render_views(root, kit_name, design_file=None):
     return kit, sized, views
 
 
+def build_folder(root, kit_name, design_file=None):
+    """build/KIT for the committed design file, build/designs/KIT/NAME for any other."""
+    root = Path(root)
+    if design_file is None or Path(design_file).resolve() == design_path(root, kit_name).resolve():
+        return root / "build" / kit_name
+    return root / "build" / "designs" / kit_name / Path(design_file).stem
+
+
 def build(root, kit_name, design_file=None, layout=True):
     from . import layout as drawing
 
@@ -65,7 +73,7 @@ def build(root, kit_name, design_file=None, layout=True):
 
     # The layout of an earlier design is removed before any view is written,
     # so that a folder never holds the views of two designs.
-    folder = root / "build" / kit_name
+    folder = build_folder(root, kit_name, design_file)
     folder.mkdir(parents=True, exist_ok=True)
     for name in LAYOUT_FILES:
         (folder / name).unlink(missing_ok=True)
@@ -87,7 +95,8 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
     build_command = commands.add_parser("build", help="render the netlist, benches and layout of a kit")
     build_command.add_argument("--kit", required=True)
-    build_command.add_argument("--design", help="design file (default designs/KIT/autozero_amp.toml)")
+    build_command.add_argument("--design", help="design file (default designs/KIT/autozero_amp.toml); "
+                                                "any other builds into build/designs/KIT/NAME")
     build_command.add_argument("--no-layout", action="store_true", help="text views only")
     antenna_command = commands.add_parser("antenna", help="run the kit's antenna check on the built layout")
     antenna_command.add_argument("--kit", required=True)

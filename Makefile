@@ -4,6 +4,7 @@
 
 VENV   := .venv
 PYTHON ?= $(VENV)/bin/python
+PYTHON_EXE ?= /opt/eda/bin/python3
 KITS   := sky130 sg13g2
 SIZED_KITS := sky130
 
@@ -28,10 +29,11 @@ $(VENV): pyproject.toml
 
 # The cell is sized into build/ and built from the committed design file;
 # sign-off holds the two equal. A fresh sizing runs only when the
-# specification, the limits or the tool change. The SG13G2 loop does not
-# settle yet, so that kit is built from its committed design file alone.
+# specification, the limits, signoff/pending (read for the rows left open)
+# or the tool change. The SG13G2 loop does not settle yet, so that kit is
+# built from its committed design file alone.
 SIZED   := $(foreach kit,$(SIZED_KITS),build/$(kit)/autozero_amp.toml)
-SOURCES := specs/autozero_amp.toml $(wildcard talus_gate/*.py talus_gate/*/*.py templates/*.j2 templates/*/*.j2 signoff/*.toml)
+SOURCES := specs/autozero_amp.toml signoff/pending $(wildcard talus_gate/*.py talus_gate/*/*.py templates/*.j2 templates/*/*.j2 signoff/*.toml)
 
 build/%/autozero_amp.toml: $(SOURCES) | $(VENV)
 	$(PYTHON) -m talus_gate.cli size --kit $* --out $@
@@ -57,7 +59,7 @@ views: build
 # ---------------------------------------------------------------------------
 
 antenna: build
-	$(foreach kit,$(KITS),$(PYTHON) -m talus_gate.cli antenna --kit $(kit) &&) true
+	$(foreach kit,$(KITS),PYTHON_EXE=$(PYTHON_EXE) $(PYTHON) -m talus_gate.cli antenna --kit $(kit) &&) true
 
 signoff: build
 	status=0; $(foreach kit,$(KITS),signoff run signoff/autozero_$(kit).toml || status=1;) \

@@ -1,9 +1,13 @@
 # ---------------------------------------------------------------------------
-# test_makefile.py : sizing inputs and the antenna environment
+# test_makefile.py : Makefile inputs and defaults, and the README's
 # ---------------------------------------------------------------------------
 
 import os
 import subprocess
+import tomllib
+from pathlib import Path
+
+from talus_gate import kits
 
 from conftest import ROOT
 
@@ -40,3 +44,33 @@ def test_antenna_takes_python_exe_from_the_shell():
     commands = antenna_commands(PYTHON_EXE="/tmp/python-with-klayout")
     assert commands[0].count("PYTHON_EXE=/tmp/python-with-klayout ") == 2
     assert "/opt/eda/bin/python3" not in commands[0]
+
+
+# ---------------------------------------------------------------------------
+# Defaults named in the README
+# ---------------------------------------------------------------------------
+
+def readme_defaults():
+    found = {}
+    for line in (ROOT / "README.md").read_text().splitlines():
+        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        if len(cells) == 3 and cells[0] in ("`PDK_ROOT`", "`PYTHON_EXE`"):
+            found[cells[0].strip("`")] = cells[1].split("`")[1]
+    return found
+
+
+def test_readme_names_the_defaults_in_use(monkeypatch):
+    defaults = readme_defaults()
+    assert set(defaults) == {"PDK_ROOT", "PYTHON_EXE"}
+
+    result = make("-s", "--eval=show-python-exe: ; @echo $(PYTHON_EXE)", "show-python-exe")
+    assert result.stdout.strip() == defaults["PYTHON_EXE"]
+
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    assert kits.get_kit("sky130").path("") == Path(defaults["PDK_ROOT"]) / "sky130A"
+
+
+def test_readme_names_the_installed_command():
+    scripts = tomllib.loads((ROOT / "pyproject.toml").read_text())["project"]["scripts"]
+    assert "talus-gate" in scripts
+    assert "`.venv/bin/talus-gate`" in (ROOT / "README.md").read_text()

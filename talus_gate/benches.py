@@ -10,9 +10,12 @@ from .render import render
 # Pin orders of the kits' cells. The SG13G2 flip-flop has a reset, which the
 # benches with a static clock hold low: its latches otherwise leave the
 # operating point undecided, and ngspice fails to find one at -40 C.
+# Four divider stages carry 15/16 of the toggling of sixteen, put the lowest
+# subharmonic of a 2.5 MHz clock at 156 kHz, off 10 kHz and at least
+# 62.5 kHz from 1 MHz, and cost a third of sixteen in every operating point.
 LOGIC = {
     "sky130": {
-        "stages":      16,
+        "stages":      4,
         "flop":        "dfxbp_1",
         "flop_pins":   "{clock} {d} {vgnd} {vgnd} {vpwr} {vpwr} {q} {qn}",
         "buffers":     ["buf_2", "buf_4", "buf_16"],
@@ -23,7 +26,7 @@ LOGIC = {
         "decaps":      8,
     },
     "sg13g2": {
-        "stages":      16,
+        "stages":      4,
         "flop":        "dfrbp_1",
         "flop_pins":   "{q} {qn} {clock} {d} {reset} {vpwr} {vgnd}",
         "buffers":     ["buf_2", "buf_4", "buf_16"],

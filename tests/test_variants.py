@@ -111,7 +111,7 @@ def benched(tmp_path_factory, sky130):
                 found = corners[corner]
                 folder = tmp_path_factory.mktemp(f"{name}_{corner}")
                 jobs[name, corner] = pool.submit(
-                    benches.simulate_ac, ROOT, sized, sky130, folder, corner=found["process"],
+                    benches.simulate, ROOT, sized, sky130, folder, corner=found["process"],
                     temp=found["temp"], vdd=found["vdd"], bias_scale=found["bias_scale"], gain_window=window)
 
         # a failed run is raised by its own test, not by the fixture

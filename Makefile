@@ -8,7 +8,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 KITS   := sky130 sg13g2
 SIZED_KITS := sky130
 
-.PHONY: all size build views antenna signoff test clean
+.PHONY: all size build views variants antenna signoff test clean
 
 all: build antenna signoff
 
@@ -53,6 +53,11 @@ views: build
 	$(foreach kit,$(SIZED_KITS),cp build/$(kit)/autozero_amp.toml build/$(kit)/autozero_amp.sizing.md designs/$(kit)/ &&) true
 	$(foreach kit,$(KITS),mkdir -p cells/$(kit) benches/$(kit) && \
 	    cp build/$(kit)/autozero_amp.spice cells/$(kit)/ && cp build/$(kit)/ac.spice build/$(kit)/swing.spice benches/$(kit)/ &&) true
+
+# Sizes the specification variants of the tests into tests/cases and records
+# the digest of every file that a sizing reads, which the tests compare.
+variants: $(VENV)
+	$(PYTHON) -m talus_gate.variants
 
 # ---------------------------------------------------------------------------
 # Sign-off and tests

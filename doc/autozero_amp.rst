@@ -165,31 +165,43 @@ C1 and C2 are ``sky130_fd_pr__cap_mim_m3_1`` units of 4.7 x 4.7 um, 21 and
 bypass capacitors are 12 x 12 um. The floating gate runs on the capacitors'
 top plates and metal4.
 
-4. Testbench
-============
+4. Testbenches
+==============
 
-The ac bench (``benches/sky130/ac.spice``, rendered from
-``templates/ac.spice.j2``) feeds the cell from an ideal supply through 0.5 ohm
-and 1 nH, shared with a static block of the kit's standard cells. Ibias comes
-from a 1:1 nFET mirror of an ideal current, scaled by the parameter
-``bias_scale``, and ``out`` carries 1 pF. The tunnelling source ``Btun`` and
-the injection source ``Binj`` sit on ``fg`` and follow equations (1) and (5)
-of the paper, with the drain term taken from M1's own source-drain voltage
-``v(vloc) - v(out)``.
+Two benches are rendered from ``templates/bench.spice.j2``, the ac bench
+(``benches/sky130/ac.spice``) and the swing bench
+(``benches/sky130/swing.spice``). Both feed the cell from an ideal supply
+through 0.5 ohm and 1 nH, shared with a static block of the kit's standard
+cells (four divide-by-two flip-flops, a buffer chain driving 200 fF and decap
+cells). Ibias comes from a 1:1 nFET mirror of an ideal current, scaled by the
+parameter ``bias_scale``, and ``out`` carries 1 pF. The tunnelling source
+``Btun`` and the injection source ``Binj`` sit on ``fg`` and follow equations
+(1) and (5) of the paper, with the drain term taken from M1's own
+source-drain voltage ``v(vloc) - v(out)``.
+
+The logic block has four stages because every operating point of the benches
+solves it again, and sixteen stages made each one about three times as
+costly. Four stages carry 15/16 of the flip-flop toggling of sixteen, and the
+slowest of them divides a 2.5 MHz clock to 156 kHz, so no harmonic of the
+block falls on 10 kHz and none lies within 62.5 kHz of 1 MHz.
 
 The operating point is found in two passes. In the first, ``fg`` is held on
-the source ``Vhold`` with the exponential term of Is/Is0 switched off, and the
-falling zero of the net floating-gate current is bracketed and bisected to
-1 uV. In the second, ``fg`` is held through a 1e24 H choke, a short at DC and
-open at every frequency of the ac runs, with the term switched on. The net
-current is read from the two model sources, ``Btun`` and ``Binj``, and not
-from ``Vhold``. On SG13G2 the current of ``Vhold`` carries a few fA of
-rounding from the 55 mOhm resistor that the kit's MIM model puts in series
-with each top plate, as much as a tenth of Itun0, and with it the
-bisection stopped up to 23 % of Itun0 away from the model's equilibrium. A
-current onto ``fg`` from outside the model, such as gate leakage of M1, is
-therefore not in ``hold_pct``. Neither kit's model of M1 carries one. The bench
-nets that carry this are listed below.
+the source ``Vhold`` with the exponential term of Is/Is0 switched off. The
+held voltage walks from Vfg0 in 50 mV steps to the first pair of points
+where the net floating-gate current changes sign from positive to negative,
+and the zero inside that pair is bisected down to 200 uV and then found by
+regula falsi with the Illinois weighting, to 1e-5 of Itun0 or a bracket of
+1 uV. Each point is an operating
+point of its own, because a dc sweep point costs as much as one under the
+HSPICE mode that sign-off sets on SKY130. In the second pass, ``fg`` is held
+through a 1e24 H choke, a short at DC and open at every frequency of the ac
+runs, with the term switched on. The net current is read from the two model
+sources, ``Btun`` and ``Binj``, and not from ``Vhold``. On SG13G2 the current
+of ``Vhold`` carries a few fA of rounding from the 55 mOhm resistor that the
+kit's MIM model puts in series with each top plate, as much as a tenth of
+Itun0. A current onto ``fg`` from outside the model, such as gate leakage of
+M1, is therefore not in ``hold_pct``. Neither kit's model of M1 carries one.
+The bench nets that carry this are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -212,10 +224,13 @@ nets that carry this are listed below.
    * - nref
      - gate of the reference mirror that sinks Ibias
 
-The bench prints the figures below, each as ``name = value``. The sign-off
-configuration lists ``vsd_shift_mv`` and ``hold_pct`` under ``as_printed``,
-because both lie far below their limits and would otherwise be taken for a
-figure that lacks its unit prefix.
+The ac bench runs at every corner, at both ends of the bias range and on the
+30 mismatch samples. It prints the figures below, each as ``name = value``.
+The sign-off configuration lists ``vsd_shift_mv`` and ``hold_pct`` under
+``as_printed``, because both lie far below their limits and would otherwise be
+taken for a figure that lacks its unit prefix.
+
+The ac bench prints the figures below.
 
 .. list-table::
    :header-rows: 1
@@ -239,22 +254,44 @@ figure that lacks its unit prefix.
        own equilibrium
    * - vsd_shift_mv
      - M1's equilibrium source-drain voltage from ``vsd_expected``
-   * - open_loop_db
-     - gain from ``fg`` to ``out`` at equilibrium, from a sweep of the held
-       ``fg``
+   * - search_rounds
+     - bisection and regula falsi rounds of the first pass, for the run's
+       cost
+
+The swing bench runs only at both ends of the bias range at every corner,
+the runs of the rows that judge its figures. It finds the same operating
+point and prints the figures below.
+
+The swing bench prints the figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
    * - swing_up_mv, swing_down_mv
      - how far ``out`` can move from equilibrium, each way, while the
        closed-loop gain stays within 19.5 to 20.5 dB
+   * - open_loop_db
+     - gain from ``fg`` to ``out`` at equilibrium, from the sweep of the held
+       ``fg``
    * - c2_fit_up_pct, c2_fit_down_pct
      - the feedback capacitance fitted on each side, as a share of the drawn
        C2
    * - fg_low_net_fa
      - net current into ``fg`` held 0.3 V below equilibrium; a positive value
        drives it back up
+   * - search_rounds
+     - bisection and regula falsi rounds of the first pass, for the run's
+       cost
 
-The swing comes from the same sweep of the held ``fg``. Along each side the
-closed-loop gain is 1/(C2/C1 + (C1+C2+Cfg)/(C1*A)), with A the slope of the
-sweep. Its two capacitor ratios are fitted to the gain measured at
+The swing comes from a sweep of the held ``fg`` over +/-2 mV in 20 uV steps
+around the equilibrium. Each point of a dc sweep starts from the one before
+it. An operating point from scratch at each held voltage was tried and
+failed to converge in one run of the SG13G2 sizing loop (ss_cold, Ibias 20 %
+high, ``fg`` 1.06 mV above equilibrium, ``out`` near the cascode floor). Along each
+side the closed-loop gain is 1/(C2/C1 + (C1+C2+Cfg)/(C1*A)), with A the slope
+of the sweep. Its two capacitor ratios are fitted to the gain measured at
 equilibrium and at the point of that side where A has halved, so the coupling
 from ``fg`` to ``out`` beyond the drawn C2 is counted. The swing ends where
 that gain leaves the window of the gain row.
@@ -262,7 +299,9 @@ that gain leaves the window of the gain row.
 The model parameter Vsd0 = 0.415 V sets where the output rests. The sizing
 loop takes it from its schematic runs at every corner and both ends of the
 bias range, so that the narrowest upward swing (ff_hot, Ibias 20 % high) and
-the narrowest downward swing (fs_hot, Ibias 20 % low) are even.
+the narrowest downward swing (fs_hot, Ibias 20 % low) are even. The loop runs
+one deck with the parts of both benches and also prints the drain-source
+voltages of M2, Ps and M1.
 
 5. Results
 ==========

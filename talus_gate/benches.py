@@ -38,13 +38,15 @@ LOGIC = {
     },
 }
 
-# First pass: 50 mV steps from Vfg0 to a falling zero, then regula falsi to
-# 1e-5 of Itun0 (0.001 % held) or a 1 uV bracket. The walk may start
-# elsewhere (first), for tests.
+# First pass: 50 mV steps from Vfg0 to a falling zero, bisection to a bracket
+# of 200 uV, across which out moves by under 0.1 V, then regula falsi to 1e-5
+# of Itun0 (0.001 % held) or a 1 uV bracket. The walk may start elsewhere
+# (first), for tests.
 SEARCH = {
     "start":        -0.3,
     "step":         0.05,
     "walk":         60,
+    "linear":       2e-4,
     "resolution":   1e-6,
     "rounds":       40,
     "tolerance":    1e-5,
@@ -52,15 +54,13 @@ SEARCH = {
     "out_headroom": 0.1,
 }
 
-# Swing edges: 250 uV steps of the held fg out to 2 mV, then bisection to
-# 1 uV, which moves out by under 0.5 mV at the edge. The open-loop gain of
-# the sizing runs is taken over +/-5 uV.
+# Sweep of the held fg for the output swing. The gain leaves its window within
+# 0.9 mV of the equilibrium at every locked corner on SKY130, so +/-2 mV holds
+# both edges, and 20 uV steps gave the swing within 0.3 mV of 4 uV steps at
+# tt, ff_hot and fs_hot.
 SWING = {
-    "step":       2.5e-4,
-    "walk":       8,
-    "resolution": 1e-6,
-    "rounds":     12,
-    "probe":      5e-6,
+    "span": 0.002,
+    "step": 2e-5,
 }
 
 RECOVERY_V = 0.3
@@ -77,9 +77,11 @@ def search_window(kit, params, first=None):
                 first=f"{params.vfg0 if first is None else first:.6g}")
 
 
-def swing_window(root, kit, gain_window=None):
+def swing_window(root, design, kit, gain_window=None):
+    capacitor = design["capacitor"]
     gain_min, gain_max = gain_window or limits.gain_window(root, kit)
-    return dict(SWING, gain_min_db=f"{gain_min:g}", gain_max_db=f"{gain_max:g}")
+    return dict(SWING, units=f"{capacitor['c1_units'] / capacitor['c2_units']:.9g}",
+                gain_min_db=f"{gain_min:g}", gain_max_db=f"{gain_max:g}")
 
 
 def cell_netlist(root, design, kit, source):
@@ -107,7 +109,7 @@ def deck(root, design, kit, source, name, gain_window=None, probes=False, parts=
         logic_reset="vgnd",
         search=search_window(kit, params, first),
         recovery=RECOVERY_V,
-        swing=swing_window(root, kit, gain_window),
+        swing=swing_window(root, design, kit, gain_window),
         probes=probes,
     )
 

@@ -71,7 +71,9 @@ if $found = 0
   quit 1
 end
 
-* regula falsi with the Illinois weighting, to {{ search.tolerance }} A or a {{ search.resolution }} V bracket
+* bisection down to {{ search.linear }} V, where the net current is close to a
+* straight line, then regula falsi with the Illinois weighting, to
+* {{ search.tolerance }} A or a {{ search.resolution }} V bracket
 set converged = 0
 set kept = 0
 set rounds = 0
@@ -79,7 +81,11 @@ while $rounds < {{ search.rounds }}
   if const.high - const.low <= {{ search.resolution }}
     break
   end
-  let const.held = const.low + (const.high - const.low) * const.low_current / (const.low_current - const.high_current)
+  if const.high - const.low > {{ search.linear }}
+    let const.held = (const.low + const.high) / 2
+  else
+    let const.held = const.low + (const.high - const.low) * const.low_current / (const.low_current - const.high_current)
+  end
   alter @Vhold[dc] = const.held
   op
   let const.held_current = @Btun[i] - @Binj[i]

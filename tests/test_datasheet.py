@@ -43,13 +43,17 @@ def test_device_table_is_the_design_file(datasheet, root):
         assert (kind, float(w), float(l), int(count)) == (table["type"], table["w"], table["l"], table["count"])
 
 
-def test_figure_table_names_every_printed_figure(datasheet, root):
+@pytest.mark.parametrize("bench, heading", [
+    ("ac", "The ac bench prints the figures below"),
+    ("swing", "The swing bench prints the figures below"),
+])
+def test_figure_table_names_every_printed_figure(datasheet, root, bench, heading):
     # echoed figures, and the measures of the gain curve from in
-    deck = (root / "benches" / "sky130" / "ac.spice").read_text()
+    deck = (root / "benches" / "sky130" / f"{bench}.spice").read_text()
     printed = set(re.findall(r'^ *echo "(\w+) = ', deck, re.MULTILINE))
     printed.update(re.findall(r"^meas ac (\w+) (?:when vdb\(out\)|find vdb\(out\) at=100$)", deck, re.MULTILINE))
     listed = set()
-    for row in table_rows(datasheet, "The bench prints the figures below"):
+    for row in table_rows(datasheet, heading):
         listed.update(name.strip() for name in row[0].split(","))
     assert printed - {"vfg_v", "vsg_q_v", "vout_pass1_v"} == listed
 

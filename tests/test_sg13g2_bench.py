@@ -22,7 +22,7 @@ def test_logic_block_held_in_reset(root, drawn, sg13g2):
     # held low so that the flip-flops have one operating point
     deck = benches.ac_deck(root, drawn, sg13g2, "designs")
     flops = [line.split() for line in deck.splitlines() if line.startswith("Xdivide")]
-    assert len(flops) == 16
+    assert len(flops) == benches.LOGIC["sg13g2"]["stages"] == 4
     assert all(words[5] == "vgnd" and words[-1] == "sg13g2_dfrbp_1" for words in flops)
 
 

@@ -15,16 +15,17 @@ GAIN_MIN, GAIN_MAX = 19.5, 20.5
 C1 = 1e-12
 
 
-def swing_deck(root, transfer, c2, cfg, out_q=0.6, step=2.5e-4, walk=8, rounds=12):
+def swing_deck(root, transfer, c2, cfg, span=0.004, step=4e-6):
     """The bench's swing block round a made-up amplifier from fg to out, with
-    fg held at 0 V through a choke, as in the bench, and the open-loop probe."""
-    swing = dict(benches.SWING, step=step, walk=walk, rounds=rounds,
-                 gain_min_db=GAIN_MIN, gain_max_db=GAIN_MAX)
-    block = render(root, "swing.ctl.j2", swing=swing, probes=True)
+    fg held at 0 V through a choke, as in the ac bench."""
+    block = render(root, "swing.ctl.j2", swing={
+        "span": span, "step": step, "units": f"{C1 / c2:.9g}",
+        "gain_min_db": GAIN_MIN, "gain_max_db": GAIN_MAX,
+    })
     return (f"* swing block round a made-up amplifier\n"
             f"Vhold fghold 0 dc 0\nLhold fg fghold 1e24\nVin in 0 dc 0 ac 1\n"
             f"C1 in fg {C1:g}\nC2 fg out {c2:g}\nCfg fg 0 {cfg:g}\nBout out 0 V = {transfer}\n"
-            f".control\nsetplot const\nlet held = 0\nlet vout = {out_q}\n{block}\n.endc\n.end\n")
+            f".control\nsetplot const\nlet held = 0\n{block}.endc\n.end\n")
 
 
 def closed_loop_db(a, c2, cfg):
@@ -57,6 +58,8 @@ def test_each_side_is_its_own_edge(tmp_path, root, k_up, k_down):
     assert figures["swing_up_mv"] == pytest.approx(expected["up"], rel=0.01)
     assert figures["swing_down_mv"] == pytest.approx(expected["down"], rel=0.01)
     assert figures["open_loop_db"] == pytest.approx(20 * math.log10(a0), abs=0.01)
+    assert figures["c2_fit_up_pct"] == pytest.approx(100, abs=0.5)
+    assert figures["c2_fit_down_pct"] == pytest.approx(100, abs=0.5)
 
 
 def first_root(function, low, high, rounds=200):
@@ -79,7 +82,7 @@ def test_window_takes_the_nearer_limit(tmp_path, root, slope):
     a0, c2, cfg, bend = 500.0, C1 / 11, 1.5e-12, 20000.0
     assert GAIN_MIN < closed_loop_db(a0, c2, cfg) < GAIN_MAX
     transfer = f"0.6 - {a0}*(v(fg) + {slope / 2}*v(fg)*v(fg) - {bend / 3}*v(fg)*v(fg)*v(fg))"
-    figures = ngspice.run(swing_deck(root, transfer, c2, cfg, step=0.004), tmp_path)
+    figures = ngspice.run(swing_deck(root, transfer, c2, cfg, span=0.03), tmp_path)
 
     def gain(x):
         return a0 * (1 + slope * x - bend * x * x)
@@ -103,9 +106,9 @@ def test_gain_outside_the_window_at_equilibrium_is_no_swing(tmp_path, root):
     assert figures["swing_up_mv"] == 0 and figures["swing_down_mv"] == 0
 
 
-def test_gain_inside_the_window_over_the_whole_walk_fails(tmp_path, root):
-    # A constant open-loop gain never leaves the window, so no edge is found
-    with pytest.raises(ngspice.SimulationError, match="stays inside its window"):
+def test_no_half_gain_point_inside_the_sweep_fails(tmp_path, root):
+    # A constant open-loop gain never halves, so no capacitor ratio can be fitted
+    with pytest.raises(ngspice.SimulationError):
         ngspice.run(swing_deck(root, "0.6 - 1000*v(fg)", 1e-13, 2e-13), tmp_path)
 
 

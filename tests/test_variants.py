@@ -3,25 +3,20 @@
 # ---------------------------------------------------------------------------
 
 import math
-import subprocess
-import sys
+import shutil
 from concurrent.futures import ProcessPoolExecutor
-from pathlib import Path
 
 import pytest
 
-from talus_gate import benches, design, limits, spec as specification
+from talus_gate import benches, design, digest, limits, spec as specification, variants
 
 from conftest import ROOT
 
 CASES = ROOT / "tests" / "cases"
-SIZED = ("gain_14db",)
-MISSED = ("gain_26db", "corner_0hz1")
+SIZED = variants.SIZED
+MISSED = variants.MISSED
 CORNERS = ("tt", "ss_cold", "ff_hot")
 WORKERS = 2
-
-# Guards a hung run only. A full six-iteration sizing took 283 s on 2 cores.
-SIZE_GUARD = 1800
 
 
 def variant_spec(name):
@@ -138,60 +133,69 @@ def test_design_banner_names_its_case(name):
 
 
 # ---------------------------------------------------------------------------
-# Variants the tool does not size yet
+# Records of the variants
 # ---------------------------------------------------------------------------
+# python -m talus_gate.variants sizes every variant with the tool and writes
+# the digest of every file that a sizing reads. The sizing is deterministic,
+# so a record made from the present files is what a fresh sizing gives, and
+# any change to those files fails here until the records are made again.
 
-@pytest.fixture(scope="module")
-def size_runs(tmp_path_factory):
-    done = {}
-
-    def run(name):
-        if name not in done:
-            out = tmp_path_factory.mktemp(f"sized_{name}") / f"sized_{name}.toml"
-            command = [sys.executable, "-m", "talus_gate.cli", "size", "--kit", "sky130",
-                       "--spec", str(CASES / f"spec_{name}.toml"), "--out", str(out), "--jobs", str(WORKERS)]
-            try:
-                done[name] = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=SIZE_GUARD)
-            except subprocess.TimeoutExpired as error:
-                done[name] = error
-        return done[name]
-
-    return run
+def test_records_come_from_the_present_tool(root):
+    recorded = (root / variants.RECORD).read_text().strip()
+    assert digest.digest(root, variants.specs()) == recorded, "run make variants"
 
 
-# The strict xfail of a miss would also take a hang or a crash for the
-# expected failure, so this test holds the same run to a clean ending.
+def test_digest_follows_every_file_it_reads(project_copy):
+    shutil.copytree(ROOT / "tests" / "cases", project_copy / "tests" / "cases")
+    before = digest.digest(project_copy, variants.specs())
+    assert digest.digest(project_copy, variants.specs()) == before
+    for name in ("templates/swing.ctl.j2", "talus_gate/sizing.py", "signoff/autozero_sky130.limits.toml",
+                 "tests/cases/spec_gain_14db.toml"):
+        path = project_copy / name
+        text = path.read_text()
+        path.write_text(text + "\n")
+        assert digest.digest(project_copy, variants.specs()) != before, name
+        path.write_text(text)
+    assert digest.digest(project_copy, variants.specs()) == before
+
+
+def test_digest_of_a_missing_specification_fails(root):
+    with pytest.raises(digest.DigestError, match="no specification"):
+        digest.digest(root, ["tests/cases/spec_none.toml"])
+
+
+def test_digest_of_a_tree_without_the_package_fails(tmp_path):
+    (tmp_path / "spec.toml").write_text("")
+    with pytest.raises(digest.DigestError, match="no package"):
+        digest.digest(tmp_path, ["spec.toml"])
+
+
+def miss_record(name):
+    return (CASES / f"sized_{name}.miss.txt").read_text()
+
+
+# The strict xfail of a miss would also take a crash for the expected
+# failure, so this test holds the recorded run to a clean ending.
 @pytest.mark.parametrize("name", MISSED)
-def test_size_run_ends_with_the_tools_own_message(size_runs, name):
-    result = size_runs(name)
-    assert isinstance(result, subprocess.CompletedProcess), f"size run for {name} passed {SIZE_GUARD} s"
-    lines = result.stderr.strip().splitlines()
+def test_size_run_ends_with_the_tools_own_message(name):
+    text = miss_record(name)
+    lines = text.strip().splitlines()
     assert not [line for line in lines if line.startswith("Traceback")]
-    assert result.returncode == 0 or (result.returncode in (1, 2) and lines[-1].startswith("talus-gate: "))
+    assert variants.recorded_status(text) in (1, 2)
+    assert lines[-1].startswith("talus-gate: ")
+
+
+@pytest.mark.parametrize("text", ["# no status here\n", "# command below, which exited with status x after\n"])
+def test_record_without_a_status_fails(text):
+    with pytest.raises(ValueError):
+        variants.recorded_status(text)
 
 
 @pytest.mark.miss("sizing:specification:variant_gain_26db")
-def test_gain_26db_sizes(size_runs):
-    result = size_runs("gain_26db")
-    assert result.returncode == 0, result.stderr[-2000:]
+def test_gain_26db_sizes():
+    assert variants.recorded_status(miss_record("gain_26db")) == 0
 
 
 @pytest.mark.miss("sizing:specification:variant_corner_0hz1")
-def test_corner_0hz1_sizes(size_runs):
-    result = size_runs("corner_0hz1")
-    assert result.returncode == 0, result.stderr[-2000:]
-
-
-# ---------------------------------------------------------------------------
-# Sized variants come from the present tool
-# ---------------------------------------------------------------------------
-
-@pytest.mark.parametrize("name", SIZED)
-def test_sized_variant_is_what_the_tool_makes(size_runs, name):
-    result = size_runs(name)
-    assert isinstance(result, subprocess.CompletedProcess), f"size run for {name} passed {SIZE_GUARD} s"
-    assert result.returncode == 0, result.stderr[-2000:]
-    out = Path(result.args[result.args.index("--out") + 1])
-    for suffix in (".toml", ".sizing.md"):
-        built = out.with_name(f"sized_{name}{suffix}")
-        assert built.read_bytes() == (CASES / f"sized_{name}{suffix}").read_bytes(), suffix
+def test_corner_0hz1_sizes():
+    assert variants.recorded_status(miss_record("corner_0hz1")) == 0

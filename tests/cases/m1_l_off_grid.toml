@@ -93,7 +93,7 @@ alpha = 0.9
 itun0 = 5e-14
 iinj0 = 5e-14
 vfg0  = 0.0374
-vsd0  = 0.42
+vsd0  = 0.415
 n     = 2.26
 
 [model.source]

@@ -26,7 +26,7 @@ The loop made the following changes.
 | Iteration | Rows short of limit and margin | Changes |
 |-----------|------|---------|
 | 1 | swing_up_mv at ff_hot, swing_down_mv at fs_hot bias 0.8 | Vfg0 0.0497 -> 0.0374 V (V(fg) at tt); C1 20 -> 21 units (gain window); Vsd0 0.42 -> 0.43 V (narrowest swings evened) |
-| 2 | none | Vsd0 0.43 -> 0.42 V (narrowest swings evened) |
+| 2 | none | Vsd0 0.43 -> 0.415 V (narrowest swings evened) |
 | 3 | none | none |
 
 ## 2. Figures at each run
@@ -35,17 +35,17 @@ The schematic figures of the last iteration are listed below, one run a line.
 
 | Run | gain (dB) | corner (Hz) | bandwidth (kHz) | PSRR 10 kHz (dB) | current (uA) | open loop (dB) | up (mV) | down (mV) | M2 (V) | Ps (V) | ibias (V) | vloc (V) |
 |-----|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 20.23 | 0.33 | 26.8 | 83.6 | 1.21 | 56.2 | 230.4 | 460.4 | 0.193 | 0.725 | 0.656 | 1.08 |
-| tt bias 0.8 | 20.25 | 0.331 | 21.9 | 80.2 | 0.968 | 57.4 | 286.7 | 402.5 | 0.185 | 0.739 | 0.675 | 1.06 |
-| tt bias 1.2 | 20.2 | 0.328 | 31.5 | 81.8 | 1.44 | 54.8 | 183.9 | 506.9 | 0.202 | 0.713 | 0.639 | 1.09 |
-| ss_cold | 20.28 | 0.331 | 26.1 | 70.5 | 0.932 | 59.1 | 306.1 | 553.4 | 0.159 | 0.436 | 0.39 | 1.18 |
-| ss_cold bias 1.2 | 20.24 | 0.329 | 37.1 | 63.9 | 1.4 | 56.8 | 204.1 | 653.7 | 0.174 | 0.416 | 0.359 | 1.2 |
-| ff_hot | 20.13 | 0.326 | 26.5 | 84.2 | 1.48 | 52.1 | 154.9 | 292.2 | 0.246 | 1.06 | 0.966 | 0.916 |
-| ff_hot bias 0.8 | 20.21 | 0.33 | 18.5 | 79.2 | 0.996 | 54.9 | 259.3 | 183.5 | 0.228 | 1.1 | 1.01 | 0.885 |
-| sf_cold | 20.28 | 0.33 | 26.2 | 67.2 | 0.933 | 59 | 306 | 584.8 | 0.151 | 0.409 | 0.361 | 1.21 |
-| sf_cold bias 1.2 | 20.23 | 0.328 | 37.2 | 61.1 | 1.4 | 56.8 | 204 | 685.4 | 0.166 | 0.388 | 0.331 | 1.23 |
-| fs_hot | 20.13 | 0.327 | 26.4 | 83.8 | 1.48 | 52.1 | 155.1 | 260.7 | 0.256 | 1.09 | 0.995 | 0.888 |
-| fs_hot bias 0.8 | 20.2 | 0.33 | 18.4 | 78.5 | 0.994 | 54.7 | 259.6 | 152.1 | 0.236 | 1.12 | 1.04 | 0.857 |
+| tt | 20.23 | 0.329 | 26.8 | 83.6 | 1.21 | 56.1 | 225.5 | 465.8 | 0.194 | 0.725 | 0.656 | 1.08 |
+| tt bias 0.8 | 20.25 | 0.331 | 21.9 | 80.2 | 0.968 | 57.3 | 282.1 | 407.9 | 0.185 | 0.739 | 0.675 | 1.06 |
+| tt bias 1.2 | 20.19 | 0.328 | 31.5 | 81.8 | 1.44 | 54.7 | 178.7 | 513.1 | 0.202 | 0.713 | 0.639 | 1.09 |
+| ss_cold | 20.28 | 0.331 | 26.1 | 70.5 | 0.932 | 59 | 301.9 | 557.7 | 0.159 | 0.436 | 0.39 | 1.18 |
+| ss_cold bias 1.2 | 20.23 | 0.329 | 37.1 | 63.9 | 1.4 | 56.7 | 198.9 | 659.2 | 0.174 | 0.416 | 0.359 | 1.2 |
+| ff_hot | 20.12 | 0.326 | 26.5 | 84.2 | 1.48 | 51.9 | 149.8 | 299.5 | 0.246 | 1.06 | 0.966 | 0.916 |
+| ff_hot bias 0.8 | 20.2 | 0.33 | 18.5 | 79.2 | 0.996 | 54.8 | 254.6 | 189 | 0.228 | 1.1 | 1.01 | 0.885 |
+| sf_cold | 20.27 | 0.33 | 26.2 | 67.2 | 0.933 | 59 | 301.6 | 589 | 0.151 | 0.409 | 0.361 | 1.21 |
+| sf_cold bias 1.2 | 20.23 | 0.328 | 37.2 | 61.1 | 1.4 | 56.6 | 198.8 | 689.9 | 0.166 | 0.388 | 0.331 | 1.23 |
+| fs_hot | 20.12 | 0.326 | 26.4 | 83.8 | 1.48 | 52 | 150 | 268 | 0.256 | 1.09 | 0.995 | 0.888 |
+| fs_hot bias 0.8 | 20.2 | 0.33 | 18.4 | 78.6 | 0.994 | 54.7 | 254.7 | 156.2 | 0.236 | 1.12 | 1.04 | 0.857 |
 
 ## 3. Margins
 
@@ -53,21 +53,21 @@ Each row is listed below with its limit, the margin that the loop holds, and the
 
 | Row | Source | Limit | Margin | Worst | At | Slack |
 |-----|--------|-------|--------|-------|----|-------|
-| gain_db | specification | 19.5 to 20.5 dB | 0.15 | 20.28 | ss_cold | 0.0719 |
+| gain_db | specification | 19.5 to 20.5 dB | 0.15 | 20.28 | ss_cold | 0.0732 |
 | corner_hz | specification | at most 1 Hz | 0.3 | 0.3307 | ss_cold | 0.369 |
 | psrr_10k_db | specification | at least 30 dB | 10 | 61.12 | sf_cold bias 1.2 | 21.1 |
 | supply_current_ua | specification | at most 2 uA | 0.2 | 1.482 | ff_hot | 0.318 |
 | area_um2 | specification | at most 10000 um2 | 1000 | 3760 | layout | 5.24e+03 |
-| hold_pct | locked limits | at most 1 % | 0.5 | 0.0009671 | ss_cold bias 1.2 | 0.499 |
-| vsd_shift_mv_corners | project | at most 60 mV | 20 | 0.9972 | sf_cold | 39 |
-| vsd_shift_mv | project | at most 60 mV | 20 | 0.9972 | sf_cold | 39 |
-| swing_up_mv | project | at least 100 mV | 20 | 154.9 | ff_hot | 34.9 |
-| swing_down_mv | project | at least 100 mV | 20 | 152.1 | fs_hot bias 0.8 | 32.1 |
+| hold_pct | locked limits | at most 1 % | 0.5 | 0.0003602 | tt bias 0.8 | 0.5 |
+| vsd_shift_mv_corners | project | at most 60 mV | 20 | 0.9985 | sf_cold | 39 |
+| vsd_shift_mv | project | at most 60 mV | 20 | 0.9985 | sf_cold | 39 |
+| swing_up_mv | project | at least 100 mV | 20 | 149.8 | ff_hot | 29.8 |
+| swing_down_mv | project | at least 100 mV | 20 | 156.2 | fs_hot bias 0.8 | 36.2 |
 | ibias_compliance_v | project | at least 0.2 V | 0.05 | 0.3311 | sf_cold bias 1.2 | 0.0811 |
-| fg_low_recovery_fa | project | at least 0 fA | 5 | 25.69 | sf_cold bias 1.2 | 20.7 |
-| open_loop_db | plan budget | at least 45 dB | 3 | 52.13 | ff_hot | 4.13 |
+| fg_low_recovery_fa | project | at least 0 fA | 5 | 25.46 | sf_cold bias 1.2 | 20.5 |
+| open_loop_db | plan budget | at least 45 dB | 3 | 51.94 | ff_hot | 3.94 |
 | bandwidth_hz | plan budget | at least 10000 Hz | 2000 | 1.838e+04 | fs_hot bias 0.8 | 6.38e+03 |
-| vds_m2_v | plan budget | at least 0.1 V | 0.01 | 0.1505 | sf_cold | 0.0405 |
+| vds_m2_v | plan budget | at least 0.1 V | 0.01 | 0.1506 | sf_cold | 0.0406 |
 | vsd_ps_v | plan budget | at least 0.15 V | 0.02 | 0.3885 | sf_cold bias 1.2 | 0.218 |
 
 ## 4. Against the hand-sized cell

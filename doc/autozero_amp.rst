@@ -225,8 +225,8 @@ The bench nets that carry this are listed below.
      - gate of the reference mirror that sinks Ibias
 
 The ac bench runs at every corner, at both ends of the bias range and on the
-30 mismatch samples. It prints the figures below, each as ``name = value``.
-The sign-off configuration lists ``vsd_shift_mv`` and ``hold_pct`` under
+30 mismatch samples. Each bench prints its figures as ``name = value``. The
+sign-off configuration lists ``vsd_shift_mv`` and ``hold_pct`` under
 ``as_printed``, because both lie far below their limits and would otherwise be
 taken for a figure that lacks its unit prefix.
 
@@ -259,8 +259,8 @@ The ac bench prints the figures below.
        cost
 
 The swing bench runs only at both ends of the bias range at every corner,
-the runs of the rows that judge its figures. It finds the same operating
-point and prints the figures below.
+the runs of the rows that judge its figures, and finds the same operating
+point as the ac bench.
 
 The swing bench prints the figures below.
 
@@ -307,14 +307,19 @@ voltages of M2, Ps and M1.
 ==========
 
 The figures below are those of the sign-off run on the extracted layout
-named in the caption. Each is the worst over the five locked corners (tt,
-ss_cold, ff_hot, sf_cold, fs_hot), and the swing over both ends of the bias
-range at each corner.
+named here. Each is the worst over the five locked corners (tt, ss_cold,
+ff_hot, sf_cold, fs_hot), and the rows marked as such over both ends of the
+bias range at each corner.
 
-The run was ``signoff run signoff/autozero_sky130.toml`` on the tree of
-commit ``ef30cc4``, on 8 cores. Mismatch rows were judged on 30 samples at tt.
-Its verdict was SIGNOFF OPEN, because the supply and step benches are not
+The run was ``signoff run signoff/autozero_sky130.toml``, called by
+``.ci/run`` on a fresh clone of commit ``cafbca0`` pinned to two cores
+(section 9 of the design review). Mismatch rows were judged on 30 samples at
+tt. Its verdict was SIGNOFF OPEN, because the supply and step benches are not
 built yet, so their three rows are unmeasured and the cell is not signed off.
+Every figure below that the sign-off of commit ``ef30cc4`` also printed, with
+the earlier benches, is the same to the digits given, except the held current
+(0.0002 % at the corners and 0.0009 % over the samples then), which follows
+the search.
 
 .. list-table::
    :header-rows: 1
@@ -327,6 +332,11 @@ built yet, so their three rows are unmeasured and the cell is not signed off.
      - 19.5 to 20.5 dB
      - 20.13 dB (ff_hot) to 20.29 dB (ss_cold)
      - 20.23 to 20.25 dB
+   * - midband gain, Ibias 20 % low and high
+     - 19.5 to 20.5 dB
+     - 20.13 dB (ff_hot, Ibias 20 % high) to 20.29 dB (ss_cold, Ibias 20 %
+       low)
+     - not sampled
    * - high-pass corner
      - below 1 Hz
      - 0.353 Hz (sf_cold)
@@ -335,6 +345,10 @@ built yet, so their three rows are unmeasured and the cell is not signed off.
      - 30 dB or more
      - 67.6 dB (sf_cold)
      - 77.9 dB
+   * - PSRR at 10 kHz, Ibias 20 % low and high
+     - 30 dB or more
+     - 61.3 dB (sf_cold, Ibias 20 % high)
+     - not sampled
    * - PSRR at 1 MHz (stretch)
      - 30 dB or more
      - 38.6 dB (sf_cold)
@@ -349,8 +363,8 @@ built yet, so their three rows are unmeasured and the cell is not signed off.
      -
    * - held current on ``fg``
      - 1 % of Itun0 or less
-     - 0.0002 %
-     - 0.0009 %
+     - 0.00016 % (tt)
+     - 0.0010 %
    * - vsd_shift_mv
      - 60 mV or less
      - 1.0 mV (sf_cold)
@@ -367,13 +381,16 @@ built yet, so their three rows are unmeasured and the cell is not signed off.
      - 0.2 V or more
      - 0.331 V (sf_cold)
      - not sampled
-   * - net current into ``fg`` held 0.3 V low
+   * - net current into ``fg`` held 0.3 V low, Ibias 20 % low and high
      - above 0
-     - 25.5 fA (ff_hot)
+     - 25.5 fA (sf_cold, Ibias 20 % high)
      - not sampled
 
-The same run printed the figures below at the five corners with their own
-bias. They are not rows of the specification.
+The same run printed the figures below. The first three columns are from the
+ac bench at each corner with its own bias, the last two from the swing bench
+at the same corner and bias (tt with the bias 20 % low and 20 % high, because
+the swing bench runs only at the ends of the bias range). They are not rows
+of the specification.
 
 .. list-table::
    :header-rows: 1
@@ -381,42 +398,46 @@ bias. They are not rows of the specification.
    * - Corner
      - out (V)
      - vloc (V)
-     - open loop (dB)
      - bandwidth (kHz)
+     - open loop (dB)
      - fitted C2 (% of drawn)
    * - tt
      - 0.660
      - 1.075
-     - 56.1
      - 25.9
-     - 99.9 and 100.3
+     - 57.3 and 54.7
+     - 99.9 to 100.4
    * - ss_cold
      - 0.719
      - 1.184
-     - 59.1
      - 25.0
+     - 59.1
      - 99.9 and 100.1
    * - ff_hot
      - 0.541
      - 0.915
-     - 51.9
      - 25.8
+     - 51.9
      - 99.9 and 100.6
    * - sf_cold
      - 0.747
      - 1.211
-     - 59.0
      - 25.5
+     - 59.0
      - 99.9 and 100.2
    * - fs_hot
      - 0.513
      - 0.888
-     - 52.0
      - 25.3
+     - 52.0
      - 99.9 and 100.4
 
-The antenna ratio of ``fg`` from ``make antenna`` on the same layout is 61.1
+The antenna ratio of ``fg`` from ``make antenna`` in the same CI run is 61.1
 against the kit's limit of 400, on metal4.
+
+The sizing report gives the area as 3760.1 um2, the floor plan's own
+estimate, and sign-off measures 3767.8 um2, the bounding box of the GDS that
+Magic writes. Rows are judged on the second.
 
 Against the hand-sized cell that the sizing tool replaced (sign-off at commit
 ``1aa497e``), the sized cell is larger (3767.8 against 3527.6 um2) and draws
@@ -497,13 +518,16 @@ point from a tie on every build and refuses a layout past 20 um, and on this
 design that distance is 2.55 um. The kit's own KLayout antenna deck gives
 ``fg`` a ratio of 35.0 against its limit of 200 (rule Ant.b, summed up to
 TopMetal1), with no violation, from ``make antenna`` in the CI run of commit
-``ca82f13``.
+``cafbca0``.
 
-The figures below come from ``signoff run signoff/autozero_sg13g2.toml
---only spec,drc,lvs,pex`` on the tree of commit ``ca82f13``, run on 6 cores.
-DRC (the kit's KLayout deck), LVS and extraction passed, and 16 of the 21
-rows were met. The three rows of the supply and step benches are not
-measured, and the two swing rows are missed.
+The figures below come from ``signoff run signoff/autozero_sg13g2.toml``,
+called by ``.ci/run`` on a fresh clone of commit ``cafbca0`` pinned to two
+cores, the same run as section 5. Its verdict was SIGNOFF OPEN. DRC (the
+kit's KLayout deck), LVS, extraction, the committed views and the fault
+passed, and 17 of the 23 items of the spec check passed. The three rows of
+the supply and step benches are not measured, and the gain with the bias
+20 % low at ff_hot and the two swing rows are missed. PSRR at 1 MHz, a
+stretch row that gates nothing, is missed as well.
 
 .. list-table::
    :header-rows: 1
@@ -516,14 +540,22 @@ measured, and the two swing rows are missed.
      - 19.5 to 20.5 dB
      - 19.63 dB (ff_hot) to 20.24 dB (ss_cold)
      - 20.11 to 20.15 dB
+   * - midband gain, Ibias 20 % low and high
+     - 19.5 to 20.5 dB
+     - 17.98 dB (ff_hot, Ibias 20 % low), missed
+     - not sampled
    * - high-pass corner
      - below 1 Hz
      - 0.329 Hz (sf_cold)
-     - 0.310 Hz
+     - 0.311 Hz
    * - PSRR at 10 kHz
      - 30 dB or more
      - 36.0 dB (ss_cold)
      - 38.6 dB
+   * - PSRR at 10 kHz, Ibias 20 % low and high
+     - 30 dB or more
+     - 34.1 dB (ss_cold, Ibias 20 % high)
+     - not sampled
    * - PSRR at 1 MHz (stretch)
      - 30 dB or more
      - 29.9 dB (ff_hot), missed
@@ -538,8 +570,8 @@ measured, and the two swing rows are missed.
      - the same layout
    * - held current on ``fg``
      - 1 % of Itun0 or less
-     - 0.00014 % (sf_cold)
-     - 0.076 %
+     - 0.00060 % (fs_hot)
+     - 0.00085 %
    * - equilibrium shift of M1's source-drain voltage
      - 60 mV or less
      - 11.2 mV (fs_hot)
@@ -548,9 +580,9 @@ measured, and the two swing rows are missed.
      - 0.2 V or more
      - 0.251 V (ss_cold)
      - not sampled
-   * - net current into ``fg`` held 0.3 V low
+   * - net current into ``fg`` held 0.3 V low, Ibias 20 % low and high
      - 0 fA or more
-     - 14.9 fA (ff_hot)
+     - 12.4 fA (sf_cold, Ibias 20 % high)
      - not sampled
    * - upward swing, bias 0.8 and 1.2
      - 100 mV or more

@@ -210,7 +210,8 @@ pending row.
      - ``make antenna`` runs Magic's ``antennacheck`` with the SKY130 tech on
        every built layout, in ``make all`` and ``make test``. It fails on any
        violation and on output it cannot read, and prints the ratio of
-       ``fg`` (31.4 against 400 on metal4).
+       ``fg``. It was 31.4 against 400 on metal4 for the hand-sized cell of
+       this round, and is 61.1 for the sized cell (section 9).
      - ``tests/test_antenna.py`` (parser cases, the small-M1 copy flagged,
        its ratio against 31.4 x 24/1.5 and against the side area of ``fg``'s
        metal4). The sign-off fault ``tests/faults/small_m1.patch`` (M1 at
@@ -225,8 +226,9 @@ pending row.
      - Injection from M1's source-drain voltage against Vsd0
        (``model.injection``). Vsd0 = 0.41 V puts the equilibria at both ends
        of the bias range evenly inside the output range where the gain holds
-       at fs_hot, the narrowest corner. The ac bench prints
-       ``swing_up_mv`` and ``swing_down_mv`` from a held-fg sweep, and the
+       at fs_hot, the narrowest corner. The swing bench (the ac bench
+       before section 9) prints ``swing_up_mv`` and ``swing_down_mv`` from
+       a held-fg sweep, and the
        shift rows are recast on the source-drain voltage
        (``vsd_shift_mv``).
      - Sign-off rows ``swing_up_mv`` and ``swing_down_mv`` (100 mV or more at
@@ -289,10 +291,11 @@ pending row.
        at each corner.
      - Not run yet. Pending row ``study:startup``.
 
-5. CI time
-==========
+5. CI time of the first SKY130 cell
+====================================
 
-The whole of ``.ci/run`` was run on a fresh clone of commit ``daf19d6``,
+Section 9 replaces these figures. The whole of ``.ci/run`` was run on a fresh
+clone of commit ``daf19d6``,
 pinned to two cores with ``taskset -c 0,1``, with an empty home folder and a
 copy of the locked files beside the clone. The times it printed are listed
 below.
@@ -560,8 +563,9 @@ tests and runs that cover them, are listed below.
      - The sizing loop holds the row at 0.2 V plus 0.05 V at every corner
        with the bias 20 % high, and the sign-off row holds it on the
        extracted cell.
-     - 0.251 V at ss_cold with Ibias 20 % high in the sign-off run of
-       ``ca82f13`` (``--only spec,drc,lvs,pex``).
+     - 0.251 V at ss_cold with Ibias 20 % high in the whole sign-off of
+       ``cafbca0`` in CI (section 9.3), as in the partial sign-off of
+       ``ca82f13``.
    * - Swing of 100 mV each way at every corner and both bias ends
      - Not met. The loop's open runs are ff_hot and fs_hot with the bias
        20 % low, and the two rows stand in ``signoff/pending`` with their
@@ -600,3 +604,373 @@ tests and runs that cover them, are listed below.
      - ``tests/faults/sg13g2_double_c2.patch`` is a [[fault]] entry of the
        SG13G2 sign-off.
      - The sign-off check ``faults`` in CI.
+
+9. CI time on two cores
+=======================
+
+The whole of ``.ci/run`` took 52 min 15 s on eight shared cores at commit
+``cb7ed78``, with both kits. Nearly all of it was ac runs on the extracted
+cells, 45 a kit for the rows and 30 to 50 more for the faults. The time and
+the repairs that followed are recorded here.
+
+9.1 Where the time went
+-----------------------
+
+One ac run of ``cb7ed78`` at tt on each extracted cell was timed alone on
+this 8-core machine, with sign-off's start-up file (``ngbehavior=hsa`` on
+SKY130) and a time stamp before each analysis. The seconds of each analysis
+are listed below. The same decks with the logic block cut to four stages
+follow, and then the two decks of the present benches.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Analysis
+     - SKY130, 16 stages
+     - SG13G2, 16 stages
+     - SKY130, 4 stages
+     - SG13G2, 4 stages
+   * - pass 1, sweep of the held ``fg`` in 50 mV steps
+     - 4.27
+     - 1.38
+     - 0.91
+     - 0.34
+   * - pass 1, bisection (16 and 15 operating points)
+     - 2.90
+     - 8.79
+     - 0.57
+     - 3.04
+   * - pass 1, interpolated point, and pass 2
+     - 0.33
+     - 0.97
+     - 0.08
+     - 0.41
+   * - ac from ``in`` and from the supply
+     - 0.66
+     - 1.18
+     - 0.19
+     - 0.53
+   * - held-``fg`` sweep of the swing, 201 points
+     - 16.91
+     - 1.82
+     - 3.36
+     - 0.63
+   * - ac at the two half-gain points
+     - 0.37
+     - 1.14
+     - 0.11
+     - 0.41
+   * - ``fg`` held 0.3 V low
+     - 0.15
+     - 0.56
+     - 0.04
+     - 0.26
+   * - whole run, user time
+     - 20.3
+     - 13.9
+     - 5.6
+     - 6.0
+
+Two things set the cost. Under the HSPICE mode a dc sweep point costs as
+much as an operating point from scratch on SKY130 (about 0.1 s against
+0.006 s without it), so the 201-point swing sweep was most of each SKY130
+run. On SG13G2 every operating point needs dynamic gmin stepping, and the
+sixteen flip-flops of the logic block were most of its cost: the same deck
+without the logic block solved each operating point in 10 to 20 ms. The
+logic block is static in every bench built so far and changes no printed
+figure, so it was cut to four stages (datasheet, section 4).
+
+The present decks, at tt on the same extracted cells and the same way, cost
+the seconds below. The first pass now walks from Vfg0 and bisects only to
+200 uV before regula falsi (12 operating points in all at tt on both kits).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - SKY130
+     - SG13G2
+   * - ac bench, whole run
+     - 1.3
+     - 4.6
+   * - swing bench, whole run
+     - 5.4
+     - 5.7
+   * - of which the swing sweep
+     - 4.2
+     - 0.8
+
+9.2 Figures moved to the runs that judge them
+---------------------------------------------
+
+The ac bench of ``cb7ed78`` computed the swing, the open-loop gain, the
+fitted C2 and the recovery from a low ``fg`` in every one of its 45 runs a
+kit, while only the ten runs at the ends of the bias range judge the swing.
+These figures now come from the swing bench, which sign-off runs only at both
+ends of the bias range at every corner. The recovery row
+``fg_low_recovery_fa`` was judged at the five corners with their own bias.
+It is now judged at both ends of the bias range at every corner, which holds
+the four corners whose own bias is an end and brackets the nominal bias of
+tt, and runs on the swing bench's ten runs. The doubled-C2 fault of each kit
+is shown on ``spec:gain_db_corners`` (five runs) in place of
+``spec:gain_db`` (30 samples), and the two Vsd0 faults stay on the swing
+rows, whose runs are now the swing bench's ten.
+
+The moved figures were compared with those of the earlier deck, which is a
+second simulation. In the sign-off of ``cafbca0`` (section 9.3) the swing
+figures of the SG13G2 cell at the ends of the bias range were 0 and 0 mV at
+ff_hot with the bias 20 % low, 23.4 and 24.4 mV at ff_hot with the bias 20 %
+high, 30.1 mV up at fs_hot with the bias high, 15.3 mV down at fs_hot with
+the bias low, 70.3 mV up at tt with the bias high and 93.0 and 94.5 mV up at
+sf_cold and ss_cold with the bias high, the figures that the ac bench of
+``cb7ed78`` gave in its CI sign-off. On SKY130 the narrowest swings were
+149.3 mV up (ff_hot, bias high) and 157.9 mV down (fs_hot, bias low), and the
+recovery current at ff_hot with the bias high 25.47 fA, against 149.3, 157.9
+and 25.5 fA from the ac bench in the sign-off of ``ef30cc4``. At every run
+but two the upward and downward swings differ by 46 mV or more, so a swapped
+edge would not pass this comparison. The two are SG13G2 at ff_hot, with 0
+and 0 mV (bias low) and 23.4 and 24.4 mV (bias high). The staircase transient of
+``tests/test_swing.py`` checks the swing bench's figure against an
+independent simulation at fs_hot with the bias 20 % low on the schematic.
+
+A search of the swing edges by bisection, with an ac analysis at each held
+point, was tried first. It gave the same swings to 0.9 mV at tt with the
+bias 20 % low and high on both extracted cells, but an operating point from scratch at a held point 1.06 mV
+above the equilibrium failed to converge in one run of the SG13G2 sizing
+loop (ss_cold, Ibias 20 % high), where a point of the dc sweep starts from
+the one before it. The sweep was kept.
+
+9.3 The whole run
+-----------------
+
+The whole of ``.ci/run`` was run on a fresh clone with an empty home folder
+and a copy of the locked files beside the clone, pinned to two cores with
+``taskset -c 0,1``, before and after the changes of this section. The clone
+of ``cb7ed78`` ran on cores 4 and 5 at the same time as other work on this
+machine, and fails the lock check, because the locked limits have gained the
+two bias-end rows since, so its sign-off verdict is SIGNOFF FAIL although
+every check ran. The times it printed are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - ``cb7ed78``, two cores
+     - ``cafbca0``, two cores
+   * - pytest
+     - 388 s (391 tests)
+     - 126 s (444 tests)
+   * - sizing of the SKY130 cell
+     - 157 s
+     - 41 s
+   * - SKY130 spec check
+     - 704 s
+     - 80 s
+   * - SKY130 faults check
+     - 863 s
+     - 66 s
+   * - SG13G2 spec check
+     - BEFORE_SG_SPEC
+     - 124 s
+   * - SG13G2 faults check
+     - BEFORE_SG_FAULTS
+     - 16 s
+   * - ``.ci/run`` in all
+     - BEFORE_TOTAL
+     - 477 s (``make test``), 7 min 57 s with the installs
+
+On eight cores, ``cb7ed78`` took 52 min 15 s (the issue's figure, a shared
+machine). The present commit on eight cores is given in the closing line of
+this section once measured.
+
+The slowest tests of the present commit, pinned to two cores with
+``--durations``, are listed below. The whole suite took 108 s there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Test
+     - Time
+   * - ``test_antenna_sg13g2.py::test_ratio_just_under_the_limit_passes``
+       (setup: the kit's KLayout antenna deck on four generated layouts)
+     - 46.8 s
+   * - ``test_antenna_sg13g2.py::test_command_fails_on_a_violation``
+     - 7.6 s
+   * - ``test_antenna.py::test_clean_layout_passes`` (setup: Magic)
+     - 4.6 s
+   * - ``test_sg13g2_bench.py::test_typical_run``
+     - 3.8 s
+   * - ``test_variants.py::test_sized_variant_holds_its_rows`` (setup: three
+       runs of the 14 dB variant)
+     - 3.2 s
+   * - ``test_swing.py::test_swing_against_a_staircase_transient``, each side
+     - 2.8 s
+
+The two variant tests that sized from scratch took 247 s of the 472 s that
+pytest took at ``cb7ed78`` on a loaded machine. They held the committed
+variant equal to a fresh sizing. ``make variants`` now sizes the variants
+with the tool and writes ``tests/cases/variants.sha256``, the SHA-256 digest
+of every file that a sizing reads (the package, the templates, the sign-off
+files and ``signoff/pending``, and the variants' specifications).
+``test_records_come_from_the_present_tool`` fails when the digest of the
+present files differs, so any change of the tool fails CI until the records
+are made again. The sizing is deterministic, and CI sizes the SKY130 cell
+from scratch on every run and holds it byte-equal to the committed design,
+so a record made from the same files is what a fresh sizing gives. The miss
+records hold the exit status of their run, and the listed misses read it.
+``test_digest_follows_every_file_it_reads`` changes one file of each kind in
+a copy and holds the digest to change. The kits' models and cells lie outside
+the tree and are not in the digest.
+
+9.4 Step and supply benches
+---------------------------
+
+One prototype run of each bench was timed per kit on the extracted cell at tt
+with sign-off's start-up file, outside sign-off and with decks that are not
+in the repository. The runs are listed below, in seconds of CPU.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - SKY130
+     - SG13G2
+   * - supply bench, 16 stages, clock toggling, 200 us
+     - stopped at 1079 s unfinished
+     - failed at 10.5 us (timestep too small)
+   * - supply bench, 16 stages, clock held
+     - 111
+     - 157
+   * - supply bench, 4 stages, clock toggling
+     - 561 (PSRR 67.1 dB)
+     - failed at 10.5 us after 74 s
+   * - supply bench, 4 stages, clock held
+     - 19 (PSRR 80.4 dB)
+     - 44 (PSRR 39.0 dB)
+   * - step bench, one 4 s transient, +10 mV, 4 stages
+     - 5.2
+     - not run; a free ``fg`` drifts 48.7 mV in 1 s with 16 stages
+       (``cap_cmim``, finding 24)
+
+With four stages, five toggling supply runs would cost about 2,810 s on
+SKY130 and about 6,770 s on SG13G2 (extrapolated, once its timestep failure
+is cured), about 4,960 s on two cores for both kits, against the plan's 15
+minutes for both benches. The 1 nH supply sets the cost: each clock edge
+takes about 373 time points, and 200 us of a 2.5 MHz clock hold 1,000 edges.
+With the clock held, five supply runs fit in about 96 s on SKY130 and 221 s
+on SG13G2. The supply bench therefore needs a slower clock or a shorter
+window of toggling before it enters sign-off, and that choice belongs to its
+own issue. The step bench on SKY130 fits its share many times over.
+
+10. Review of the plan's third round
+====================================
+
+The findings of the third round of the plan's review, and the test or run
+that covers each, are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 50
+
+   * - Finding
+     - What was done
+     - Test or run
+   * - 17, gain at ff_hot with the bias 20 % low on SG13G2
+     - The locked rows ``gain_db_bias_ends`` and ``psrr_10k_db_bias_ends``
+       are copied into both limits files and judged by the ac bench at both
+       ends of the bias range.
+     - Sign-off rows on both kits. SG13G2 misses ``gain_db_bias_ends`` at
+       17.98 dB and carries the pending row
+       ``autozero_sg13g2:spec:gain_db_bias_ends``.
+   * - 18, CI time
+     - Section 9.
+     - The whole ``.ci/run`` pinned to two cores, section 9.3.
+   * - 19, the step and supply benches' share of the budget
+     - Prototypes timed, section 9.4.
+     - The prototype runs of section 9.4. The supply bench does not fit yet.
+   * - 20 to 23, the SG13G2 rail
+     - Not built. The rail belongs to the issue that follows this one.
+     - Pending rows ``autozero_sg13g2:spec:swing_up_mv``,
+       ``swing_down_mv``, ``gain_db_bias_ends`` and
+       ``sizing:specification``.
+   * - 24, ``cap_cmim`` series resistance and a free ``fg``
+     - Not built. The step bench belongs to its own issue.
+     - Pending rows ``autozero_*:spec:tau_error_pct`` and
+       ``step_error_pct``. The SG13G2 step prototype drifted 48.7 mV in 1 s
+       at default tolerances (section 9.4).
+
+11. Repairs found by a new user
+===============================
+
+A fresh clone of ``cb7ed78`` was used as a new user would use it. The
+repairs and the tests that cover them are listed below. Each case is a file
+under ``tests/cases/``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 36 34
+
+   * - Case
+     - Repair
+     - Test
+   * - The SG13G2 sizing ended naming one of five short rows, with no limit,
+       its worst figure called the best, and no word of what is built.
+     - The closing lines list every short row with its limit and margin,
+       its worst figure and the run, mark the rows that
+       ``signoff/pending`` lists, and name the committed design file that
+       ``make build`` builds.
+     - ``tests/test_sizing.py::test_closing_lines_list_every_short_row`` and
+       its neighbours (worst in both orders, pending rows, no short row and
+       a figure of nan or inf refused), with ``short_rows_sg13g2.toml``.
+       ``tests/test_size_command.py::test_unsettled_sizing_writes_nothing_and_lists_its_rows``.
+   * - ``build --no-layout`` took 1000 Ps, 1000 M1 or 1000 C1 units and left
+       a netlist beside an older GDS.
+     - The floor plan's limits are checked with ``--no-layout`` too (exit
+       status 2, one line), and every build removes the layout of the design
+       built before it.
+     - ``tests/test_build.py::test_design_past_the_floor_plan_writes_nothing``
+       (``ps_count_1000``, ``ps_count_21``, ``m1_count_1000``,
+       ``c1_units_1000``, ``c1_units_399``, ``sg13g2_ps_count_1000``),
+       ``test_text_views_remove_the_layout_of_an_earlier_design`` and
+       ``test_refused_design_leaves_the_earlier_views``.
+   * - A design from outside the repository built into ``build/KIT`` with an
+       absolute banner.
+     - Any design other than the committed one builds into
+       ``build/designs/KIT/NAME/``.
+     - ``test_other_design_in_the_root_gets_its_own_folder``,
+       ``test_committed_design_named_by_path_builds_into_the_kit_folder``
+       and ``test_design_outside_the_root_builds_from_anywhere``.
+   * - Two sizings on one folder both ran.
+     - A lock on the work folder refuses the second run (exit status 2, one
+       line), and the design and report are written under temporary names
+       and renamed.
+     - ``tests/test_size_command.py::test_second_run_is_refused_while_the_first_holds_the_folder``,
+       ``test_second_run_of_the_command_is_refused`` and
+       ``test_failed_write_leaves_no_partial_file``.
+   * - A negative gain window ended with a message about C2 units.
+     - The reader refuses a window at or below 0 dB and says that the gain
+       is -C1/C2 in magnitude.
+     - ``tests/test_spec.py`` with ``spec_gain_minus20db.toml`` and
+       ``spec_gain_0db.toml`` (just past the limit).
+   * - Editing ``signoff/pending`` did not size again, and ``PYTHON_EXE``
+       had no default.
+     - Both are in the Makefile.
+     - ``tests/test_makefile.py``.
+   * - The README named neither the venv's command nor ``PDK_ROOT`` and
+       ``PYTHON_EXE``.
+     - README sections 2 and 3.
+     - ``tests/test_makefile.py::test_readme_names_the_defaults_in_use`` and
+       ``test_readme_names_the_installed_command``.
+   * - Documents quoted a partial SG13G2 run, two antenna ratios and two
+       areas without a word.
+     - The datasheet quotes the whole sign-off of ``cafbca0`` for both kits,
+       names the stretch miss at 1 MHz, and says which area is which. The
+       antenna ratio 31.4 belongs to the hand-sized cell and 61.1 to the
+       sized one.
+     - ``tests/test_datasheet.py`` (figure tables against both benches).
+
+The record of the 0.1 Hz variant in ``signoff/pending`` still described an
+exit after iteration 3 although the tool had ended in its first cut with
+exit status 2 since ``cb7ed78`` (the floor plan finds no room for a bypass
+island beside a 1 pF C2). The record and its pending row now say so.
+

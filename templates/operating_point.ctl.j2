@@ -82,8 +82,10 @@ while $rounds < {{ search.rounds }}
     break
   end
   if const.high - const.low > {{ search.linear }}
+    set falsi = 0
     let const.held = (const.low + const.high) / 2
   else
+    set falsi = 1
     let const.held = const.low + (const.high - const.low) * const.low_current / (const.low_current - const.high_current)
   end
   alter @Vhold[dc] = const.held
@@ -99,14 +101,15 @@ while $rounds < {{ search.rounds }}
     if $kept = 1
       let const.high_current = const.high_current / 2
     end
-    set kept = 1
+    set kept = $falsi
   else
     let const.high = const.held
     let const.high_current = const.held_current
     if $kept = -1
       let const.low_current = const.low_current / 2
     end
-    set kept = -1
+    let kept_next = -$falsi
+    set kept = "$&kept_next"
   end
   let next_round = $rounds + 1
   set rounds = "$&next_round"

@@ -4,7 +4,7 @@ talus-gate generates `autozero_amp`, the autozeroing floating-gate amplifier of 
 
 ## 1. Status
 
-The SKY130 cell is sized from the specification `specs/autozero_amp.toml` by `talus-gate size`, laid out by the project's own Magic Tcl writer and judged by sign-off with the ac bench, which also measures the output swing inside the gain window. Every row that the ac bench judges is met on the extracted layout, and `doc/autozero_amp.rst` gives the figures with the run that made them. The SG13G2 cell has the same topology and floor plan, with thick-oxide pFETs and 1.2 V nFETs, and is signed off in CI beside the SKY130 cell. Its design file is written by hand for now, because the sizing loop does not settle on that kit, and several of its rows are not met. The supply and step benches, the SG13G2 rule script and the two studies are not built yet. Every open item is listed in `signoff/pending`, which CI prints.
+The SKY130 cell is sized from the specification `specs/autozero_amp.toml` by `talus-gate size`, laid out by the project's own Magic Tcl writer and judged by sign-off with two benches: the ac bench (gain, corner, PSRR, current, operating point) at every corner, at both ends of the bias range and on 30 mismatch samples, and the swing bench (output swing inside the gain window, recovery from a low floating gate) at both ends of the bias range at every corner. On SKY130 every row that these benches judge is met on the extracted layout, and `doc/autozero_amp.rst` gives the figures with the run that made them. The SG13G2 cell has the same topology and floor plan, with thick-oxide pFETs and 1.2 V nFETs, and goes through the same sign-off in CI. Its design file is written by hand for now, because the sizing loop does not settle on that kit, and its gain with the bias 20 % low at ff_hot and both swing rows are not met. Neither kit is signed off: the verdict of both is SIGNOFF OPEN, because the supply and step benches are not built yet. The SG13G2 rule script and the two studies are not built either. Every open item is listed in `signoff/pending`, which CI prints.
 
 ## 2. Commands
 
@@ -17,7 +17,9 @@ The two commands are listed below. Both run from the repository root, on a fresh
 
 The first `make` creates `.venv` and installs the project into it with its test extra (`pip install -e '.[test]'`), which needs the Python package index. The environment is made again only when `pyproject.toml` changes, and a failed install is retried by the next `make`. The command line is installed as `.venv/bin/talus-gate` only, so a fresh shell either calls it by that path or runs `source .venv/bin/activate` first.
 
-On a fresh clone of commit daf19d6 with an empty `HOME`, `.ci/run` took 1941 s pinned to 2 cores with `taskset -c 0,1`, of which the tests took 378 s, the sizing 140 s, the spec check of sign-off 661 s and its faults check 750 s. The same commit on the other 6 cores, run at the same time, took 1461 s. The tests take several minutes because three of them run the sizing tool on the specification variants in `tests/cases/`.
+The time of `.ci/run` on a fresh clone, pinned to two cores, is kept in section 9 of `doc/design_review.rst` with the commit it was measured on and the time of each step.
+
+The tests do not size the specification variants in `tests/cases/` themselves. `make variants` sizes them with the tool and writes `tests/cases/variants.sha256`, the digest of every file that a sizing reads (the package, the templates, the sign-off files and `signoff/pending`, and the variants' specifications), and a test fails when that digest no longer matches. Any change to those files therefore needs `make variants` (about 20 s on 8 cores) and, where the sized design moves, `make views`.
 
 Sign-off prints nothing for several minutes while it simulates, so a quiet terminal is normal. Its figures land in `build/signoff/autozero_KIT/report.json`, and the table of spec rows with their worst values and corners is written to `build/signoff/autozero_KIT/spec/table.md`.
 
@@ -25,11 +27,11 @@ Sign-off prints nothing for several minutes while it simulates, so a quiet termi
 
 On SG13G2 the antenna rules are the kit's KLayout deck `antenna.drc`, which `talus-gate antenna --kit sg13g2` runs through the kit's `run_drc.py --antenna_only` in `build/sg13g2/antenna/`. Any marker in its report is a violation. The deck judges metal by area, summed from Metal1 up to each metal layer (rule Ant.b, a limit of 200 for a gate without a protection diode), so the line names the rule and the highest layer of the worst sum (for example `antenna: fg ratio 33.8 (limit 200) on Ant.b_Metal2, 0 violations`). The ratio of `fg` comes from a second run of the same deck with every antenna limit divided by 10^6, which marks every gate with its ratios, and the marker on the gate of the net labelled `fg` is read. The check needs `klayout` on the path and `PYTHON_EXE` naming a Python with the `klayout` module (section 3), and it fails on a missing or unreadable report, a crash or a run longer than 10 minutes.
 
-`talus-gate size --kit KIT` turns the specification into `designs/sky130/autozero_amp.toml` and writes the sizing report `designs/sky130/autozero_amp.sizing.md` beside it, with each step's choice and reason, each run's figures and each row's margin. It makes gm/Id tables of the kit's devices with ngspice DC sweeps (cached under `build/gmid/`), sizes a first cut from them, and then runs the schematic ac bench at every locked corner and at both ends of the bias range, for at most six iterations, until every row holds with its margin. `--spec FILE` and `--out FILE` take other paths, and `--jobs N` sets the number of parallel ngspice runs (one a core that the process may use, by default). The gain window of the specification is the magnitude of the cell's gain, -C1/C2, in dB and must lie above 0 dB. A specification that cannot be read, or that asks for what no size can give, ends with exit status 2 and one line naming the cause. A loop that does not settle ends with exit status 1, and its closing lines list every row short of its limit and margin with the limit, the worst figure and the run where it fell, name the committed design file that `make build` builds instead and point to `signoff/pending`. Neither writes anything under `designs/`. The progress of the sizing goes to stderr, and stdout carries only the `wrote` lines of a run that succeeds.
+`talus-gate size --kit KIT` turns the specification into `designs/sky130/autozero_amp.toml` and writes the sizing report `designs/sky130/autozero_amp.sizing.md` beside it, with each step's choice and reason, each run's figures and each row's margin. It makes gm/Id tables of the kit's devices with ngspice DC sweeps (cached under `build/gmid/`), sizes a first cut from them, and then runs the parts of both benches on the schematic, in one deck, at every locked corner and at both ends of the bias range, for at most six iterations, until every row holds with its margin. `--spec FILE` and `--out FILE` take other paths, and `--jobs N` sets the number of parallel ngspice runs (one a core that the process may use, by default). The gain window of the specification is the magnitude of the cell's gain, -C1/C2, in dB and must lie above 0 dB. A specification that cannot be read, or that asks for what no size can give, ends with exit status 2 and one line naming the cause. A loop that does not settle ends with exit status 1, and its closing lines list every row short of its limit and margin with the limit, the worst figure and the run where it fell, name the committed design file that `make build` builds instead and point to `signoff/pending`. Neither writes anything under `designs/`. The progress of the sizing goes to stderr, and stdout carries only the `wrote` lines of a run that succeeds.
 
 Each run works in `build/sizing/KIT/NAME/`, named after the design file that it writes, and holds a lock on that folder until it ends. A second run on the same folder is refused at once with exit status 2 and one line naming the process that holds it. The design file and its report are written under temporary names beside their final ones and renamed at the end, so a run that fails or is stopped leaves the earlier files as they were. The sizing is deterministic. `make build` sizes into `build/sky130/`, then builds the cell from the committed design file, and sign-off holds the two equal. On SG13G2 the loop ends with exit status 1 after six iterations, so `make build` builds that kit from its committed, hand-written design file, and `signoff/pending` carries the miss. Rows that `signoff/pending` lists under `sizing:specification:KIT_ROW` are reported by the loop but not held, and the runs named as open in the kit's sizing rules are simulated and reported with no row held at them. A new sizing runs only when the specification, the limits, `signoff/pending`, the templates or the package change. `make views` copies the sized design and its report over the committed ones.
 
-`talus-gate build --kit sky130` alone renders `build/sky130/autozero_amp.spice`, `build/sky130/ac.spice` and the Magic script, then runs Magic to write `build/sky130/autozero_amp.gds`. It builds into the tree that holds the package, from any folder, and `--design FILE` takes a design file from anywhere. Any design file other than the committed `designs/KIT/autozero_amp.toml` is built into `build/designs/KIT/NAME/`, where NAME is the file's name without `.toml`, so `build/KIT/` holds only the views of the committed design that sign-off compares. A design whose drawn lengths or finger widths are off the kit's manufacturing grid (5 nm on both kits) is refused with exit status 2 before anything is written. A design that the floor plan cannot hold (for example more than 20 Ps) is refused before anything is written as well, with exit status 1 when the layout is built and exit status 2 with `--no-layout`, which writes the netlist and bench only. Every build removes the layout of the design built before it from its folder, so a folder never holds the views of two designs. `make views` copies the rebuilt netlist and bench over the committed ones in `cells/` and `benches/`, which sign-off holds equal to the rebuilt ones.
+`talus-gate build --kit sky130` alone renders `build/sky130/autozero_amp.spice`, the benches `build/sky130/ac.spice` and `build/sky130/swing.spice` and the Magic script, then runs Magic to write `build/sky130/autozero_amp.gds`. It builds into the tree that holds the package, from any folder, and `--design FILE` takes a design file from anywhere. Any design file other than the committed `designs/KIT/autozero_amp.toml` is built into `build/designs/KIT/NAME/`, where NAME is the file's name without `.toml`, so `build/KIT/` holds only the views of the committed design that sign-off compares. A design whose drawn lengths or finger widths are off the kit's manufacturing grid (5 nm on both kits) is refused with exit status 2 before anything is written. A design that the floor plan cannot hold (for example more than 20 Ps) is refused before anything is written as well, with exit status 1 when the layout is built and exit status 2 with `--no-layout`, which writes the netlist and bench only. Every build removes the layout of the design built before it from its folder, so a folder never holds the views of two designs. `make views` copies the rebuilt netlist and benches over the committed ones in `cells/` and `benches/`, which sign-off holds equal to the rebuilt ones.
 
 ## 3. Tools
 
@@ -65,4 +67,4 @@ The folders are listed below.
 | `cells/KIT/`, `benches/KIT/` | generated netlist and bench decks, committed |
 | `signoff/` | sign-off configuration, the copied locked limits, `pending` |
 | `doc/` | the datasheet (`autozero_amp.rst`) and the design review table |
-| `tests/` | tests, `cases/` (inputs written here), `fixtures/` (files from elsewhere), `faults/` (planted faults) |
+| `tests/` | tests, `cases/` (inputs written here, and the variant records of `make variants`), `fixtures/` (files from elsewhere), `faults/` (planted faults) |

@@ -58,9 +58,9 @@ Each row is listed below with its limit, the margin that the loop holds, and the
 | psrr_10k_db | specification | at least 30 dB | 10 | 61.12 | sf_cold bias 1.2 | 21.1 |
 | supply_current_ua | specification | at most 2 uA | 0.2 | 1.482 | ff_hot | 0.318 |
 | area_um2 | specification | at most 10000 um2 | 1000 | 3760 | layout | 5.24e+03 |
-| hold_pct | locked limits | at most 1 % | 0.5 | 0.0003602 | tt bias 0.8 | 0.5 |
-| vsd_shift_mv_corners | project | at most 60 mV | 20 | 0.9985 | sf_cold | 39 |
-| vsd_shift_mv | project | at most 60 mV | 20 | 0.9985 | sf_cold | 39 |
+| hold_pct | locked limits | at most 1 % | 0.5 | 0.0004849 | tt bias 0.8 | 0.5 |
+| vsd_shift_mv_corners | project | at most 60 mV | 20 | 0.9988 | sf_cold | 39 |
+| vsd_shift_mv | project | at most 60 mV | 20 | 0.9988 | sf_cold | 39 |
 | swing_up_mv | project | at least 100 mV | 20 | 149.8 | ff_hot | 29.8 |
 | swing_down_mv | project | at least 100 mV | 20 | 156.2 | fs_hot bias 0.8 | 36.2 |
 | ibias_compliance_v | project | at least 0.2 V | 0.05 | 0.3311 | sf_cold bias 1.2 | 0.0811 |

@@ -57,9 +57,9 @@ Each row is listed below with its limit, the margin that the loop holds, and the
 | psrr_10k_db | specification | at least 30 dB | 10 | 63.59 | sf_cold bias 1.2 | 23.6 |
 | supply_current_ua | specification | at most 2 uA | 0.2 | 1.482 | ff_hot | 0.318 |
 | area_um2 | specification | at most 10000 um2 | 1000 | 3180 | layout | 5.82e+03 |
-| hold_pct | locked limits | at most 1 % | 0.5 | 0.0009059 | tt bias 0.8 | 0.499 |
-| vsd_shift_mv_corners | project | at most 60 mV | 20 | 0.9971 | sf_cold | 39 |
-| vsd_shift_mv | project | at most 60 mV | 20 | 0.9971 | sf_cold | 39 |
+| hold_pct | locked limits | at most 1 % | 0.5 | 0.0002893 | fs_hot bias 0.8 | 0.5 |
+| vsd_shift_mv_corners | project | at most 60 mV | 20 | 0.9973 | sf_cold | 39 |
+| vsd_shift_mv | project | at most 60 mV | 20 | 0.9973 | sf_cold | 39 |
 | swing_up_mv | project | at least 100 mV | 20 | 183.5 | ff_hot | 63.5 |
 | swing_down_mv | project | at least 100 mV | 20 | 188.5 | fs_hot bias 0.8 | 68.5 |
 | ibias_compliance_v | project | at least 0.2 V | 0.05 | 0.3311 | sf_cold bias 1.2 | 0.0811 |

@@ -312,7 +312,7 @@ ff_hot, sf_cold, fs_hot), and the rows marked as such over both ends of the
 bias range at each corner.
 
 The run was ``signoff run signoff/autozero_sky130.toml``, called by
-``.ci/run`` on a fresh clone of commit ``cafbca0`` pinned to two cores
+``.ci/run`` on a fresh clone of commit ``4a726b1`` pinned to two cores
 (section 9 of the design review). Mismatch rows were judged on 30 samples at
 tt. Its verdict was SIGNOFF OPEN, because the supply and step benches are not
 built yet, so their three rows are unmeasured and the cell is not signed off.
@@ -363,8 +363,8 @@ the search.
      -
    * - held current on ``fg``
      - 1 % of Itun0 or less
-     - 0.00016 % (tt)
-     - 0.0010 %
+     - 0.00017 % (tt)
+     - 0.00096 %
    * - vsd_shift_mv
      - 60 mV or less
      - 1.0 mV (sf_cold)
@@ -518,10 +518,10 @@ point from a tie on every build and refuses a layout past 20 um, and on this
 design that distance is 2.55 um. The kit's own KLayout antenna deck gives
 ``fg`` a ratio of 35.0 against its limit of 200 (rule Ant.b, summed up to
 TopMetal1), with no violation, from ``make antenna`` in the CI run of commit
-``cafbca0``.
+``4a726b1``.
 
 The figures below come from ``signoff run signoff/autozero_sg13g2.toml``,
-called by ``.ci/run`` on a fresh clone of commit ``cafbca0`` pinned to two
+called by ``.ci/run`` on a fresh clone of commit ``4a726b1`` pinned to two
 cores, the same run as section 5. Its verdict was SIGNOFF OPEN. DRC (the
 kit's KLayout deck), LVS, extraction, the committed views and the fault
 passed, and 17 of the 23 items of the spec check passed. The three rows of
@@ -570,8 +570,8 @@ stretch row that gates nothing, is missed as well.
      - the same layout
    * - held current on ``fg``
      - 1 % of Itun0 or less
-     - 0.00060 % (fs_hot)
-     - 0.00085 %
+     - 0.00028 % (sf_cold)
+     - 0.00086 %
    * - equilibrium shift of M1's source-drain voltage
      - 60 mV or less
      - 11.2 mV (fs_hot)

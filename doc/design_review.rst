@@ -564,7 +564,7 @@ tests and runs that cover them, are listed below.
        with the bias 20 % high, and the sign-off row holds it on the
        extracted cell.
      - 0.251 V at ss_cold with Ibias 20 % high in the whole sign-off of
-       ``cafbca0`` in CI (section 9.3), as in the partial sign-off of
+       ``4a726b1`` in CI (section 9.3), as in the partial sign-off of
        ``ca82f13``.
    * - Swing of 100 mV each way at every corner and both bias ends
      - Not met. The loop's open runs are ff_hot and fs_hot with the bias
@@ -680,9 +680,9 @@ without the logic block solved each operating point in 10 to 20 ms. The
 logic block is static in every bench built so far and changes no printed
 figure, so it was cut to four stages (datasheet, section 4).
 
-The present decks, at tt on the same extracted cells and the same way, cost
-the seconds below. The first pass now walks from Vfg0 and bisects only to
-200 uV before regula falsi (12 operating points in all at tt on both kits).
+The decks of commit ``4a726b1``, at tt on the same extracted cells and timed
+the same way, cost the seconds below. The first pass now walks from Vfg0 and
+bisects only to 200 uV before regula falsi (11 rounds at tt on both kits).
 
 .. list-table::
    :header-rows: 1
@@ -691,14 +691,14 @@ the seconds below. The first pass now walks from Vfg0 and bisects only to
      - SKY130
      - SG13G2
    * - ac bench, whole run
-     - 1.3
-     - 4.6
-   * - swing bench, whole run
-     - 5.4
-     - 5.7
-   * - of which the swing sweep
+     - 1.1
      - 4.2
-     - 0.8
+   * - swing bench, whole run
+     - 4.6
+     - 5.1
+   * - of which the swing sweep
+     - 3.4
+     - 0.7
 
 9.2 Figures moved to the runs that judge them
 ---------------------------------------------
@@ -717,7 +717,7 @@ is shown on ``spec:gain_db_corners`` (five runs) in place of
 rows, whose runs are now the swing bench's ten.
 
 The moved figures were compared with those of the earlier deck, which is a
-second simulation. In the sign-off of ``cafbca0`` (section 9.3) the swing
+second simulation. In the sign-off of ``4a726b1`` (section 9.3) the swing
 figures of the SG13G2 cell at the ends of the bias range were 0 and 0 mV at
 ff_hot with the bias 20 % low, 23.4 and 24.4 mV at ff_hot with the bias 20 %
 high, 30.1 mV up at fs_hot with the bias high, 15.3 mV down at fs_hot with
@@ -756,34 +756,36 @@ every check ran. The times it printed are listed below.
 
    * - Step
      - ``cb7ed78``, two cores
-     - ``cafbca0``, two cores
+     - ``4a726b1``, two cores
    * - pytest
      - 388 s (391 tests)
-     - 126 s (444 tests)
+     - 124 s (444 tests)
    * - sizing of the SKY130 cell
      - 157 s
-     - 41 s
+     - 37 s
    * - SKY130 spec check
      - 704 s
-     - 80 s
+     - 56 s
    * - SKY130 faults check
      - 863 s
-     - 66 s
+     - 63 s
    * - SG13G2 spec check
-     - BEFORE_SG_SPEC
-     - 124 s
+     - 1344 s
+     - 122 s
    * - SG13G2 faults check
-     - BEFORE_SG_FAULTS
-     - 16 s
+     - 840 s
+     - 15 s
    * - ``.ci/run`` in all
-     - BEFORE_TOTAL
-     - 477 s (``make test``), 7 min 57 s with the installs
+     - 1 h 11 min 57 s with the installs
+     - 441 s (``make test``), 7 min 21 s with the installs
 
-On eight cores, ``cb7ed78`` took 52 min 15 s (the issue's figure, a shared
-machine). The present commit on eight cores is given in the closing line of
-this section once measured.
+On eight cores, ``cb7ed78`` took 52 min 15 s, on a shared machine of an
+earlier session, and ``4a726b1`` took 3 min 57 s on this machine, alone, of
+which ``make test`` took 237 s. Both pinned runs exited as ``.ci/run`` does:
+``cb7ed78`` with status 2 from the failed lock check, ``4a726b1`` with 0.
 
-The slowest tests of the present commit, pinned to two cores with
+The slowest tests of commit ``cafbca0``, which differs from ``4a726b1`` only in
+the search of the benches, pinned to two cores with
 ``--durations``, are listed below. The whole suite took 108 s there.
 
 .. list-table::
@@ -963,7 +965,7 @@ under ``tests/cases/``.
        ``test_readme_names_the_installed_command``.
    * - Documents quoted a partial SG13G2 run, two antenna ratios and two
        areas without a word.
-     - The datasheet quotes the whole sign-off of ``cafbca0`` for both kits,
+     - The datasheet quotes the whole sign-off of ``4a726b1`` for both kits,
        names the stretch miss at 1 MHz, and says which area is which. The
        antenna ratio 31.4 belongs to the hand-sized cell and 61.1 to the
        sized one.

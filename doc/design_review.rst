@@ -784,7 +784,7 @@ earlier session, and ``4a726b1`` took 3 min 57 s on this machine, alone, of
 which ``make test`` took 237 s. Both pinned runs exited as ``.ci/run`` does:
 ``cb7ed78`` with status 2 from the failed lock check, ``4a726b1`` with 0.
 
-The slowest tests of commit ``cafbca0``, which differs from ``4a726b1`` only in
+The slowest tests of commit ``cafbca0``, whose code differs from ``4a726b1`` only in
 the search of the benches, pinned to two cores with
 ``--durations``, are listed below. The whole suite took 108 s there.
 

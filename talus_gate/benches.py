@@ -39,7 +39,7 @@ LOGIC = {
 }
 
 # First pass: 50 mV steps from Vfg0 to a falling zero, bisection to a bracket
-# of 200 uV, across which out moves by under 0.1 V, then regula falsi to 1e-5
+# of 200 uV, across which out moves by about 0.1 V, then regula falsi to 1e-5
 # of Itun0 (0.001 % held) or a 1 uV bracket. The walk may start elsewhere
 # (first), for tests.
 SEARCH = {
@@ -114,12 +114,12 @@ def deck(root, design, kit, source, name, gain_window=None, probes=False, parts=
     )
 
 
-def ac_deck(root, design, kit, source, gain_window=None, probes=False):
-    return deck(root, design, kit, source, "ac", gain_window, probes)
+def ac_deck(root, design, kit, source, gain_window=None):
+    return deck(root, design, kit, source, "ac", gain_window)
 
 
-def swing_deck(root, design, kit, source, gain_window=None, probes=False):
-    return deck(root, design, kit, source, "swing", gain_window, probes)
+def swing_deck(root, design, kit, source, gain_window=None):
+    return deck(root, design, kit, source, "swing", gain_window)
 
 
 def sizing_deck(root, design, kit, source, gain_window=None):
@@ -129,7 +129,7 @@ def sizing_deck(root, design, kit, source, gain_window=None):
 
 
 def simulate(root, sized, kit, folder, corner="tt", temp=27.0, vdd=None, bias_scale=1.0,
-             netlist=None, extra_lines=(), gain_window=None, bench="all", probes=None):
+             netlist=None, extra_lines=(), gain_window=None, bench="all"):
     """A bench on the schematic outside sign-off, for tests and the sizing loop.
     bench "all" runs every part of both benches in one deck, with the probes."""
     from . import ngspice
@@ -137,7 +137,7 @@ def simulate(root, sized, kit, folder, corner="tt", temp=27.0, vdd=None, bias_sc
     if bench == "all":
         text = sizing_deck(root, sized, kit, "designs", gain_window)
     else:
-        text = deck(root, sized, kit, "designs", bench, gain_window, bool(probes))
+        text = deck(root, sized, kit, "designs", bench, gain_window)
     if extra_lines:
         text = text.replace("\n.control\n", "\n" + "\n".join(extra_lines) + "\n\n.control\n", 1)
     if netlist is None:

@@ -455,17 +455,20 @@ thick-oxide ``sg13_hv_pmos`` and every nFET the 1.2 V ``sg13_lv_nmos``. The
 thin-oxide pFET model carries about 39 pA of gate leakage at 0.6 V (W 4,
 L 2), a thousand times Itun0. The thick-oxide model has no gate-current term
 at all, so the leakage of M1 onto ``fg`` reads as zero in every run without
-being known to be zero. C1 and C2 are 21 and 2 units of one 5.59 x 5.59 um
-``cap_cmim``, and the four bypass capacitors sit in a row beside the array,
-because the kit has one MIM layer. The floating gate runs on TopMetal1 over
-the top plates.
+being known to be zero. C1 and C2 are 42 and 4 units of one 4.0 x 4.0 um
+``cap_cmim`` (C2 about 99 fF), and the four bypass capacitors sit in a row
+beside the array, because the kit has one MIM layer. The floating gate runs
+on TopMetal1 over the top plates.
 
 The sizing loop does not settle on this kit (see ``signoff/pending``), so the
-design file ``designs/sg13g2/autozero_amp.toml`` is written by hand from the
-loop's state after its second iteration, with C1 one unit below the loop's
-22 because 22 units gave 20.53 dB at tt on the extracted cell. The devices
-are listed below (W and L in um). The model values are Vfg0 0.1819 V, Vsd0
-0.245 V and n 1.78.
+design file ``designs/sg13g2/autozero_amp.toml`` is written by hand. It is
+the loop's state after its second iteration with the cascode floor lowered as
+in the first rail attempt of the design review (section 12 there): Nw 1/10
+and M2c 8/8 put M2's drain lower at the hot corners, and Vsd0 of 0.22 V keeps
+the output off that floor at ff_hot with the bias 20 % low. Four C2 units
+let one C1 unit move the gain by 0.21 dB, against 0.41 dB with two. The
+devices are listed below (W and L in um). The model values are Vfg0 0.1897 V,
+Vsd0 0.22 V and n 1.78.
 
 .. list-table::
    :header-rows: 1
@@ -502,31 +505,29 @@ are listed below (W and L in um). The model values are Vfg0 0.1819 V, Vsd0
      - 1 each
    * - Nw
      - sg13_lv_nmos
-     - 0.5
-     - 20.0
+     - 1.0
+     - 10.0
      - 1
    * - M2c
      - sg13_lv_nmos
      - 8.0
-     - 4.0
+     - 8.0
      - 1
 
 Every nFET is drawn inside its own p+ guard ring, which is its substrate tie.
 The ring bars of the widest 10 um finger are 11.58 um apart, so every N+ area
 lies within 20 um of a tie (LU.b). The floor plan computes the farthest N+
-point from a tie on every build and refuses a layout past 20 um, and on this
-design that distance is 2.55 um. The kit's own KLayout antenna deck gives
-``fg`` a ratio of 35.0 against its limit of 200 (rule Ant.b, summed up to
-TopMetal1), with no violation, from ``make antenna`` in the CI run of commit
-``4a726b1``.
+point from a tie on every build and refuses a layout past 20 um. The kit's
+own KLayout antenna deck gives ``fg`` a ratio of 45.8 against its limit of
+200 (rule Ant.b, summed up to TopMetal1), with no violation, from
+``talus-gate antenna --kit sg13g2`` on the committed design.
 
-The figures below come from ``signoff run signoff/autozero_sg13g2.toml``,
-called by ``.ci/run`` on a fresh clone of commit ``4a726b1`` pinned to two
-cores, the same run as section 5. Its verdict was SIGNOFF OPEN. DRC (the
-kit's KLayout deck), LVS, extraction, the committed views and the fault
-passed, and 17 of the 23 items of the spec check passed. The three rows of
-the supply and step benches are not measured, and the gain with the bias
-20 % low at ff_hot and the two swing rows are missed. PSRR at 1 MHz, a
+The figures below come from ``signoff run signoff/autozero_sg13g2.toml`` on
+the committed design (run of 2026-12-25 on eight cores, before the commit;
+CI repeats it on every clone). DRC (the kit's KLayout deck), LVS, extraction,
+the committed views and the fault passed, and 18 of the 23 items of the spec
+check passed. The three rows of the supply and step benches are not measured,
+and the two swing rows are missed at the hot corners. PSRR at 1 MHz, a
 stretch row that gates nothing, is missed as well.
 
 .. list-table::
@@ -538,27 +539,27 @@ stretch row that gates nothing, is missed as well.
      - Worst of 30 samples at tt
    * - midband gain
      - 19.5 to 20.5 dB
-     - 19.63 dB (ff_hot) to 20.24 dB (ss_cold)
-     - 20.11 to 20.15 dB
+     - 19.73 dB (ff_hot) to 20.42 dB (sf_cold)
+     - 20.28 to 20.33 dB
    * - midband gain, Ibias 20 % low and high
      - 19.5 to 20.5 dB
-     - 17.98 dB (ff_hot, Ibias 20 % low), missed
+     - 19.73 dB to 20.42 dB (sf_cold, Ibias 20 % low)
      - not sampled
    * - high-pass corner
      - below 1 Hz
-     - 0.329 Hz (sf_cold)
-     - 0.311 Hz
+     - 0.314 Hz (sf_cold)
+     - 0.297 Hz
    * - PSRR at 10 kHz
      - 30 dB or more
-     - 36.0 dB (ss_cold)
-     - 38.6 dB
+     - 35.4 dB (ss_cold)
+     - 38.0 dB
    * - PSRR at 10 kHz, Ibias 20 % low and high
      - 30 dB or more
-     - 34.1 dB (ss_cold, Ibias 20 % high)
+     - 33.4 dB (ss_cold, Ibias 20 % high)
      - not sampled
    * - PSRR at 1 MHz (stretch)
      - 30 dB or more
-     - 29.9 dB (ff_hot), missed
+     - 29.2 dB (ff_hot), missed
      - not sampled
    * - supply current
      - 2 uA or less
@@ -566,45 +567,57 @@ stretch row that gates nothing, is missed as well.
      - 1.31 uA
    * - area
      - 10,000 um2 or less
-     - 7972.1 um2
+     - 8211.2 um2
      - the same layout
    * - held current on ``fg``
      - 1 % of Itun0 or less
-     - 0.00028 % (sf_cold)
-     - 0.00086 %
+     - 0.00028 % (ss_cold)
+     - 0.00067 %
    * - equilibrium shift of M1's source-drain voltage
      - 60 mV or less
-     - 11.2 mV (fs_hot)
-     - 2.0 mV
+     - 12.7 mV (fs_hot)
+     - 2.5 mV
    * - voltage at ``ibias`` with Ibias +20 %
      - 0.2 V or more
      - 0.251 V (ss_cold)
      - not sampled
    * - net current into ``fg`` held 0.3 V low, Ibias 20 % low and high
      - 0 fA or more
-     - 12.4 fA (sf_cold, Ibias 20 % high)
+     - 10.1 fA (sf_cold, Ibias 20 % high)
      - not sampled
    * - upward swing, bias 0.8 and 1.2
      - 100 mV or more
-     - 0 mV (ff_hot, bias 0.8), missed
+     - 12.0 mV (ff_hot, bias 1.2), missed
      - not sampled
    * - downward swing, bias 0.8 and 1.2
      - 100 mV or more
-     - 0 mV (ff_hot, bias 0.8), missed
+     - 81.4 mV (ff_hot, bias 0.8), missed
      - not sampled
 
-The swing rows fail at the hot corners. From -40 to 125 C the rail ``vloc``
-falls from 0.89 to 0.65 V (ss_cold to ff_hot), while M2's drain ``mid``
-rises from 0.18 to 0.31 V (the schematic runs of the same sizes with 22 C1
-units in the sizing loop's third iteration), because the cascode gate diode
-Nw and M2c differ in current density and their difference of gate voltages
-grows with temperature. At ff_hot the output then
-has 23 and 24 mV of swing inside the gain window, and with the bias 20 % low
-the equilibrium falls onto the cascode floor (gain 17.98 dB, no swing). At
-the cold corners and at tt the downward swing is 208 mV or more, and the
-upward swing is 70 to 95 mV with the bias 20 % high, because the equilibrium
-rises with the bias and M1 leaves saturation. A rail that drifts less with
-temperature is the likely cure.
+The gain holds at every corner and both bias ends, with 0.23 dB to spare at
+the bottom of the window and 0.08 dB at the top, short of the 0.15 dB that
+the design review asks. The earlier sizes (Nw 0.5/20, M2c 8/4, Vsd0 0.245 V,
+C1/C2 21/2) missed it at ff_hot with the bias 20 % low (17.98 dB), where the
+output sat on the cascode floor. The swing rows still fail at the hot
+corners. From ss_cold to ff_hot the rail ``vloc`` falls from 0.89 to 0.65 V
+(the earlier sizes, whose rail this cell keeps), while
+M2's drain ``mid`` rises, because the cascode gate diode Nw and M2c differ in
+current density and their difference of gate voltages grows with
+temperature. The lower Vsd0 trades upward swing for downward swing: with the
+bias 20 % high at the hot corners M1 leaves saturation 12 to 16 mV above the
+equilibrium, and with the bias 20 % low at ff_hot the output has 81 mV above
+the floor. Every other run has 160 mV or more downward. A rail that drifts
+less with temperature is still the likely cure, and the three rail designs
+tried at schematic level are recorded in section 12 of the design review.
+
+The area is 8211.2 um2, against 7972.1 um2 for the earlier sizes, because
+the 4 x 4 um unit of 46 capacitors plus dummies needs more gaps than the
+5.59 um unit of 23. A 32/3 array of 4.555 um units came to 7681.5 um2, but
+its gain reached 20.47 dB at sf_cold, 0.03 dB from the top of the window, and
+its layout failed DRC on TopMetal1 width (rule TM1.a) at the array's edge, a
+fault of the floor plan that is recorded in the design review. The same
+array of 4.6 um units (7726.7 um2) passed DRC and LVS, and its benches were
+not run.
 
 7. Not covered
 ==============

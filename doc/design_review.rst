@@ -567,11 +567,11 @@ tests and runs that cover them, are listed below.
        ``4a726b1`` in CI (section 9.3), as in the partial sign-off of
        ``ca82f13``.
    * - Swing of 100 mV each way at every corner and both bias ends
-     - Not met. The loop's open runs are ff_hot and fs_hot with the bias
-       20 % low, and the two rows stand in ``signoff/pending`` with their
-       figures.
-     - The sign-off rows ``swing_up_mv`` and ``swing_down_mv`` (0 mV at
-       ff_hot with the bias 20 % low).
+     - Not met. Three rail designs were tried (section 12), and the two rows
+       stand in ``signoff/pending`` with their figures.
+     - The sign-off rows ``swing_up_mv`` (12.0 mV at ff_hot with the bias
+       20 % high) and ``swing_down_mv`` (81.4 mV at ff_hot with the bias
+       20 % low) on the committed design.
    * - Sizing by the tool
      - Not met. ``talus-gate size --kit sg13g2`` ends after six iterations
        without settling, and the design file is written by hand from its
@@ -598,8 +598,8 @@ tests and runs that cover them, are listed below.
    * - Antenna ratio of ``fg``
      - The kit's KLayout antenna deck runs on every built layout, and the
        ratio of ``fg`` is printed.
-     - ``make antenna``: 35.0 against 200 (Ant.b up to TopMetal1), and
-       ``tests/test_antenna_sg13g2.py``.
+     - ``make antenna``: 45.8 against 200 (Ant.b up to TopMetal1) on the
+       committed design, and ``tests/test_antenna_sg13g2.py``.
    * - Doubled C2 must fail the gain row
      - ``tests/faults/sg13g2_double_c2.patch`` is a [[fault]] entry of the
        SG13G2 sign-off.
@@ -975,4 +975,213 @@ The record of the 0.1 Hz variant in ``signoff/pending`` still described an
 exit after iteration 3 although the tool had ended in its first cut with
 exit status 2 since ``cb7ed78`` (the floor plan finds no room for a bypass
 island beside a 1 pF C2). The record and its pending row now say so.
+
+12. SG13G2 rail
+===============
+
+The rail ``vloc`` decides the output range on SG13G2. The thick-oxide shunt
+in weak inversion falls by about 0.24 V from the cold to the hot corners
+while M2's drain rises, so the window between M1's saturation and the
+cascode floor closes at ff_hot. Three rail designs were tried at schematic
+level over the eleven runs of the sizing loop (each locked corner at its own
+bias and at both bias ends). Each attempt is a netlist of
+``studies/rail/cells.py`` run through the sizing deck of the product by
+``studies/rail/run.py``, which writes the per-run table
+``studies/rail/attemptN.results.md``. Every attempt keeps M1 at 18/2 and the
+platform reference of the benches as it is.
+
+12.1 Attempts
+-------------
+
+The attempts are listed below with their worst figure over the runs and the
+run that gave it. An attempt holds only with every row met, the bandwidth
+above 10 kHz, M2 at 100 mV or more and every device inside its model's range.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Figure
+     - 1. Thick-oxide shunt, lowered floor
+     - 2. Thin-oxide shunt
+     - 3. Cascoded bias input
+   * - Change
+     - Nw 1/10, M2c 8/8, C1/C2 22/2 of 5.59 um, Vsd0 0.22 V; mirrors 8/4,
+       Ps 3, Psh hv 2/2
+     - Psh lv 0.5/8 in strong inversion, Ps 5, N0 and M2 4.5/8, Nw 0.5/10,
+       M2c 4/4, C1/C2 32/3 of 4.55 um, Vsd0 0.29 V
+     - Ncas lv 4/10 from P0's drain to the pin, gated by Pr and Nr lv
+       0.15/10, start-up Pst hv 0.5/4; mirror units 20/2, Ps 4, Psh lv
+       0.45/10, Nw 0.5/10, M2c 4/8, C1/C2 32/3, Vsd0 0.29 V
+   * - ``vloc``
+     - 0.613 to 0.921 V
+     - 0.749 to 0.996 V
+     - 0.744 to 0.983 V
+   * - open-loop gain
+     - 41.4 dB (ff_hot)
+     - 49.2 dB (ff_hot, bias 0.8)
+     - 45.8 dB (ff_hot, bias 0.8)
+   * - gain
+     - 19.67 to 20.41 dB
+     - 19.93 to 20.11 dB
+     - 19.77 to 20.13 dB
+   * - upward swing
+     - 9 mV (ff_hot)
+     - 132 mV (ss_cold, bias 1.2)
+     - 127 mV (ff_hot)
+   * - downward swing
+     - 83 mV (ff_hot, bias 0.8)
+     - 116 mV (ff_hot, bias 0.8)
+     - 86 mV (ff_hot, bias 0.8)
+   * - PSRR at 10 kHz
+     - 33.6 dB (ss_cold, bias 1.2)
+     - 22.1 dB (ss_cold, bias 1.2), missed
+     - 35.0 dB (ss_cold, bias 1.2)
+   * - PSRR at 1 MHz (stretch)
+     - 33.5 dB (ss_cold, bias 1.2)
+     - 22.9 dB (ss_cold, bias 1.2)
+     - 12.7 dB (ss_cold, bias 1.2)
+   * - bandwidth
+     - 19.4 kHz (fs_hot, bias 0.8)
+     - 17.3 kHz (fs_hot, bias 0.8)
+     - 13.7 kHz (fs_hot, bias 0.8)
+   * - M2's drain-source voltage and current
+     - 0.106 V (sf_cold); 138 to 306 nA
+     - 0.115 V (sf_cold); 148 to 290 nA
+     - 0.108 V (sf_cold); 139 to 267 nA
+   * - supply current
+     - 1.58 uA (ff_hot)
+     - 2.11 uA (ff_hot), missed
+     - 1.95 uA (ff_hot)
+   * - Verdict
+     - Every row of the specification met at all eleven runs; swing short
+       at the hot corners.
+     - PSRR and supply current missed; the run at ss_cold found no operating
+       point in its search (``timestep too small``).
+     - Swing down short at ff_hot with the bias low; supply current 0.05 uA
+       under the limit; the review of section 12.2 finds more.
+
+A fourth run cut the supply current of attempt 3 with unit counts (mirror
+units 10/2, P0 and Pn two units, Pb and Pr one, Ps eight, Nw 0.25/10, Ncas
+8/10, Vsd0 0.27 V). It drew 1.68 uA at ff_hot, but with Nr at half the
+current the ``ibias`` pin fell to 0.188 V at sf_cold with the bias high and
+the downward swing to 73 mV (``studies/rail/attempt4.results.md``).
+
+No attempt holds, so the sizing tool has not taken one over. The built cell
+keeps the thick-oxide rail with the floor of attempt 1 and C1/C2 of 42/4,
+which on its extracted layout meets every row of the specification at the
+locked corners and both bias ends (datasheet section 6). The swing rows stay
+in ``signoff/pending`` with their figures.
+
+12.2 Review of the cascoded bias input
+--------------------------------------
+
+Attempt 3 adds devices and nodes, so it was reviewed once before being built,
+by a reviewer who had only the specification, the locked limits and the plan,
+and who worked by hand calculation and single-transistor runs of the kit
+models. The findings are listed below. None is covered yet, because the
+bias input is not built. Each names the run that must cover it when it is.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 10 28 28
+
+   * - Finding and failing case
+     - Severity
+     - Fix proposed
+     - Test or run that must cover it
+   * - With Pr at one unit and P0 at two, Nr carries Ibias/2 and the pin
+       falls to 0.136 to 0.190 V at every corner, tt included.
+     - serious
+     - Two 0.15/10 Nr in series, because the lv model stops at L 10.
+     - Voltage at ``ibias`` and across Ncas at every corner and bias end.
+   * - With Nr's density restored the pin's worst case moves to the low
+       bias end (0.195 V at sf_cold), and Ncas keeps 0.061 to 0.110 V at
+       ss_cold with the bias high; mismatch takes about 12 mV.
+     - serious
+     - P0 at four units, Nr between two and three in series, a row for the
+       pin at both bias ends and for Ncas at 4 UT.
+     - The same, and 30 mismatch samples at sf_cold bias 0.8 and ss_cold
+       bias 1.2.
+   * - Pb at one unit leaves M2 72 to 106 mV.
+     - serious
+     - Nw as two 0.5/10 in series.
+     - M2's drain-source voltage at every corner and bias end.
+   * - A shunt current of Ibias or 2 Ibias drops ``vloc`` to 0.52 or
+       0.66 V at ff_hot bias 0.8, or, with Psh narrowed, the bandwidth to
+       5.6 or 9.9 kHz.
+     - serious
+     - Keep the shunt at 3 Ibias and save only on Pb and Pr.
+     - Bandwidth, swing and PSRR at all eleven runs, supply current over
+       mismatch.
+   * - Pst, in series with P0 and with body effect, gives 2.9 pA at
+       ss_cold with ``vloc`` at 0, so a cold start grows from a seed over
+       1 ms to more than 1 s and relies on Cb1 during a fast ramp.
+     - serious
+     - Gate Pst from a node that senses the bias current, or state the
+       longest supply ramp.
+     - Start-up transients at ss_cold and sf_cold: ramps of 10 us, 1 ms and
+       100 ms, ``vloc`` preset to 0 and 0.45 V, a 10 us dip.
+   * - The ``nref`` loop is positive feedback through the pin's capacitance:
+       loop gain 0.14 with 0.1 pF on the pin and 1.4 with 1 pF.
+     - moderate
+     - State the largest pin capacitance, or bypass ``nref`` to vss.
+     - A 10 % Ibias step with 0.1, 1 and 3 pF on the pin at tt and ff_hot.
+   * - On SKY130 (nFETs at W 1 or more) Nr 1/20 gives a pin of 0.082 to
+       0.139 V, and ``pg`` keeps only 0.388 V at ss_cold with 2/8 units.
+     - serious
+     - Mirror units of 8/2 or wider and Nr of about 1/80 (four in series),
+       or Pr at the full Ibias.
+     - SKY130 pin, Ncas and PSRR at every corner and bias end.
+   * - The plan's floor-plan estimate was 11,000 um2 before the new
+       devices.
+     - serious
+     - Halve the unit capacitor and recheck gain and bandwidth.
+     - The drawn area, then gain and bandwidth.
+   * - A one-finger 20/2 unit lies outside the thick-oxide model's W range
+       (0.30 to 10 um).
+     - minor
+     - Two fingers or two units.
+     - LVS with sizes and a model-range check.
+   * - Pst's leakage at ff_hot bias 0.8 follows vdd into every mirror.
+     - minor
+     - Keep ``vloc`` at 0.76 V or more at ff_hot.
+     - PSRR at ff_hot and fs_hot with the bias low.
+   * - Ps's 150 mV at ss_cold with the bias high has no slack.
+     - minor
+     - Print Vsd(Ps) and hold it over mismatch.
+     - The ac bench at ss_cold bias 1.2 with mismatch samples.
+   * - Eight Ps units double the drain capacitance onto ``vloc``, so PSRR at
+       1 MHz can lose up to 6 dB (attempt 3 gave 12.7 dB).
+     - minor
+     - A larger ``vloc`` bypass, or the stretch row left missed.
+     - PSRR at 1 MHz at every corner.
+
+The reviewer found sound that Vsg(P0) at ss_cold with the bias high is
+0.727 V, that the bias loop has no zero-current state (loop gain 6.6 to 115
+from 0.1 pA to 30 nA), that Pst stays off in normal operation, that the
+path from the supply through the reference is cut by 30 to 38 dB, and that
+the thin-oxide shunt's gate leakage (16 to 95 pA) flows from ``vloc`` to vss
+and never reaches ``fg``. No whole-cell run, floor plan or Monte Carlo run
+was part of the review.
+
+A search operating point of attempt 3 from scratch failed to converge at
+ss_cold where the output sits on its steepest slope, as attempt 2's did.
+Shunts of 1 TOhm from every node to ground (``option rshunt``) during the
+search, switched off for the ac analyses and for the recovery figure, let it
+converge and moved the figures of a converged run by at most 1.1 mV of
+swing and 0.4 % of corner frequency. They are not in the benches, because
+no built cell needs them yet.
+
+12.3 Not done
+-------------
+
+The sizing tool does not take over a rail, because none holds. Mismatch of
+the gain at ff_hot and ss_cold was not run outside CI, and sign-off samples
+mismatch at tt only, where the gain spans 20.28 to 20.33 dB. The SG13G2 area
+rose from 7972.1 to 8211.2 um2 instead of falling. The floor plan drew a
+TopMetal1 line narrower than 1.64 um (TM1.a) at the edge of a 32/3 array of
+4.555 um units. That case is not in the tests, and the committed 4.0 um array
+and a 4.6 um one are clean. PSRR at 1 MHz on SG13G2 is 29.2 dB at ff_hot,
+missed as a stretch row.
 

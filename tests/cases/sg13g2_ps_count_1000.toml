@@ -60,14 +60,14 @@ count = 1
 
 [device.Nw]
 type  = "nfet"
-w     = 0.5
-l     = 20.0
+w     = 1.0
+l     = 10.0
 count = 1
 
 [device.M2c]
 type  = "nfet"
 w     = 8.0
-l     = 4.0
+l     = 8.0
 count = 1
 
 # ---------------------------------------------------------------------------
@@ -75,10 +75,10 @@ count = 1
 # ---------------------------------------------------------------------------
 
 [capacitor]
-unit_w   = 5.59
-unit_l   = 5.59
-c1_units = 21
-c2_units = 2
+unit_w   = 4.0
+unit_l   = 4.0
+c1_units = 42
+c2_units = 4
 bypass_w = 12.0
 bypass_l = 12.0
 
@@ -92,13 +92,13 @@ vinj  = 0.25
 alpha = 0.9
 itun0 = 5e-14
 iinj0 = 5e-14
-vfg0  = 0.1819
-vsd0  = 0.245
+vfg0  = 0.1897
+vsd0  = 0.22
 n     = 1.78
 
 [model.source]
-vfg0 = "V(fg) at equilibrium in the sizing run at tt (schematic ac bench, iteration 2)"
-vsd0 = "M1's source-drain voltage that evens the narrowest upward and downward swings (schematic ac bench, iteration 2)"
+vfg0 = "V(fg) at equilibrium at tt in rail attempt 1 (studies/rail, schematic sizing deck)"
+vsd0 = "M1's source-drain voltage of rail attempt 1, low enough that out stays off the cascode floor at ff_hot with Ibias -20 % (studies/rail)"
 n    = "Id/(gm*UT) of M1 at its current density at tt, from the gm/Id table of the sizing tool"
 
 # ---------------------------------------------------------------------------

@@ -4,7 +4,7 @@ talus-gate generates `autozero_amp`, the autozeroing floating-gate amplifier of 
 
 ## 1. Status
 
-The SKY130 cell is sized from the specification `specs/autozero_amp.toml` by `talus-gate size`, laid out by the project's own Magic Tcl writer and judged by sign-off with two benches: the ac bench (gain, corner, PSRR, current, operating point) at every corner, at both ends of the bias range and on 30 mismatch samples, and the swing bench (output swing inside the gain window, recovery from a low floating gate) at both ends of the bias range at every corner. On SKY130 every row that these benches judge is met on the extracted layout, and `doc/autozero_amp.rst` gives the figures with the run that made them. The SG13G2 cell has the same topology and floor plan, with thick-oxide pFETs and 1.2 V nFETs, and goes through the same sign-off in CI. Its design file is written by hand for now, because the sizing loop does not settle on that kit, and its gain with the bias 20 % low at ff_hot and both swing rows are not met. Neither kit is signed off: the verdict of both is SIGNOFF OPEN, because the supply and step benches are not built yet. The SG13G2 rule script and the two studies are not built either. Every open item is listed in `signoff/pending`, which CI prints.
+The SKY130 cell is sized from the specification `specs/autozero_amp.toml` by `talus-gate size`, laid out by the project's own Magic Tcl writer and judged by sign-off with two benches: the ac bench (gain, corner, PSRR, current, operating point) at every corner, at both ends of the bias range and on 30 mismatch samples, and the swing bench (output swing inside the gain window, recovery from a low floating gate) at both ends of the bias range at every corner. On SKY130 every row that these benches judge is met on the extracted layout, and `doc/autozero_amp.rst` gives the figures with the run that made them. The SG13G2 cell has the same topology and floor plan, with thick-oxide pFETs and 1.2 V nFETs, and goes through the same sign-off in CI. Its design file is written by hand for now, because the sizing loop does not settle on that kit. It meets every row of the specification but the stretch row at 1 MHz at every corner and at both ends of the bias range, and misses both swing rows at the hot corners; three rail designs tried for them are recorded in `doc/design_review.rst` section 12. Neither kit is signed off: the verdict of both is SIGNOFF OPEN, because the supply and step benches are not built yet. The SG13G2 rule script and the two studies are not built either. Every open item is listed in `signoff/pending`, which CI prints.
 
 ## 2. Commands
 
@@ -67,4 +67,5 @@ The folders are listed below.
 | `cells/KIT/`, `benches/KIT/` | generated netlist and bench decks, committed |
 | `signoff/` | sign-off configuration, the copied locked limits, `pending` |
 | `doc/` | the datasheet (`autozero_amp.rst`) and the design review table |
+| `studies/rail/` | schematic netlists of the SG13G2 rail attempts (`cells.py` writes them) and their runner (`python3 studies/rail/run.py attempt1`), outside CI |
 | `tests/` | tests, `cases/` (inputs written here, and the variant records of `make variants`), `fixtures/` (files from elsewhere), `faults/` (planted faults) |

@@ -1176,9 +1176,14 @@ no built cell needs them yet.
 12.3 Not done
 -------------
 
-The sizing tool does not take over a rail, because none holds. Mismatch of
-the gain at ff_hot and ss_cold was not run outside CI, and sign-off samples
-mismatch at tt only, where the gain spans 20.28 to 20.33 dB. The SG13G2 area
+The sizing tool does not take over a rail, because none holds. Sign-off
+samples mismatch at tt only, where the gain spans 20.28 to 20.33 dB. Outside
+CI, ``signoff sim signoff/autozero_sg13g2.toml ac --corner ff_hot --samples
+30`` and the same at ss_cold (sign-off's fixed seeds, samples 1 to 30, on
+the committed design) gave 19.667 to 19.803 dB at ff_hot and 20.373 to
+20.424 dB at ss_cold, so mismatch leaves 0.17 dB at the bottom of the window
+and 0.08 dB at the top, short of 0.15 dB. sf_cold, the top of the corners,
+was not sampled. The SG13G2 area
 rose from 7972.1 to 8211.2 um2 instead of falling. The floor plan drew a
 TopMetal1 line narrower than 1.64 um (TM1.a) at the edge of a 32/3 array of
 4.555 um units. That case is not in the tests, and the committed 4.0 um array

@@ -6,7 +6,7 @@ VENV   := .venv
 PYTHON ?= $(VENV)/bin/python
 PYTHON_EXE ?= /opt/eda/bin/python3
 KITS   := sky130 sg13g2
-SIZED_KITS := sky130
+SIZED_KITS := sky130 sg13g2
 
 .PHONY: all size build views variants antenna signoff test clean
 
@@ -30,8 +30,7 @@ $(VENV): pyproject.toml
 # The cell is sized into build/ and built from the committed design file;
 # sign-off holds the two equal. A fresh sizing runs only when the
 # specification, the limits, signoff/pending (read for the rows left open)
-# or the tool change. The SG13G2 loop does not settle yet, so that kit is
-# built from its committed design file alone.
+# or the tool change.
 SIZED   := $(foreach kit,$(SIZED_KITS),build/$(kit)/autozero_amp.toml)
 SOURCES := specs/autozero_amp.toml signoff/pending $(wildcard talus_gate/*.py talus_gate/*/*.py templates/*.j2 templates/*/*.j2 signoff/*.toml)
 

@@ -455,20 +455,32 @@ thick-oxide ``sg13_hv_pmos`` and every nFET the 1.2 V ``sg13_lv_nmos``. The
 thin-oxide pFET model carries about 39 pA of gate leakage at 0.6 V (W 4,
 L 2), a thousand times Itun0. The thick-oxide model has no gate-current term
 at all, so the leakage of M1 onto ``fg`` reads as zero in every run without
-being known to be zero. C1 and C2 are 42 and 4 units of one 4.0 x 4.0 um
-``cap_cmim`` (C2 about 99 fF), and the four bypass capacitors sit in a row
+being known to be zero. C1 and C2 are 41 and 4 units of one 3.94 x 3.94 um
+``cap_cmim`` (C2 95.7 fF), and the four bypass capacitors sit in a row
 beside the array, because the kit has one MIM layer. The floating gate runs
 on TopMetal1 over the top plates.
 
-The sizing loop does not settle on this kit (see ``signoff/pending``), so the
-design file ``designs/sg13g2/autozero_amp.toml`` is written by hand. It is
-the loop's state after its second iteration with the cascode floor lowered as
-in the first rail attempt of the design review (section 12 there): Nw 1/10
-and M2c 8/8 put M2's drain lower at the hot corners, and Vsd0 of 0.22 V keeps
-the output off that floor at ff_hot with the bias 20 % low. Four C2 units
-let one C1 unit move the gain by 0.21 dB, against 0.41 dB with two. The
-devices are listed below (W and L in um). The model values are Vfg0 0.1897 V,
-Vsd0 0.22 V and n 1.78.
+``talus-gate size --kit sg13g2`` writes the design file
+``designs/sg13g2/autozero_amp.toml`` and its report
+``designs/sg13g2/autozero_amp.sizing.md``, and CI sizes it again on every
+clone and holds the two equal. The cascode (Nw 1/10, M2c 8/8) and the first
+Vsd0 of 0.22 V are those of the first rail attempt of the design review
+(section 12 there), which the kit's sizing rules take over, because the gm/Id
+tables put M2's drain about 60 mV lower than the schematic runs do at that
+floor. The loop then moved Vsd0 to 0.255 V, which evens the narrowest upward
+and downward swings, and C1 to 41 units, and ended after four iterations with
+every row held with its margin but six that ``signoff/pending`` lists
+(PSRR at 10 kHz, the two swings, the open-loop gain, M2's and Ps's
+drain-source voltages, each short of the loop's margin). Four C2 units let
+one C1 unit move the gain by about 0.2 dB. The loop's schematic runs carry
+the couplings of ``fg`` that Magic extracted from this floor plan (83.3 fF to
+``in`` for 43 C1 units, 5.0 fF to ``out``, 23.7 fF to ``vss`` through the
+dummies, 6.1 fF to ``vloc``) and the kit's ``pre_layout=0`` on every
+transistor, as in the extracted netlist. Without them the schematic gain
+stood 0.4 dB below the extracted one at tt (20.12 against 20.53 dB for 43
+units); with them, the loop's gain at the eleven runs stands within 0.01 dB
+of sign-off's on the extracted layout. The devices are listed below (W and L
+in um). The model values are Vfg0 0.1897 V, Vsd0 0.255 V and n 1.78.
 
 .. list-table::
    :header-rows: 1
@@ -518,13 +530,13 @@ Every nFET is drawn inside its own p+ guard ring, which is its substrate tie.
 The ring bars of the widest 10 um finger are 11.58 um apart, so every N+ area
 lies within 20 um of a tie (LU.b). The floor plan computes the farthest N+
 point from a tie on every build and refuses a layout past 20 um. The kit's
-own KLayout antenna deck gives ``fg`` a ratio of 45.8 against its limit of
+own KLayout antenna deck gives ``fg`` a ratio of 44.6 against its limit of
 200 (rule Ant.b, summed up to TopMetal1), with no violation, from
-``talus-gate antenna --kit sg13g2`` on the committed design.
+``talus-gate antenna --kit sg13g2`` on the sized design.
 
 The figures below come from ``signoff run signoff/autozero_sg13g2.toml`` on
-the committed design (run of 2026-12-25 on eight cores, before the commit;
-CI repeats it on every clone). DRC (the kit's KLayout deck), LVS, extraction,
+the sized design (run of 2026-12-25 on eight cores, before the commit; CI
+repeats it on every clone). DRC (the kit's KLayout deck), LVS, extraction,
 the committed views and the fault passed, and 18 of the 23 items of the spec
 check passed. The three rows of the supply and step benches are not measured,
 and the two swing rows are missed at the hot corners. PSRR at 1 MHz, a
@@ -539,16 +551,17 @@ stretch row that gates nothing, is missed as well.
      - Worst of 30 samples at tt
    * - midband gain
      - 19.5 to 20.5 dB
-     - 19.73 dB (ff_hot) to 20.42 dB (sf_cold)
-     - 20.28 to 20.33 dB
+     - 19.83 dB (ff_hot) to 20.22 dB (sf_cold)
+     - 20.10 to 20.14 dB
    * - midband gain, Ibias 20 % low and high
      - 19.5 to 20.5 dB
-     - 19.73 dB to 20.42 dB (sf_cold, Ibias 20 % low)
+     - 19.82 dB (ff_hot, Ibias 20 % low) to 20.22 dB (sf_cold, Ibias 20 %
+       low)
      - not sampled
    * - high-pass corner
      - below 1 Hz
-     - 0.314 Hz (sf_cold)
-     - 0.297 Hz
+     - 0.332 Hz (ff_hot)
+     - 0.307 Hz
    * - PSRR at 10 kHz
      - 30 dB or more
      - 35.4 dB (ss_cold)
@@ -564,62 +577,70 @@ stretch row that gates nothing, is missed as well.
    * - supply current
      - 2 uA or less
      - 1.58 uA (ff_hot)
-     - 1.31 uA
+     - 1.30 uA
    * - area
      - 10,000 um2 or less
-     - 8211.2 um2
+     - 8111.9 um2
      - the same layout
    * - held current on ``fg``
      - 1 % of Itun0 or less
-     - 0.00028 % (ss_cold)
-     - 0.00067 %
+     - 0.00065 % (ss_cold)
+     - 0.00052 %
    * - equilibrium shift of M1's source-drain voltage
      - 60 mV or less
-     - 12.7 mV (fs_hot)
-     - 2.5 mV
+     - 12.8 mV (fs_hot)
+     - 2.8 mV
    * - voltage at ``ibias`` with Ibias +20 %
      - 0.2 V or more
      - 0.251 V (ss_cold)
      - not sampled
    * - net current into ``fg`` held 0.3 V low, Ibias 20 % low and high
      - 0 fA or more
-     - 10.1 fA (sf_cold, Ibias 20 % high)
+     - 13.3 fA (sf_cold, Ibias 20 % high)
      - not sampled
    * - upward swing, bias 0.8 and 1.2
      - 100 mV or more
-     - 12.0 mV (ff_hot, bias 1.2), missed
+     - 37.3 mV (ff_hot, bias 1.2), missed
      - not sampled
    * - downward swing, bias 0.8 and 1.2
      - 100 mV or more
-     - 81.4 mV (ff_hot, bias 0.8), missed
+     - 36.1 mV (ff_hot, bias 0.8), missed
      - not sampled
 
-The gain holds at every corner and both bias ends, with 0.23 dB to spare at
-the bottom of the window and 0.08 dB at the top, short of the 0.15 dB that
-the design review asks. Thirty mismatch samples at ff_hot and at ss_cold,
-run outside CI (design review section 12.3), gave 19.667 to 19.803 dB and
-20.373 to 20.424 dB. The earlier sizes (Nw 0.5/20, M2c 8/4, Vsd0 0.245 V,
-C1/C2 21/2) missed it at ff_hot with the bias 20 % low (17.98 dB), where the
-output sat on the cascode floor. The swing rows still fail at the hot
-corners. From ss_cold to ff_hot the rail ``vloc`` falls from 0.89 to 0.65 V
-(the earlier sizes, whose rail this cell keeps), while
-M2's drain ``mid`` rises, because the cascode gate diode Nw and M2c differ in
-current density and their difference of gate voltages grows with
-temperature. The lower Vsd0 trades upward swing for downward swing: with the
-bias 20 % high at the hot corners M1 leaves saturation 12 to 16 mV above the
-equilibrium, and with the bias 20 % low at ff_hot the output has 81 mV above
-the floor. Every other run has 160 mV or more downward. A rail that drifts
-less with temperature is still the likely cure, and the three rail designs
-tried at schematic level are recorded in section 12 of the design review.
+The gain holds at every corner and both bias ends with 0.32 dB to spare at
+the bottom of the window and 0.28 dB at the top. Thirty mismatch samples
+with the seed 20261225, run outside CI (design review section 12.4), gave
+19.785 to 19.871 dB at ff_hot, 20.172 to 20.230 dB at ss_cold and 20.186 to
+20.245 dB at sf_cold, so mismatch leaves 0.28 dB at the bottom and 0.25 dB
+at the top, more than the 0.15 dB that the design review asks. At ff_hot
+with the bias 20 % low, the lowest run at the corners, the same seed gave
+19.755 to 19.869 dB, 0.25 dB above the window's bottom. The gain spread
+over the corners is 0.40 dB, against 0.69 dB with the Vsd0 of 0.22 V that
+the hand-written design file used: the higher Vsd0 gives M1 more
+source-drain voltage at the hot corners, where its open-loop gain set the
+bottom of the window.
 
-The area is 8211.2 um2, against 7972.1 um2 for the earlier sizes, because
-the 4 x 4 um unit of 46 capacitors plus dummies needs more gaps than the
-5.59 um unit of 23. A 32/3 array of 4.555 um units came to 7681.5 um2, but
-its gain reached 20.47 dB at sf_cold, 0.03 dB from the top of the window, and
-its layout failed DRC on TopMetal1 width (rule TM1.a) at the array's edge, a
-fault of the floor plan that is recorded in the design review. The same
-array of 4.6 um units (7726.7 um2) passed DRC and LVS, and its benches were
-not run.
+The swing rows still fail at the hot corners. From ss_cold to ff_hot the
+rail ``vloc`` falls from 0.89 to 0.66 V (the loop's last runs), while M2's
+drain ``mid`` rises, because the cascode gate diode Nw and M2c differ in
+current density and their difference of gate voltages grows with
+temperature. The loop's Vsd0
+evens the two ends: with the bias 20 % high at ff_hot M1 leaves saturation
+37 mV above the equilibrium, and with the bias 20 % low at ff_hot the
+output has 36 mV above the floor. Every other run has 100 mV or more each
+way but two, fs_hot with the bias high (42.0 mV up) and tt with the bias
+high (81.2 mV up). The Vsd0 of 0.22 V gave 12.0 mV up and 81.4 mV down at
+worst. A rail that drifts less with temperature is still the likely cure,
+and the three rail designs tried at schematic level are recorded in section
+12 of the design review.
+
+The area is 8111.9 um2, against 7972.1 um2 for the sizes before the rail
+study and 8211.2 um2 for the hand-written design file of 4.0 um units. The
+3.94 um unit of 45 capacitors plus dummies needs more gaps than the 5.59 um
+unit of 23 that the loop chose with two C2 units. A 32/3 array of 4.555 um
+units came to 7681.5 um2 in an earlier run, but its layout failed DRC on
+TopMetal1 width (rule TM1.a) at the array's edge, a fault of the floor plan
+that is recorded in the design review.
 
 7. Not covered
 ==============
@@ -627,6 +648,7 @@ not run.
 The supply bench (PSRR with the logic block toggling, rejection from ``vss``),
 the step bench (tau and equation (11)), the startup study, noise, capacitor
 corners, resistance extraction and mismatch away from tt have not been run on
-this cell. Every FET card of the kit's combined library sets igcmod and
+the SKY130 cell. On the SG13G2 cell, mismatch away from tt was run once
+outside CI (section 6), and the rest of this list was not run either. Every FET card of the kit's combined library sets igcmod and
 igbmod to 0, so gate leakage onto ``fg`` is not modelled, and the datasheet
 cannot say how large it is.

@@ -569,14 +569,25 @@ tests and runs that cover them, are listed below.
    * - Swing of 100 mV each way at every corner and both bias ends
      - Not met. Three rail designs were tried (section 12), and the two rows
        stand in ``signoff/pending`` with their figures.
-     - The sign-off rows ``swing_up_mv`` (12.0 mV at ff_hot with the bias
-       20 % high) and ``swing_down_mv`` (81.4 mV at ff_hot with the bias
-       20 % low) on the committed design.
+     - The sign-off rows ``swing_up_mv`` (37.3 mV at ff_hot with the bias
+       20 % high) and ``swing_down_mv`` (36.1 mV at ff_hot with the bias
+       20 % low) on the sized design.
    * - Sizing by the tool
-     - Not met. ``talus-gate size --kit sg13g2`` ends after six iterations
-       without settling, and the design file is written by hand from its
-       second iteration.
-     - ``signoff/pending`` row ``sizing:specification``.
+     - Met with six of the loop's margins short. The kit's rules take the
+       cascode and first Vsd0 of rail attempt 1 (section 12.3), and ``talus-gate
+       size --kit sg13g2`` ends after four iterations with the design file
+       and report that CI rebuilds and holds equal. A loop that does not
+       settle keeps the closest iteration (section 12.3).
+     - The sign-off check ``rebuilt`` on ``designs/sg13g2/autozero_amp.toml``
+       and its report; ``signoff/pending`` rows
+       ``sizing:specification:sg13g2_*``; ``tests/test_sizing.py``, the
+       tests named ``test_closest_*``.
+   * - The loop's schematic gain below the extracted gain
+     - The loop's runs carry ``fg``'s extracted couplings and
+       ``pre_layout=0`` (section 12.3).
+     - ``tests/test_sizing.py::test_fg_couplings_follow_the_unit_counts`` and
+       ``test_every_transistor_as_extracted_and_nothing_else``; the sign-off
+       of the sized design against the sizing report, section 12.3.
    * - DC convergence of the benches at -40 C
      - The SG13G2 flip-flops of the logic block are held in reset while the
        clock is static. Their latches otherwise left ngspice with no
@@ -891,10 +902,11 @@ that covers each, are listed below.
      - Prototypes timed, section 9.4.
      - The prototype runs of section 9.4. The supply bench does not fit yet.
    * - 20 to 23, the SG13G2 rail
-     - Not built. The rail belongs to the issue that follows this one.
-     - Pending rows ``autozero_sg13g2:spec:swing_up_mv``,
-       ``swing_down_mv``, ``gain_db_bias_ends`` and
-       ``sizing:specification``.
+     - Three rail designs tried, the first built and taken over by the
+       sizing tool (section 12).
+     - Pending rows ``autozero_sg13g2:spec:swing_up_mv`` and
+       ``swing_down_mv``; the row ``gain_db_bias_ends`` is met and has left
+       the list; ``sizing:specification:sg13g2_*`` for the loop's margins.
    * - 24, ``cap_cmim`` series resistance and a free ``fg``
      - Not built. The step bench belongs to its own issue.
      - Pending rows ``autozero_*:spec:tau_error_pct`` and
@@ -1173,20 +1185,94 @@ converge and moved the figures of a converged run by at most 1.1 mV of
 swing and 0.4 % of corner frequency. They are not in the benches, because
 no built cell needs them yet.
 
-12.3 Not done
+12.3 The sizing tool takes over attempt 1
+-----------------------------------------
+
+No attempt holds every row, and attempt 1 is the one built. The SG13G2
+sizing rules (``talus_gate/sizing.py``) take its cascode, Nw 1/10 and M2c
+8/8, and its Vsd0 of 0.22 V as the loop's first value, because the gm/Id
+tables give M2 0.048 V at worst at that floor where the schematic runs give
+0.105 V, and the tables' own choice (Nw 0.5/20, M2c 8/4) left the output on
+the floor at ff_hot with the bias 20 % low (gain 16.4 to 18.1 dB there in
+the loop's runs). Four C2 units keep one C1 unit near 0.2 dB. The loop then
+moved Vsd0 to 0.255 V, which evens the narrowest swings (37 mV up at ff_hot
+with the bias high, 36 mV down at ff_hot with the bias low), and C1 to 41
+units, and ended after four iterations. Six rows stay short of the loop's
+margin and are listed in ``signoff/pending`` under
+``sizing:specification:sg13g2_*``: PSRR at 10 kHz (33.45 dB against 30 dB
+and a margin of 10 dB), both swings, the open-loop gain (45.26 dB against
+45 dB and a margin of 3 dB), M2 (0.105 V against 0.10 V and 0.01 V) and Ps
+(0.159 V against 0.15 V and 0.02 V). A listed row is reported but not
+remedied, so the loop does not widen Psh for PSRR: its Psh 4/2 gave 38.8 dB
+and no swing at ff_hot with the bias low in a run before the row was listed.
+
+When the loop does not settle in six iterations, or has no remedy left for
+a row that the list does not hold, it now keeps the simulated iteration that
+holds the specification's rows at every run, with the loop's margin where
+one does and at the limits otherwise, and leaves the fewest rows short with
+the least shortfall. It still fails when no iteration holds the limits, or
+when the kept one leaves a row short that ``signoff/pending`` does not list.
+
+The first sign-off of the sized design (43 C1 units) failed the gain row:
+20.22 to 20.63 dB on the extracted layout, against 19.80 to 20.21 dB in the
+loop's runs. Two causes were found and measured at tt. Magic's extraction
+couples ``fg`` to ``in`` by 83.3 fF beside the 43 ``cap_cmim`` units, to
+``out`` by 5.0 fF, to ``vss`` through the dummies by 23.7 fF and to ``vloc``
+by 6.1 fF. With these four capacitors in the schematic run, the gain rose
+from 20.12 to 20.36 dB. The extracted netlist also gives every transistor
+``pre_layout=0``, with which the kit's model shortens the overlap and drops
+the gate fringe that extraction is to supply. With that as well, the
+schematic run gave 20.531 dB, the extracted run 20.531 dB. The loop's runs
+now carry both on SG13G2 (the couplings scale with the C1 and C2 counts),
+and sized C1 at 41 units. Sign-off of that design then gave, run by run,
+within 0.01 dB of the loop's last iteration (for example 19.816 against
+19.81 dB at ff_hot with the bias low, 20.218 against 20.21 dB at sf_cold).
+Whether the silicon has the gate fringe that ``pre_layout=0`` leaves to
+extraction, and whether Magic's extraction of this kit supplies it on
+``fg``, was not checked; the SKY130 extraction gives its cell's gain within
+0.01 dB of the schematic runs, and nothing is added there. The couplings are
+those of this floor plan and capacitor unit; a new floor plan needs them
+measured again, and a stale value shows only as a gain away from the loop's.
+
+12.4 Gain margin over mismatch
+------------------------------
+
+Sign-off samples mismatch at tt only. Outside CI, ``signoff sim
+signoff/autozero_sg13g2.toml ac --corner C --samples 30 --seed 20261225``
+on the sized design (the seed the project had not used, one run each with
+``-j 2`` or ``-j 3``) gave the gains below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain over 30 samples
+     - Margin to the window
+   * - ff_hot
+     - 19.785 to 19.871 dB
+     - 0.285 dB
+   * - ff_hot, ``--at bias_scale=0.8``
+     - 19.755 to 19.869 dB
+     - 0.255 dB
+   * - ss_cold
+     - 20.172 to 20.230 dB
+     - 0.270 dB
+   * - sf_cold (its own bias 0.8)
+     - 20.186 to 20.245 dB
+     - 0.255 dB
+
+At tt sign-off gave 20.095 to 20.139 dB. Every margin is above the 0.15 dB
+that the review asks. The hand-written design file before it (Vsd0 0.22 V,
+42 units of 4.0 um) gave 19.667 to 19.803 dB at ff_hot and 20.373 to
+20.424 dB at ss_cold with sign-off's fixed seeds, 0.08 dB at the top.
+
+12.5 Not done
 -------------
 
-The sizing tool does not take over a rail, because none holds. Sign-off
-samples mismatch at tt only, where the gain spans 20.28 to 20.33 dB. Outside
-CI, ``signoff sim signoff/autozero_sg13g2.toml ac --corner ff_hot --samples
-30`` and the same at ss_cold (sign-off's fixed seeds, samples 1 to 30, on
-the committed design) gave 19.667 to 19.803 dB at ff_hot and 20.373 to
-20.424 dB at ss_cold, so mismatch leaves 0.17 dB at the bottom of the window
-and 0.08 dB at the top, short of 0.15 dB. sf_cold, the top of the corners,
-was not sampled. The SG13G2 area
-rose from 7972.1 to 8211.2 um2 instead of falling. The floor plan drew a
-TopMetal1 line narrower than 1.64 um (TM1.a) at the edge of a 32/3 array of
-4.555 um units. That case is not in the tests, and the committed 4.0 um array
-and a 4.6 um one are clean. PSRR at 1 MHz on SG13G2 is 29.2 dB at ff_hot,
-missed as a stretch row.
-
+The SG13G2 area is 8111.9 um2, not lower than the 7972.1 um2 before the rail
+study; the 45 units of 3.94 um and their dummies sit on a pitch of 8.54 um.
+The floor plan drew a TopMetal1 line narrower than 1.64 um (TM1.a) at the
+edge of a 32/3 array of 4.555 um units in an earlier run. That case is not
+in the tests, and the 3.94 um and 4.0 um arrays are clean. PSRR at 1 MHz on
+SG13G2 is 29.2 dB at ff_hot, missed as a stretch row. No thin-oxide device
+is in the built cell, so no new generator was needed.

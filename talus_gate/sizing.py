@@ -2,6 +2,7 @@
 # sizing.py : from the specification to a sized design file
 # ---------------------------------------------------------------------------
 
+import copy
 import math
 import os
 import sys
@@ -56,6 +57,12 @@ class Rules:
     flat_cascode: bool      # M2c and Nw chosen for the flattest mid over the corners
     bench_mirror: tuple = (2.0, 4.0)  # um, W and L of the platform reference's mirror in the benches
     open_runs: tuple = ()   # runs simulated and reported, at which no row is held
+    gain_quantum: float = GAIN_QUANTUM  # share of the gain window that one C1 unit may take
+    cascode: tuple = ()     # um, Nw W and L and M2c W and L taken from a schematic study, not from the tables
+    study_vsd0: float = None  # V, first Vsd0 from the same study, where the tables' centring misses the range
+    fg_wiring: tuple = ()   # F, fg's couplings in the extracted floor plan: to in per C1 unit, to out per C2
+                            # unit, to vss through the dummies and to vloc, added to the schematic runs
+    extracted_mos: str = ""  # instance parameter that the extracted netlist gives every transistor
 
 
 # SKY130's Nw keeps to W 1 because some narrower long bins carry a negative
@@ -63,28 +70,38 @@ class Rules:
 # intrinsic gain at 125 C at any length, so its mirror unit is held to 30 dB;
 # M2 works under the cascode, and the rail's rejection rests on the pFETs.
 # At 1.08 V the SG13G2 first cut asks the ibias pin for no more margin than
-# the loop holds. Its thick-oxide
-# shunt drifts by about 0.2 V from -40 to 125 C, and only a shunt out of deep
-# weak inversion, with Ps at its bare headroom at cold, leaves the rail high
-# enough at hot for the output's range.
+# the loop holds. Its thick-oxide shunt drifts by about 0.2 V from -40 to
+# 125 C, and only a shunt out of deep weak inversion, with Ps at its bare
+# headroom at cold, leaves the rail high enough at hot for the output's range.
 # M1 then works at about 0.15 V at hot, where the table at 0.4 V overstates
-# its gain, so its length is chosen for 10 dB more. A 1.2 V nFET 20 um wide
-# leaks more than Ibias at 125 C with its gate on its source, so the cascode
-# is tabulated 4 um wide, and M2c and Nw are chosen together for the lowest
-# mid at hot: a wide M2c sits near zero Vgs at hot and leaves mid at the
-# full diode voltage of Nw. At the hot corners with the bias 20 % low the
-# equilibrium falls onto the cascode floor with every size tried, so those
-# runs are open cases with their own rows in signoff/pending. The benches' platform reference
-# is a 20 um long mirror, because a 4 um long 1.2 V nFET mirror sinks 30 %
-# more than Ibias at the ibias pin's voltage.
+# its gain, so its length is chosen for 10 dB more. The SG13G2 cascode (Nw
+# 1/10, M2c 8/8) is the lowered floor of rail attempt 1 in studies/rail: the
+# tables put M2 lower than the schematic runs do at that floor, and the
+# loop's own choice by the tables (Nw 0.5/20, M2c 8/4) left out on the floor
+# at ff_hot with the bias 20 % low (gain 16.4 to 18.1 dB there in its runs).
+# Four C2 units keep one C1 unit near 0.2 dB. Magic's extraction of the
+# SG13G2 floor plan couples fg to in by about 1.94 fF a C1 unit beside the
+# kit's cap_cmim (TopMetal1 and the MIM edge over the Metal5 plates), 8 % of
+# C1, which put the extracted gain 0.4 dB above the schematic runs (sign-off
+# of 43 and 4 units of 3.94 um, 2026-12-25: in 83.3 fF, out 5.0 fF, the
+# dummies on vss 23.7 fF, vloc 6.1 fF). The extracted netlist also gives
+# every transistor pre_layout=0, with which the kit's model leaves out the
+# gate fringe and part of the overlap that extraction is to supply; the
+# extraction adds none on fg, and that alone put the gain 0.17 dB higher at
+# tt. The loop's runs carry both, and then gave the extracted gain at tt to
+# 0.001 dB. The SKY130 floor plan's extracted gain stands within 0.01 dB of
+# its schematic runs, so nothing is added there.
+# The benches' platform reference is a 20 um long mirror, because a 4 um long
+# 1.2 V nFET mirror sinks 30 % more than Ibias at the ibias pin's voltage.
 RULES = {
     "sky130": Rules(lengths=(1, 2, 3, 4, 8, 12, 16), widths=(1, 2, 4, 8, 20), nw_width=1.0, widest_unit=8,
                     mirror_db_n=50.0, compliance_margin=0.10, psh_weak=0.9, ps_margin=0.05,
                     m1_extra_db=0.0, cascode_w=20, flat_cascode=False),
-    "sg13g2": Rules(lengths=(1, 2, 4, 8, 12, 20, 30), widths=(1, 2, 4, 8, 20), nw_width=0.5, widest_unit=8,
+    "sg13g2": Rules(lengths=(1, 2, 4, 8, 10, 12, 20, 30), widths=(1, 2, 4, 8, 20), nw_width=1.0, widest_unit=8,
                     mirror_db_n=30.0, compliance_margin=0.05, psh_weak=0.45, ps_margin=0.0,
                     m1_extra_db=10.0, cascode_w=4, flat_cascode=True, bench_mirror=(2.0, 20.0),
-                    open_runs=("ff_hot bias 0.8", "fs_hot bias 0.8")),
+                    gain_quantum=0.125, cascode=(1.0, 10.0, 8.0, 8.0), study_vsd0=0.22,
+                    fg_wiring=(83.3e-15 / 43, 5.0e-15 / 4, 23.7e-15, 6.1e-15), extracted_mos="pre_layout=0"),
 }
 
 
@@ -279,6 +296,17 @@ def judge(row, runs, results, coldest_temp=None):
     return worst
 
 
+def _bare(verdict):
+    """The same verdict against the row's limit alone, without the loop's margin."""
+    row = verdict.row
+    slacks = []
+    if row.min is not None:
+        slacks.append(verdict.value - row.min)
+    if row.max is not None:
+        slacks.append(row.max - verdict.value)
+    return Verdict(row, verdict.value, verdict.run, min(slacks))
+
+
 def judge_cell(row, value):
     slacks = []
     if row.min is not None:
@@ -301,12 +329,12 @@ def c2_for_corner(itun0, vinj, corner_max_hz):
     return CORNER_MARGIN * itun0 / (2 * math.pi * corner_max_hz * vinj)
 
 
-def c2_units_for_gain(gain_db, window_db):
+def c2_units_for_gain(gain_db, window_db, quantum=GAIN_QUANTUM):
     """Fewest C2 units for which one C1 unit moves the gain by at most a share of the window."""
     ratio = 10 ** (gain_db / 20)
     for units in range(1, 101):
         step = 20 * math.log10(1 + 0.5 / (units * ratio))
-        if step <= GAIN_QUANTUM * window_db:
+        if step <= quantum * window_db:
             return units
     raise SizingError(f"gain {gain_db:g} dB cannot be drawn within {window_db:g} dB with up to 100 C2 units")
 
@@ -534,7 +562,16 @@ def first_cut(spec, kit, corners, tables):
 
     need_mid = M2_VDS + M2_VDS_MARGIN + BODY_ALLOWANCE
     nw_l = None
-    if rules.flat_cascode:
+    if rules.cascode:
+        nw_width, nw_l, m2c_w, m2c_l = (float(value) for value in rules.cascode)
+        if not tabulated(m2c_w) or nw_l not in lengths or m2c_l not in lengths:
+            raise SizingError(f"vds_m2_v: the study's cascode Nw {nw_width:g}/{nw_l:g} and M2c {m2c_w:g}/{m2c_l:g} "
+                              f"lie outside the tables")
+        best = ""
+        widened = (f"taken with Nw from rail attempt 1 (studies/rail), whose schematic runs keep out off the cascode "
+                   f"floor at the hot corners with Ibias -{(1 - bias_low) * 100:.0f} %; the tables give M2 "
+                   f"{worst_mid(nw_l, m2c_w) - BODY_ALLOWANCE:.3f} V at worst, less than the runs")
+    elif rules.flat_cascode:
         found = []
         for m2c_w in sorted({round_width(weak_w * 1.5 ** step) for step in range(-M2C_STEPS, M2C_STEPS)}):
             for length in (l for l in lengths if l >= 2):
@@ -559,20 +596,29 @@ def first_cut(spec, kit, corners, tables):
         widened = "widened by steps of 1.5 until a tabulated Nw gives M2 its drain-source voltage"
     if nw_l is None:
         raise SizingError(f"vds_m2_v: no tabulated Nw length leaves M2 {need_mid:g} V (best {best})")
-    choices.append(Choice("M2c", f"{m2c_w:g}/{m2c_l:g}",
-                          f"shortest length with {CASCODE_DB:g} dB of intrinsic gain at hot; width keeps gm/Id at "
-                          f"{M2C_WEAK:.0%} of its value at 10 nA/um ({weak_w:g} um), {widened}"))
+    if rules.cascode:
+        choices.append(Choice("M2c", f"{m2c_w:g}/{m2c_l:g}", widened[0].upper() + widened[1:]))
+    else:
+        choices.append(Choice("M2c", f"{m2c_w:g}/{m2c_l:g}",
+                              f"shortest length with {CASCODE_DB:g} dB of intrinsic gain at hot; width keeps gm/Id at "
+                              f"{M2C_WEAK:.0%} of its value at 10 nA/um ({weak_w:g} um), {widened}"))
 
     def mid_at(length, c, b):
         return mid(length, m2c_w, c, b)
 
     cold_ncg = mid_at(nw_l, cold[0], bias_low)[1]
     hot_ncg = mid_at(nw_l, hot[0], bias_high)[1]
-    choices.append(Choice("Nw", f"{nw_width:g}/{nw_l:g}",
-                          f"shortest length that leaves M2 at least {need_mid:g} V by the tables (source on the bulk, so "
-                          f"{BODY_ALLOWANCE:g} V is added for M2c's body effect) at every corner and "
-                          f"both bias ends (worst {worst_mid(nw_l, m2c_w):.3f} V), which keeps the cascode gate lowest at hot "
-                          f"(ncg {cold_ncg:.3f} V cold, {hot_ncg:.3f} V hot)"))
+    if rules.cascode:
+        choices.append(Choice("Nw", f"{nw_width:g}/{nw_l:g}",
+                              f"rail attempt 1 (studies/rail): the cascode gate lowered for the output's range at "
+                              f"hot (ncg {cold_ncg:.3f} V cold, {hot_ncg:.3f} V hot by the tables); the loop holds "
+                              f"M2's drain-source voltage on the schematic runs"))
+    else:
+        choices.append(Choice("Nw", f"{nw_width:g}/{nw_l:g}",
+                              f"shortest length that leaves M2 at least {need_mid:g} V by the tables (source on the bulk, so "
+                              f"{BODY_ALLOWANCE:g} V is added for M2c's body effect) at every corner and "
+                              f"both bias ends (worst {worst_mid(nw_l, m2c_w):.3f} V), which keeps the cascode gate lowest at hot "
+                              f"(ncg {cold_ncg:.3f} V cold, {hot_ncg:.3f} V hot)"))
 
     # rail: Psh for the highest vloc at hot that leaves Ps its headroom cold
     shunt = (PS_COUNT - 1) * current
@@ -609,13 +655,13 @@ def first_cut(spec, kit, corners, tables):
 
     # capacitors
     c2_min = c2_for_corner(model_values["itun0"], model_values["vinj"], spec.row("corner_hz").max)
-    c2_units = c2_units_for_gain(gain, width)
+    c2_units = c2_units_for_gain(gain, width, rules.gain_quantum)
     side = unit_side(kit, c2_min / c2_units)
     unit = mim_capacitance(kit, side)
     choices.append(Choice("C2", f"{c2_units} units of {side:g} x {side:g} um ({c2_units * unit * 1e15:.1f} fF)",
                           f"Itun0/(2*pi*C2*Vinj) at a third of {spec.row('corner_hz').max:g} Hz needs "
                           f"{c2_min * 1e15:.1f} fF; {c2_units} units keep one C1 unit within "
-                          f"{GAIN_QUANTUM:.0%} of the gain window"))
+                          f"{rules.gain_quantum * 100:g}% of the gain window"))
 
     typical_m1 = tables.point("pfet", 8, m1_l, typical["process"], typical["temp"], 0.4, current, m1_w)
     open_loop = typical_m1.gm_gds
@@ -636,10 +682,18 @@ def first_cut(spec, kit, corners, tables):
     floor = mid_at(nw_l, typical, 1.0)[0] + M1_SATURATION
     top = vloc_typical - M1_SATURATION
     vsd0 = round(round((vloc_typical - (floor + top) / 2) / 0.005) * 0.005, 3)
-    choices.append(Choice("Model", f"Vfg0 {vfg0:g} V, Vsd0 {vsd0:g} V, n {n:g}",
-                          "first estimates from the tables at tt (vloc less M1's Vsg; the output centred between the "
-                          "cascode floor and M1's saturation; n = 1/(UT*gm/Id)); the loop takes Vfg0 and Vsd0 from "
-                          "its runs"))
+    if rules.study_vsd0 is None:
+        choices.append(Choice("Model", f"Vfg0 {vfg0:g} V, Vsd0 {vsd0:g} V, n {n:g}",
+                              "first estimates from the tables at tt (vloc less M1's Vsg; the output centred between "
+                              "the cascode floor and M1's saturation; n = 1/(UT*gm/Id)); the loop takes Vfg0 and "
+                              "Vsd0 from its runs"))
+    else:
+        choices.append(Choice("Model", f"Vfg0 {vfg0:g} V, Vsd0 {rules.study_vsd0:g} V, n {n:g}",
+                              f"Vfg0 and n are first estimates from the tables at tt (vloc less M1's Vsg; n = "
+                              f"1/(UT*gm/Id)); Vsd0 is rail attempt 1's, because the tables' centring at tt "
+                              f"({vsd0:g} V) puts out on the cascode floor at the hot corners, where the runs give no "
+                              f"swing to centre from; the loop takes Vfg0 and Vsd0 from its runs"))
+        vsd0 = rules.study_vsd0
 
     def mos(kind, w, l, count=1):
         return {"type": kind, "w": float(w), "l": float(l), "count": count}
@@ -678,13 +732,43 @@ def first_cut(spec, kit, corners, tables):
 # Schematic runs
 # ---------------------------------------------------------------------------
 
+def wiring_lines(design, rules):
+    """Capacitors for fg's couplings in the extracted floor plan, for the schematic runs of the loop."""
+    if not rules.fg_wiring:
+        return ()
+    per_c1, per_c2, dummies, vloc = rules.fg_wiring
+    capacitor = design["capacitor"]
+    values = (("Cwire_in", "in", per_c1 * capacitor["c1_units"]), ("Cwire_out", "out", per_c2 * capacitor["c2_units"]),
+              ("Cwire_vss", "0", dummies), ("Cwire_vloc", "xdut.vloc", vloc))
+    return ("* fg's couplings in the extracted floor plan (sizing rules of the kit)",) + tuple(
+        f"{name} fg {node} {value:.4g}" for name, node, value in values)
+
+
+def as_extracted(netlist, kit, rules):
+    """The cell netlist with the instance parameter that extraction gives every transistor."""
+    if not rules.extracted_mos:
+        return netlist
+    lines = []
+    for line in netlist.splitlines():
+        words = line.split()
+        if line.startswith("X") and len(words) > 5 and words[5] in (kit.pfet, kit.nfet):
+            line += " " + rules.extracted_mos
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
 def _simulate(task):
     root, design, kit_name, folder, run, window = task
     kit = get_kit(kit_name)
+    rules = rules_for(kit)
     started = time.monotonic()
+    netlist = Path(folder) / "autozero_amp.spice"
+    netlist.parent.mkdir(parents=True, exist_ok=True)
+    netlist.write_text(as_extracted(benches.cell_netlist(root, design, kit, "designs"), kit, rules))
     try:
         figures = benches.simulate(root, design, kit, folder, corner=run.process, temp=run.temp, vdd=run.vdd,
-                                   bias_scale=run.bias, gain_window=window)
+                                   bias_scale=run.bias, gain_window=window, netlist=netlist,
+                                   extra_lines=wiring_lines(design, rules))
     except ngspice.SimulationError as error:
         return run.name, {"error": str(error)}, time.monotonic() - started
     return run.name, figures, time.monotonic() - started
@@ -764,6 +848,7 @@ class Result:
     history: list
     open_runs: list = field(default_factory=list)
     unmet: list = field(default_factory=list)
+    vfg0_run: int = None    # iteration whose run at tt gave Vfg0 (0: the first cut); None for the last one
 
 
 def table_requests(corners, rules):
@@ -825,7 +910,25 @@ def size(root, spec, kit, jobs=None, log=None, work=None):
     coldest = min(c["temp"] for c in corners)
     refused = set()
 
+    tried = []
+
+    def closest(cause, failing, listed):
+        tier, entry = closest_iteration(tried, cause, failing, listed, kit, pending)
+        snapshot, results, verdicts, short, _, iteration = entry
+        names = ", ".join(v.row.name for v in short)
+        held = ("with the loop's margin" if tier == 0 else
+                "at their limits but not all with the loop's margin")
+        choices.append(Choice("Loop", f"iteration {iteration} of {len(tried)}",
+                              f"{cause}; this iteration holds the specification's rows at every held run {held}, "
+                              f"and comes closest on the rest, leaving {names} short, which signoff/pending lists"))
+        log(f"size: iteration {iteration} kept, the closest of {len(tried)}")
+        typical = next(r for r in runs if r.process == "tt" and r.name == r.corner)
+        source = iteration if abs(results[typical.name]["vfg_v"] - snapshot["model"]["vfg0"]) < 1e-4 else iteration - 1
+        return Result(snapshot, choices, runs, results, verdicts, iteration, history,
+                      [r for r in every_run if r.name in rules.open_runs], short, vfg0_run=source)
+
     for iteration in range(1, ITERATIONS + 1):
+        simulated = copy.deepcopy(design)
         area = layout.area_um2(layout.plan(design))
         log(f"size: iteration {iteration}: {len(runs)} schematic runs, area {area:.1f} um2")
         results = simulate(root, design, kit, every_run, work / f"iteration{iteration}", window, jobs, log)
@@ -840,6 +943,7 @@ def size(root, spec, kit, jobs=None, log=None, work=None):
             else:
                 verdicts.append(judge(row, runs, results, coldest))
         failing = [v for v in verdicts if not v.holds]
+        tried.append((simulated, results, verdicts, failing, area, iteration))
 
         # parameters read from the runs
         changes = []
@@ -882,7 +986,7 @@ def size(root, spec, kit, jobs=None, log=None, work=None):
         listed = [v.row.name for v in failing if pending_key(kit, v.row.name) in pending]
         if not changes:
             if len(listed) < len(failing):
-                raise Unsettled(f"no remedy left after iteration {iteration}", failing, listed)
+                return closest(f"no remedy left after iteration {iteration}", failing, listed)
             log(f"size: done in {time.monotonic() - started:.0f} s after {iteration} iterations")
             where = "every held run" if rules.open_runs else "every run"
             if failing:
@@ -899,7 +1003,39 @@ def size(root, spec, kit, jobs=None, log=None, work=None):
     cause = f"no settled design after {ITERATIONS} iterations, the last change not simulated"
     if not failing:
         raise SizingError(cause)
-    raise Unsettled(cause, failing, listed)
+    return closest(cause, failing, listed)
+
+
+def closest_iteration(tried, cause, failing, listed, kit, pending):
+    """The simulated iteration that holds the specification's rows at every held run and comes closest on the
+    rest: first among those that hold them with the loop's margin, then among those that hold the limits alone;
+    then the fewest short rows, the least shortfall in margins and the earliest iteration. Each entry of tried is
+    (design, results, verdicts, short verdicts, area, iteration). Returns (tier, entry); raises Unsettled when no
+    iteration holds the limits, or when the closest leaves a row short that signoff/pending does not list."""
+    ranked = []
+    for entry in tried:
+        _, _, verdicts, short, _, iteration = entry
+        for verdict in verdicts:
+            if not (isinstance(verdict.value, (int, float)) and math.isfinite(verdict.value)
+                    and math.isfinite(verdict.slack)):
+                raise SizingError(f"row {verdict.row.name} has no figure at {verdict.run} in iteration "
+                                  f"{iteration} ({verdict.value!r})")
+        own = [v for v in verdicts if v.row.source == "specification"]
+        if not own or not all(_bare(v).holds for v in own):
+            continue
+        tier = 0 if all(v.holds for v in own) else 1
+        shortfall = sum(-v.slack / (v.row.margin or 1.0) for v in short)
+        ranked.append(((tier, len(short), shortfall, iteration), entry))
+    if not ranked:
+        raise Unsettled(f"{cause}; no iteration holds the specification's limits at every held run", failing, listed)
+    key, entry = min(ranked, key=lambda item: item[0])
+    short, iteration = entry[3], entry[5]
+    unlisted = [v.row.name for v in short if pending_key(kit, v.row.name) not in pending]
+    if unlisted:
+        raise Unsettled(f"{cause}; iteration {iteration} comes closest but leaves {', '.join(unlisted)} short, "
+                        f"which signoff/pending does not list",
+                        short, [v.row.name for v in short if v.row.name not in unlisted])
+    return key[0], entry
 
 
 def drawable(design, choices, log, rules):
@@ -970,7 +1106,7 @@ def _remedy(design, verdict, rules):
     device = design["device"]
     widest = rules.widest_unit
     name = verdict.row.name
-    if name == "vds_m2_v":
+    if name == "vds_m2_v" and not rules.cascode:
         length = next_length(device["Nw"]["l"], rules.lengths)
         if length:
             old = device["Nw"]["l"]
@@ -1030,6 +1166,10 @@ def _number(value):
 def design_text(result, spec_source, report_name, file_name=None):
     design = result.design
     typical = next(r for r in result.runs if r.process == "tt" and r.name == r.corner)
+    vfg0_run = result.iterations if result.vfg0_run is None else result.vfg0_run
+    vfg0_source = (f"V(fg) at equilibrium in the sizing run at {typical.name} (schematic ac bench, iteration "
+                   f"{vfg0_run})" if vfg0_run else
+                   f"V(fg) at {typical.name} estimated by the first cut (vloc less M1's Vsg, from the tables)")
     lines = [
         RULE,
         f"# {file_name or design['cell'] + '.toml'} : {design['kit'].upper()} sizes and model parameters",
@@ -1058,8 +1198,7 @@ def design_text(result, spec_source, report_name, file_name=None):
     lines += [
         "",
         "[model.source]",
-        f'vfg0 = "V(fg) at equilibrium in the sizing run at {typical.name} (schematic ac bench, iteration '
-        f'{result.iterations})"',
+        f'vfg0 = "{vfg0_source}"',
         f'vsd0 = "M1\'s source-drain voltage that evens the narrowest upward and downward swings over every '
         f'corner and both bias ends (schematic ac bench, sizing loop)"',
         f'n    = "Id/(gm*UT) of M1 at its current density at {typical.name}, from the gm/Id table of the sizing tool"',

@@ -62,4 +62,6 @@ def test_missing_pending_list_fails(tmp_path):
 
 
 def test_the_project_pending_list_reads(root):
-    assert "sizing:specification" in limits.pending_keys(root)
+    keys = limits.pending_keys(root)
+    assert "sizing:specification:sg13g2_swing_up_mv" in keys
+    assert "sizing:specification" not in keys

@@ -44,6 +44,13 @@ def test_c2_units_from_the_gain_step():
     assert sizing.c2_units_for_gain(26.0, 1.0) == 1
 
 
+def test_c2_units_from_a_finer_gain_step():
+    # 20 dB with one C1 unit at most 0.125 dB: three units give 20*log10(1 + 0.5/30) = 0.144 dB,
+    # four give 20*log10(1 + 0.5/40) = 0.108 dB
+    assert sizing.c2_units_for_gain(20.0, 1.0, 0.125) == 4
+    assert sizing.c2_units_for_gain(20.0, 1.0, 0.145) == 3
+
+
 def test_c1_units_from_the_gain():
     # 10 * (1 + 2/1000) / (1 - 10/1000) = 10.121
     assert sizing.c1_ratio(20.0, 1000.0, 1.0) == pytest.approx(10.1212, rel=1e-4)
@@ -283,7 +290,141 @@ def test_closing_lines_with_no_figure_fail(value):
 
 
 def test_committed_design_banner_tells_a_hand_written_file(tmp_path):
-    assert cli.hand_written(ROOT / "designs/sg13g2/autozero_amp.toml")
+    hand = tmp_path / "hand.toml"
+    hand.write_text("# autozero_amp.toml : sizes\n# Written by hand.\n\nkit = \"nokit\"\n")
+    assert cli.hand_written(hand)
     assert not cli.hand_written(ROOT / "designs/sky130/autozero_amp.toml")
+    assert not cli.hand_written(ROOT / "designs/sg13g2/autozero_amp.toml")
     with pytest.raises(FileNotFoundError):
         cli.hand_written(tmp_path / "missing.toml")
+
+
+# ---------------------------------------------------------------------------
+# Closest iteration when the loop does not settle
+# ---------------------------------------------------------------------------
+
+class NamedKit:
+    name = "sg13g2"
+
+
+GAIN = dict(name="gain_db", figure="gain_db", min=19.5, max=20.5, unit="dB", margin=0.15, source="specification")
+SWING = dict(name="swing_up_mv", figure="swing_up_mv", min=100.0, unit="mV", margin=20.0, source="project")
+PSRR = dict(name="psrr_10k_db", figure="psrr_10k_db", min=30.0, unit="dB", margin=10.0, source="specification")
+LISTED = {"sizing:specification:sg13g2_swing_up_mv", "sizing:specification:sg13g2_psrr_10k_db"}
+GAIN_LISTED = LISTED | {"sizing:specification:sg13g2_gain_db"}
+
+
+def verdict(keys, value, run="ff_hot"):
+    limit = keys.get("min", keys.get("max"))
+    slacks = []
+    if keys.get("min") is not None:
+        slacks.append(value - (keys["min"] + keys["margin"]))
+    if keys.get("max") is not None:
+        slacks.append(keys["max"] - keys["margin"] - value)
+    assert limit is not None
+    return sizing.Verdict(sizing.Row(**keys), value, run, min(slacks))
+
+
+def iteration(number, gain, swing, psrr=40.0):
+    verdicts = [verdict(GAIN, gain), verdict(PSRR, psrr, "ss_cold bias 1.2"), verdict(SWING, swing)]
+    short = [v for v in verdicts if not v.holds]
+    return ({"iteration": number}, {}, verdicts, short, 8000.0, number)
+
+
+def closest(tried, pending=LISTED):
+    return sizing.closest_iteration(tried, "cause", [], [], NamedKit(), pending)
+
+
+def test_closest_takes_the_least_shortfall_in_both_orders():
+    near, far = iteration(1, 20.0, 90.0), iteration(2, 20.0, 40.0)
+    assert closest([near, far])[1][5] == 1
+    assert closest([far, near])[1][5] == 1
+
+
+def test_closest_prefers_the_gain_with_its_margin_in_both_orders():
+    # 19.64 dB holds the 19.5 dB limit but not its 0.15 dB margin; 19.66 dB holds both
+    inside, edge = iteration(1, 19.66, 40.0), iteration(2, 19.64, 119.0)
+    assert closest([inside, edge], GAIN_LISTED) == (0, inside)
+    assert closest([edge, inside], GAIN_LISTED) == (0, inside)
+    assert closest([edge], GAIN_LISTED)[0] == 1
+    # a gain short of its margin is a short row like any other, and must be listed
+    with pytest.raises(sizing.Unsettled, match="gain_db short"):
+        closest([edge])
+
+
+def test_closest_skips_a_gain_just_past_its_limit():
+    past, inside = iteration(1, 19.49, 119.0), iteration(2, 19.51, 40.0)
+    assert closest([past, inside], GAIN_LISTED)[1][5] == 2
+    assert closest([inside, past], GAIN_LISTED)[1][5] == 2
+    with pytest.raises(sizing.Unsettled, match="no iteration holds the specification's limits"):
+        closest([past, iteration(3, 20.51, 119.0)], GAIN_LISTED)
+
+
+def test_closest_fails_on_a_short_row_that_pending_does_not_list():
+    with pytest.raises(sizing.Unsettled, match="swing_up_mv short, which signoff/pending does not list"):
+        closest([iteration(1, 20.0, 40.0)], pending={"sizing:specification:sg13g2_psrr_10k_db"})
+
+
+@pytest.mark.parametrize("value", [math.nan, math.inf, None])
+def test_closest_with_a_garbled_figure_fails(value):
+    entry = iteration(1, 20.0, 40.0)
+    entry[2][2] = sizing.Verdict(sizing.Row(**SWING), value, "ff_hot", -80.0)
+    with pytest.raises(sizing.SizingError, match="swing_up_mv has no figure at ff_hot in iteration 1"):
+        closest([entry])
+
+
+def test_closest_with_no_iteration_fails():
+    with pytest.raises(sizing.Unsettled, match="no iteration"):
+        closest([])
+
+
+def test_study_cascode_is_not_lengthened():
+    design = {"device": {"Nw": {"w": 1.0, "l": 10.0}}}
+    row_keys = dict(name="vds_m2_v", figure="vds_m2_v", min=0.1, unit="V", margin=0.01, source="plan budget")
+    short_m2 = verdict(row_keys, 0.105, "sf_cold")
+    assert sizing._remedy(design, short_m2, sizing.RULES["sg13g2"]) is None
+    assert design["device"]["Nw"]["l"] == 10.0
+    unfixed = dataclasses.replace(sizing.RULES["sg13g2"], cascode=())
+    assert sizing._remedy(design, short_m2, unfixed).startswith("Nw length 10 -> 12 um")
+
+
+# ---------------------------------------------------------------------------
+# The loop's runs as extracted
+# ---------------------------------------------------------------------------
+
+def sg13g2_design():
+    return tomllib.loads((ROOT / "designs/sg13g2/autozero_amp.toml").read_text())
+
+
+def test_fg_couplings_follow_the_unit_counts():
+    design = sg13g2_design()
+    design["capacitor"].update(c1_units=43, c2_units=4)
+    lines = sizing.wiring_lines(design, sizing.RULES["sg13g2"])
+    # the extraction of 43 and 4 units: 83.3 fF to in, 5.0 fF to out
+    assert lines[1:] == ("Cwire_in fg in 8.33e-14", "Cwire_out fg out 5e-15", "Cwire_vss fg 0 2.37e-14",
+                         "Cwire_vloc fg xdut.vloc 6.1e-15")
+    design["capacitor"].update(c1_units=86, c2_units=8)
+    assert sizing.wiring_lines(design, sizing.RULES["sg13g2"])[1:3] == ("Cwire_in fg in 1.666e-13",
+                                                                        "Cwire_out fg out 1e-14")
+    assert sizing.wiring_lines(design, sizing.RULES["sky130"]) == ()
+
+
+def test_fg_couplings_without_unit_counts_fail():
+    design = sg13g2_design()
+    del design["capacitor"]["c1_units"]
+    with pytest.raises(KeyError):
+        sizing.wiring_lines(design, sizing.RULES["sg13g2"])
+
+
+def test_every_transistor_as_extracted_and_nothing_else():
+    from talus_gate import benches, kits
+    kit = kits.get_kit("sg13g2")
+    netlist = benches.cell_netlist(ROOT, sg13g2_design(), kit, "designs")
+    text = sizing.as_extracted(netlist, kit, sizing.RULES["sg13g2"])
+    changed = [line for line in text.splitlines() if line.endswith(" pre_layout=0")]
+    # P0, Pn, Pb, three Ps, Psh, M1, N0, M2, Nw and M2c
+    assert len(changed) == 12
+    assert all(line.split()[5] in (kit.pfet, kit.nfet) for line in changed)
+    assert not any(kit.mim in line for line in changed)
+    sky = kits.get_kit("sky130")
+    assert sizing.as_extracted("XM1 a b c d x\n", sky, sizing.RULES["sky130"]) == "XM1 a b c d x\n"

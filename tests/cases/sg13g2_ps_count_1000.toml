@@ -75,9 +75,9 @@ count = 1
 # ---------------------------------------------------------------------------
 
 [capacitor]
-unit_w   = 4.0
-unit_l   = 4.0
-c1_units = 42
+unit_w   = 3.94
+unit_l   = 3.94
+c1_units = 41
 c2_units = 4
 bypass_w = 12.0
 bypass_l = 12.0
@@ -93,12 +93,12 @@ alpha = 0.9
 itun0 = 5e-14
 iinj0 = 5e-14
 vfg0  = 0.1897
-vsd0  = 0.22
+vsd0  = 0.255
 n     = 1.78
 
 [model.source]
-vfg0 = "V(fg) at equilibrium at tt in rail attempt 1 (studies/rail, schematic sizing deck)"
-vsd0 = "M1's source-drain voltage of rail attempt 1, low enough that out stays off the cascode floor at ff_hot with Ibias -20 % (studies/rail)"
+vfg0 = "V(fg) at equilibrium in the sizing run at tt (schematic ac bench, iteration 4)"
+vsd0 = "M1's source-drain voltage that evens the narrowest upward and downward swings over every corner and both bias ends (schematic ac bench, sizing loop)"
 n    = "Id/(gm*UT) of M1 at its current density at tt, from the gm/Id table of the sizing tool"
 
 # ---------------------------------------------------------------------------

@@ -455,8 +455,8 @@ thick-oxide ``sg13_hv_pmos`` and every nFET the 1.2 V ``sg13_lv_nmos``. The
 thin-oxide pFET model carries about 39 pA of gate leakage at 0.6 V (W 4,
 L 2), a thousand times Itun0. The thick-oxide model has no gate-current term
 at all, so the leakage of M1 onto ``fg`` reads as zero in every run without
-being known to be zero. C1 and C2 are 41 and 4 units of one 3.94 x 3.94 um
-``cap_cmim`` (C2 95.7 fF), and the four bypass capacitors sit in a row
+being known to be zero. C1 and C2 are 31 and 3 units of one 4.56 x 4.56 um
+``cap_cmim`` (C2 95.8 fF), and the four bypass capacitors sit in a row
 beside the array, because the kit has one MIM layer. The floating gate runs
 on TopMetal1 over the top plates.
 
@@ -468,18 +468,19 @@ Vsd0 of 0.22 V are those of the first rail attempt of the design review
 (section 12 there), which the kit's sizing rules take over, because the gm/Id
 tables put M2's drain about 60 mV lower than the schematic runs do at that
 floor. The loop then moved Vsd0 to 0.255 V, which evens the narrowest upward
-and downward swings, and C1 to 41 units, and ended after four iterations with
+and downward swings, and C1 to 31 units, and ended after four iterations with
 every row held with its margin but six that ``signoff/pending`` lists
 (PSRR at 10 kHz, the two swings, the open-loop gain, M2's and Ps's
-drain-source voltages, each short of the loop's margin). Four C2 units let
-one C1 unit move the gain by about 0.2 dB. The loop's schematic runs carry
-the couplings of ``fg`` that Magic extracted from this floor plan (83.3 fF to
-``in`` for 43 C1 units, 5.0 fF to ``out``, 23.7 fF to ``vss`` through the
+drain-source voltages, each short of the loop's margin). Three C2 units let
+one C1 unit move the gain by about 0.28 dB and make a smaller array than
+four (section 6's last paragraph). The loop's schematic runs carry the
+couplings of ``fg`` that Magic extracts from this floor plan (63.3 fF to
+``in`` for 31 C1 units, 4.4 fF to ``out``, 22.3 fF to ``vss`` through the
 dummies, 6.1 fF to ``vloc``) and the kit's ``pre_layout=0`` on every
 transistor, as in the extracted netlist. Without them the schematic gain
 stood 0.4 dB below the extracted one at tt (20.12 against 20.53 dB for 43
-units); with them, the loop's gain at the eleven runs stands within 0.01 dB
-of sign-off's on the extracted layout. The devices are listed below (W and L
+units of 3.94 um); with them, the loop's gain at the eleven runs stands
+within 0.01 dB of sign-off's on the extracted layout. The devices are listed below (W and L
 in um). The model values are Vfg0 0.1897 V, Vsd0 0.255 V and n 1.78.
 
 .. list-table::
@@ -530,7 +531,7 @@ Every nFET is drawn inside its own p+ guard ring, which is its substrate tie.
 The ring bars of the widest 10 um finger are 11.58 um apart, so every N+ area
 lies within 20 um of a tie (LU.b). The floor plan computes the farthest N+
 point from a tie on every build and refuses a layout past 20 um. The kit's
-own KLayout antenna deck gives ``fg`` a ratio of 44.6 against its limit of
+own KLayout antenna deck gives ``fg`` a ratio of 39.4 against its limit of
 200 (rule Ant.b, summed up to TopMetal1), with no violation, from
 ``talus-gate antenna --kit sg13g2`` on the sized design.
 
@@ -551,21 +552,21 @@ stretch row that gates nothing, is missed as well.
      - Worst of 30 samples at tt
    * - midband gain
      - 19.5 to 20.5 dB
-     - 19.83 dB (ff_hot) to 20.22 dB (sf_cold)
-     - 20.10 to 20.14 dB
+     - 19.81 dB (ff_hot) to 20.20 dB (sf_cold)
+     - 20.09 to 20.14 dB
    * - midband gain, Ibias 20 % low and high
      - 19.5 to 20.5 dB
-     - 19.82 dB (ff_hot, Ibias 20 % low) to 20.22 dB (sf_cold, Ibias 20 %
+     - 19.80 dB (ff_hot, Ibias 20 % low) to 20.20 dB (sf_cold, Ibias 20 %
        low)
      - not sampled
    * - high-pass corner
      - below 1 Hz
-     - 0.332 Hz (ff_hot)
-     - 0.307 Hz
+     - 0.335 Hz (ff_hot)
+     - 0.309 Hz
    * - PSRR at 10 kHz
      - 30 dB or more
      - 35.4 dB (ss_cold)
-     - 38.0 dB
+     - 38.1 dB
    * - PSRR at 10 kHz, Ibias 20 % low and high
      - 30 dB or more
      - 33.4 dB (ss_cold, Ibias 20 % high)
@@ -580,16 +581,16 @@ stretch row that gates nothing, is missed as well.
      - 1.30 uA
    * - area
      - 10,000 um2 or less
-     - 8111.9 um2
+     - 7686.5 um2
      - the same layout
    * - held current on ``fg``
      - 1 % of Itun0 or less
-     - 0.00065 % (ss_cold)
-     - 0.00052 %
+     - 0.00050 % (ss_cold)
+     - 0.00036 %
    * - equilibrium shift of M1's source-drain voltage
      - 60 mV or less
      - 12.8 mV (fs_hot)
-     - 2.8 mV
+     - 2.4 mV
    * - voltage at ``ibias`` with Ibias +20 %
      - 0.2 V or more
      - 0.251 V (ss_cold)
@@ -600,21 +601,20 @@ stretch row that gates nothing, is missed as well.
      - not sampled
    * - upward swing, bias 0.8 and 1.2
      - 100 mV or more
-     - 37.3 mV (ff_hot, bias 1.2), missed
+     - 36.4 mV (ff_hot, bias 1.2), missed
      - not sampled
    * - downward swing, bias 0.8 and 1.2
      - 100 mV or more
-     - 36.1 mV (ff_hot, bias 0.8), missed
+     - 35.2 mV (ff_hot, bias 0.8), missed
      - not sampled
 
-The gain holds at every corner and both bias ends with 0.32 dB to spare at
-the bottom of the window and 0.28 dB at the top. Thirty mismatch samples
+The gain holds at every corner and both bias ends with 0.30 dB to spare at
+the bottom of the window and 0.30 dB at the top. Thirty mismatch samples
 with the seed 20261225, run outside CI (design review section 12.4), gave
-19.785 to 19.871 dB at ff_hot, 20.172 to 20.230 dB at ss_cold and 20.186 to
-20.245 dB at sf_cold, so mismatch leaves 0.28 dB at the bottom and 0.25 dB
-at the top, more than the 0.15 dB that the design review asks. At ff_hot
-with the bias 20 % low, the lowest run at the corners, the same seed gave
-19.755 to 19.869 dB, 0.25 dB above the window's bottom. The gain spread
+19.765 to 19.867 dB at ff_hot, 19.744 to 19.865 dB at ff_hot with the bias
+20 % low, 20.173 to 20.227 dB at ss_cold and 20.173 to 20.229 dB at
+sf_cold, so mismatch leaves 0.24 dB at the bottom and 0.27 dB at the top,
+more than the 0.15 dB that the design review asks. The gain spread
 over the corners is 0.40 dB, against 0.69 dB with the Vsd0 of 0.22 V that
 the hand-written design file used: the higher Vsd0 gives M1 more
 source-drain voltage at the hot corners, where its open-loop gain set the
@@ -626,21 +626,26 @@ drain ``mid`` rises, because the cascode gate diode Nw and M2c differ in
 current density and their difference of gate voltages grows with
 temperature. The loop's Vsd0
 evens the two ends: with the bias 20 % high at ff_hot M1 leaves saturation
-37 mV above the equilibrium, and with the bias 20 % low at ff_hot the
-output has 36 mV above the floor. Every other run has 100 mV or more each
-way but two, fs_hot with the bias high (42.0 mV up) and tt with the bias
-high (81.2 mV up). The Vsd0 of 0.22 V gave 12.0 mV up and 81.4 mV down at
+36 mV above the equilibrium, and with the bias 20 % low at ff_hot the
+output has 35 mV above the floor. Every other run has 100 mV or more each
+way but two, fs_hot with the bias high (41.9 mV up) and tt with the bias
+high (80.9 mV up). The Vsd0 of 0.22 V gave 12.0 mV up and 81.4 mV down at
 worst. A rail that drifts less with temperature is still the likely cure,
 and the three rail designs tried at schematic level are recorded in section
 12 of the design review.
 
-The area is 8111.9 um2, against 7972.1 um2 for the sizes before the rail
-study and 8211.2 um2 for the hand-written design file of 4.0 um units. The
-3.94 um unit of 45 capacitors plus dummies needs more gaps than the 5.59 um
-unit of 23 that the loop chose with two C2 units. A 32/3 array of 4.555 um
-units came to 7681.5 um2 in an earlier run, but its layout failed DRC on
-TopMetal1 width (rule TM1.a) at the array's edge, a fault of the floor plan
-that is recorded in the design review.
+The area is 7686.5 um2, 77 % of the limit, against 7972.1 um2 for the sizes
+before the rail study, 8211.2 um2 for the hand-written design file (42 and 4
+units of 4.0 um) and 8111.9 um2 for the loop's first design with four C2
+units (41 and 4 units of 3.94 um). The capacitor array sets the area: the
+floor plan keeps 3.4 um between bottom plates for TopMetal1 and rings the
+array with dummies, so fewer, larger units need less room. Three C2 units
+make 34 units on a 6 x 6 grid with 30 dummies (8 x 8 sites of 9.16 um),
+against 45 units on 7 x 7 with 34 dummies (9 x 9 sites of 8.54 um). Two
+faults of the floor plan showed on the way and are mended (design review
+section 12.5): centred TopMetal1 lines came out 5 nm narrow where a unit of
+4.555 um put the column centres between grid points (rule TM1.a), and such a
+unit was extracted as 4.56 um.
 
 7. Not covered
 ==============

@@ -760,7 +760,10 @@ and a copy of the locked files beside the clone, pinned to two cores with
 of ``cb7ed78`` ran on cores 4 and 5 at the same time as other work on this
 machine, and fails the lock check, because the locked limits have gained the
 two bias-end rows since, so its sign-off verdict is SIGNOFF FAIL although
-every check ran. The times it printed are listed below.
+every check ran. The clones of ``079de84`` (the first commit with the SG13G2
+sizing in CI) and of FINALHEAD ran on cores 0 and 1 while other runs of this
+session used the other cores, and both exited with status 0. The times they
+printed are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -768,27 +771,48 @@ every check ran. The times it printed are listed below.
    * - Step
      - ``cb7ed78``, two cores
      - ``4a726b1``, two cores
+     - ``079de84``, two cores
+     - FINALHEAD
    * - pytest
      - 388 s (391 tests)
      - 124 s (444 tests)
+     - 108 s (457 tests)
+     - FINALPYTEST
    * - sizing of the SKY130 cell
      - 157 s
      - 37 s
+     - 37 s
+     - FINALSKYSIZE
+   * - sizing of the SG13G2 cell
+     - not run (written by hand)
+     - not run (written by hand)
+     - 100 s
+     - FINALSGSIZE
    * - SKY130 spec check
      - 704 s
      - 56 s
+     - 52 s
+     - FINALSKYSPEC
    * - SKY130 faults check
      - 863 s
      - 63 s
+     - 62 s
+     - FINALSKYFAULT
    * - SG13G2 spec check
      - 1344 s
      - 122 s
+     - 132 s
+     - FINALSGSPEC
    * - SG13G2 faults check
      - 840 s
      - 15 s
+     - 16 s
+     - FINALSGFAULT
    * - ``.ci/run`` in all
      - 1 h 11 min 57 s with the installs
      - 441 s (``make test``), 7 min 21 s with the installs
+     - 527 s (``make test``), 528 s with the installs
+     - FINALALL
 
 On eight cores, ``cb7ed78`` took 52 min 15 s, on a shared machine of an
 earlier session, and ``4a726b1`` took 3 min 57 s on this machine, alone, of
@@ -1194,12 +1218,12 @@ sizing rules (``talus_gate/sizing.py``) take its cascode, Nw 1/10 and M2c
 tables give M2 0.048 V at worst at that floor where the schematic runs give
 0.105 V, and the tables' own choice (Nw 0.5/20, M2c 8/4) left the output on
 the floor at ff_hot with the bias 20 % low (gain 16.4 to 18.1 dB there in
-the loop's runs). Four C2 units keep one C1 unit near 0.2 dB. The loop then
-moved Vsd0 to 0.255 V, which evens the narrowest swings (37 mV up at ff_hot
-with the bias high, 36 mV down at ff_hot with the bias low), and C1 to 41
-units, and ended after four iterations. Six rows stay short of the loop's
+the loop's runs). The loop then moved Vsd0 to 0.255 V, which evens the
+narrowest swings (36 mV up at ff_hot with the bias high, 35 mV down at
+ff_hot with the bias low), and ended after four iterations with C1 at 31
+units and C2 at 3 units of 4.56 um. Six rows stay short of the loop's
 margin and are listed in ``signoff/pending`` under
-``sizing:specification:sg13g2_*``: PSRR at 10 kHz (33.45 dB against 30 dB
+``sizing:specification:sg13g2_*``: PSRR at 10 kHz (33.46 dB against 30 dB
 and a margin of 10 dB), both swings, the open-loop gain (45.26 dB against
 45 dB and a margin of 3 dB), M2 (0.105 V against 0.10 V and 0.01 V) and Ps
 (0.159 V against 0.15 V and 0.02 V). A listed row is reported but not
@@ -1213,34 +1237,45 @@ one does and at the limits otherwise, and leaves the fewest rows short with
 the least shortfall. It still fails when no iteration holds the limits, or
 when the kept one leaves a row short that ``signoff/pending`` does not list.
 
-The first sign-off of the sized design (43 C1 units) failed the gain row:
-20.22 to 20.63 dB on the extracted layout, against 19.80 to 20.21 dB in the
-loop's runs. Two causes were found and measured at tt. Magic's extraction
-couples ``fg`` to ``in`` by 83.3 fF beside the 43 ``cap_cmim`` units, to
-``out`` by 5.0 fF, to ``vss`` through the dummies by 23.7 fF and to ``vloc``
-by 6.1 fF. With these four capacitors in the schematic run, the gain rose
-from 20.12 to 20.36 dB. The extracted netlist also gives every transistor
-``pre_layout=0``, with which the kit's model shortens the overlap and drops
-the gate fringe that extraction is to supply. With that as well, the
-schematic run gave 20.531 dB, the extracted run 20.531 dB. The loop's runs
-now carry both on SG13G2 (the couplings scale with the C1 and C2 counts),
-and sized C1 at 41 units. Sign-off of that design then gave, run by run,
-within 0.01 dB of the loop's last iteration (for example 19.816 against
-19.81 dB at ff_hot with the bias low, 20.218 against 20.21 dB at sf_cold).
-Whether the silicon has the gate fringe that ``pre_layout=0`` leaves to
-extraction, and whether Magic's extraction of this kit supplies it on
-``fg``, was not checked; the SKY130 extraction gives its cell's gain within
-0.01 dB of the schematic runs, and nothing is added there. The couplings are
-those of this floor plan and capacitor unit; a new floor plan needs them
-measured again, and a stale value shows only as a gain away from the loop's.
+The first sign-off of a sized design (43 C1 and 4 C2 units of 3.94 um)
+failed the gain row: 20.22 to 20.63 dB on the extracted layout, against
+19.80 to 20.21 dB in the loop's runs. Two causes were found and measured at
+tt. Magic's extraction couples ``fg`` to ``in`` by 83.3 fF beside the 43
+``cap_cmim`` units, to ``out`` by 5.0 fF, to ``vss`` through the dummies by
+23.7 fF and to ``vloc`` by 6.1 fF. With these four capacitors in the
+schematic run, the gain rose from 20.12 to 20.36 dB. The extracted netlist
+also gives every transistor ``pre_layout=0``, with which the kit's model
+shortens the overlap and drops the gate fringe that extraction is to supply.
+With that as well, the schematic run gave 20.531 dB, the extracted run
+20.531 dB. The loop's runs now carry both on SG13G2. The loop's next design
+(41 and 4 units) signed off within 0.01 dB of its runs at every corner and
+bias end (19.816 to 20.218 dB), with 8111.9 um2.
+
+That calibration scaled the couplings with the unit's perimeter. For the
+smaller array of three C2 units (section 12.5) it predicted 69.4 fF to
+``in`` for 31 units of 4.555 um (extracted as 4.56 um), where the extraction
+gave 63.3 fF (and
+4.38 fF to ``out`` against 4.34 fF predicted), so the loop's gain stood
+0.05 dB above the extracted one. The rule now holds each coupling per unit
+as a straight line in the unit's perimeter through the two extractions,
+which repeats both by construction; a third unit size has not been
+extracted to test the line. With it the loop's gain at the eleven runs
+stands within 0.01 dB of sign-off's on the built design (19.80 against
+19.799 dB at ff_hot with the bias low, 20.19 against 20.200 dB at sf_cold,
+run of 2026-12-25). Whether the silicon has the gate fringe that
+``pre_layout=0`` leaves to extraction, and whether Magic's extraction of
+this kit supplies it on ``fg``, was not checked; the SKY130 extraction gives
+its cell's gain within 0.01 dB of the schematic runs, and nothing is added
+there. A new floor plan needs the couplings measured again, and a stale
+value shows only as a gain away from the loop's.
 
 12.4 Gain margin over mismatch
 ------------------------------
 
 Sign-off samples mismatch at tt only. Outside CI, ``signoff sim
 signoff/autozero_sg13g2.toml ac --corner C --samples 30 --seed 20261225``
-on the sized design (the seed the project had not used, one run each with
-``-j 2`` or ``-j 3``) gave the gains below.
+on the built design (a seed the project had not used, one run each with
+``-j 2``) gave the gains below.
 
 .. list-table::
    :header-rows: 1
@@ -1249,30 +1284,52 @@ on the sized design (the seed the project had not used, one run each with
      - Gain over 30 samples
      - Margin to the window
    * - ff_hot
-     - 19.785 to 19.871 dB
-     - 0.285 dB
+     - 19.765 to 19.867 dB
+     - 0.265 dB
    * - ff_hot, ``--at bias_scale=0.8``
-     - 19.755 to 19.869 dB
-     - 0.255 dB
+     - 19.744 to 19.865 dB
+     - 0.244 dB
    * - ss_cold
-     - 20.172 to 20.230 dB
-     - 0.270 dB
+     - 20.173 to 20.227 dB
+     - 0.273 dB
    * - sf_cold (its own bias 0.8)
-     - 20.186 to 20.245 dB
-     - 0.255 dB
+     - 20.173 to 20.229 dB
+     - 0.271 dB
 
-At tt sign-off gave 20.095 to 20.139 dB. Every margin is above the 0.15 dB
-that the review asks. The hand-written design file before it (Vsd0 0.22 V,
-42 units of 4.0 um) gave 19.667 to 19.803 dB at ff_hot and 20.373 to
-20.424 dB at ss_cold with sign-off's fixed seeds, 0.08 dB at the top.
+At tt sign-off gave 20.094 to 20.136 dB. Every margin is above the 0.15 dB
+that the review asks. The hand-written design file before the sizing tool
+took over (Vsd0 0.22 V, 42 units of 4.0 um) gave 19.667 to 19.803 dB at
+ff_hot and 20.373 to 20.424 dB at ss_cold with sign-off's fixed seeds,
+0.08 dB at the top, and the loop's first design (41 and 4 units of 3.94 um)
+gave 19.785 to 19.871 dB at ff_hot (down to 19.755 dB with the bias 20 %
+low) and 20.186 to 20.245 dB at sf_cold with the seed above.
 
-12.5 Not done
+12.5 Area
+---------
+
+The SG13G2 cell came to 8111.9 um2 with four C2 units of 3.94 um, above the
+7972.1 um2 of the sizes before the rail study. The capacitor array sets the
+area: the floor plan keeps 3.4 um between bottom plates for TopMetal1 and
+rings the array with dummies, so 45 units of 3.94 um with 34 dummies filled
+9 x 9 sites of 8.54 um, where 34 units of 4.56 um with 30 dummies fill 8 x 8
+sites of 9.16 um. The kit's sizing rule now asks one C1 unit for at most
+15 % of the gain window, which gives three C2 units and 7686.5 um2, 77 % of
+the limit; the gain keeps 0.30 dB at each end of the window on the
+extracted layout. Two faults of the floor plan showed on the way. A 31/3
+array of 4.555 um units failed DRC on TopMetal1 width (rule TM1.a) at the
+array's edge: its column centres lie between two 5 nm grid points, and both
+edges of a 1.64 um line were rounded inward. Centred shapes now keep their
+width (``tests/test_layout.py``, the tests named ``*off_the_grid`` and
+``test_sg13g2_array_of_4555_units_draws_whole_top_metal``), which left the
+SKY130 layout and the 3.94 um SG13G2 layout unchanged, Magic script for
+Magic script. The same array's units were extracted as 4.56 um, because a
+unit of an odd number of grid steps centred on the grid has its edges
+between grid points; ``unit_side`` now rounds a unit up to an even number of
+steps (``tests/test_sizing.py::test_unit_side_takes_an_even_number_of_grid_steps``).
+
+12.6 Not done
 -------------
 
-The SG13G2 area is 8111.9 um2, not lower than the 7972.1 um2 before the rail
-study; the 45 units of 3.94 um and their dummies sit on a pitch of 8.54 um.
-The floor plan drew a TopMetal1 line narrower than 1.64 um (TM1.a) at the
-edge of a 32/3 array of 4.555 um units in an earlier run. That case is not
-in the tests, and the 3.94 um and 4.0 um arrays are clean. PSRR at 1 MHz on
-SG13G2 is 29.2 dB at ff_hot, missed as a stretch row. No thin-oxide device
-is in the built cell, so no new generator was needed.
+PSRR at 1 MHz on SG13G2 is 29.2 dB at ff_hot, missed as a stretch row. No
+thin-oxide device is in the built cell, so no new generator was needed. The
+swing rows stay unmet at ff_hot (section 12.1 holds the three attempts).

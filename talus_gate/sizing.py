@@ -60,8 +60,9 @@ class Rules:
     gain_quantum: float = GAIN_QUANTUM  # share of the gain window that one C1 unit may take
     cascode: tuple = ()     # um, Nw W and L and M2c W and L taken from a schematic study, not from the tables
     study_vsd0: float = None  # V, first Vsd0 from the same study, where the tables' centring misses the range
-    fg_wiring: tuple = ()   # F, fg's couplings in the extracted floor plan: to in per C1 unit, to out per C2
-                            # unit, to vss through the dummies and to vloc, added to the schematic runs
+    fg_wiring: tuple = ()   # fg's couplings in the extracted floor plan, added to the schematic runs: to in
+                            # per C1 unit and to out per C2 unit, each (F, F per um of unit perimeter), and
+                            # to vss through the dummies and to vloc, in F
     extracted_mos: str = ""  # instance parameter that the extracted netlist gives every transistor
 
 
@@ -79,12 +80,16 @@ class Rules:
 # tables put M2 lower than the schematic runs do at that floor, and the
 # loop's own choice by the tables (Nw 0.5/20, M2c 8/4) left out on the floor
 # at ff_hot with the bias 20 % low (gain 16.4 to 18.1 dB there in its runs).
-# Four C2 units keep one C1 unit near 0.2 dB. Magic's extraction of the
-# SG13G2 floor plan couples fg to in by about 1.94 fF a C1 unit beside the
-# kit's cap_cmim (TopMetal1 and the MIM edge over the Metal5 plates), 8 % of
-# C1, which put the extracted gain 0.4 dB above the schematic runs (sign-off
-# of 43 and 4 units of 3.94 um, 2026-12-25: in 83.3 fF, out 5.0 fF, the
-# dummies on vss 23.7 fF, vloc 6.1 fF). The extracted netlist also gives
+# Three C2 units keep one C1 unit near 0.28 dB, for the smallest array that
+# still leaves the gain its margin at both ends of the window. Magic's
+# extraction of the SG13G2 floor plan couples fg to in beside the kit's
+# cap_cmim (TopMetal1 and the MIM edge over the Metal5 plates) by about 8 %
+# of C1 at 3.94 um, which put the extracted gain 0.4 dB above the schematic
+# runs. The couplings per unit are straight lines in the unit's perimeter
+# through two sign-offs of 2026-12-25: 43 and 4 units of 3.94 um (in
+# 83.3 fF, out 5.0 fF, the dummies on vss 23.7 fF, vloc 6.1 fF) and 31 and 3
+# units drawn 4.56 um (in 63.3 fF, out 4.38 fF, vss 22.3 fF, vloc 6.1 fF); vss
+# and vloc are the second's. The extracted netlist also gives
 # every transistor pre_layout=0, with which the kit's model leaves out the
 # gate fringe and part of the overlap that extraction is to supply; the
 # extraction adds none on fg, and that alone put the gain 0.17 dB higher at
@@ -93,6 +98,13 @@ class Rules:
 # its schematic runs, so nothing is added there.
 # The benches' platform reference is a 20 um long mirror, because a 4 um long
 # 1.2 V nFET mirror sinks 30 % more than Ibias at the ibias pin's voltage.
+def line_through(first, second):
+    """Intercept and slope of the straight line through two (x, y) points."""
+    (x1, y1), (x2, y2) = first, second
+    slope = (y2 - y1) / (x2 - x1)
+    return (y1 - slope * x1, slope)
+
+
 RULES = {
     "sky130": Rules(lengths=(1, 2, 3, 4, 8, 12, 16), widths=(1, 2, 4, 8, 20), nw_width=1.0, widest_unit=8,
                     mirror_db_n=50.0, compliance_margin=0.10, psh_weak=0.9, ps_margin=0.05,
@@ -100,8 +112,10 @@ RULES = {
     "sg13g2": Rules(lengths=(1, 2, 4, 8, 10, 12, 20, 30), widths=(1, 2, 4, 8, 20), nw_width=1.0, widest_unit=8,
                     mirror_db_n=30.0, compliance_margin=0.05, psh_weak=0.45, ps_margin=0.0,
                     m1_extra_db=10.0, cascode_w=4, flat_cascode=True, bench_mirror=(2.0, 20.0),
-                    gain_quantum=0.125, cascode=(1.0, 10.0, 8.0, 8.0), study_vsd0=0.22,
-                    fg_wiring=(83.3e-15 / 43, 5.0e-15 / 4, 23.7e-15, 6.1e-15), extracted_mos="pre_layout=0"),
+                    gain_quantum=0.15, cascode=(1.0, 10.0, 8.0, 8.0), study_vsd0=0.22,
+                    fg_wiring=(line_through((15.76, 83.32e-15 / 43), (18.24, 63.32e-15 / 31)),
+                               line_through((15.76, 5.00e-15 / 4), (18.24, 4.38e-15 / 3)), 22.3e-15, 6.1e-15),
+                    extracted_mos="pre_layout=0"),
 }
 
 
@@ -340,13 +354,15 @@ def c2_units_for_gain(gain_db, window_db, quantum=GAIN_QUANTUM):
 
 
 def unit_side(kit, capacitance):
-    """Smallest square unit on the grid that holds the capacitance."""
+    """Smallest square unit of an even number of grid steps that holds the capacitance: a unit centred on
+    a grid point then has its edges on the grid (a 4.555 um unit was extracted as 4.56 um)."""
     a, b = kit.mim_area_cap, 4 * kit.mim_perimeter_cap
     side = (-b + math.sqrt(b * b + 4 * a * capacitance)) / (2 * a)
     side = max(side, kit.mim_min_side)
     steps = math.ceil(side / kit.grid - 1e-6)
     if mim_capacitance(kit, steps * kit.grid) < capacitance * (1 - 1e-9):
         steps += 1
+    steps += steps % 2
     return round(steps * kit.grid, 3)
 
 
@@ -738,7 +754,9 @@ def wiring_lines(design, rules):
         return ()
     per_c1, per_c2, dummies, vloc = rules.fg_wiring
     capacitor = design["capacitor"]
-    values = (("Cwire_in", "in", per_c1 * capacitor["c1_units"]), ("Cwire_out", "out", per_c2 * capacitor["c2_units"]),
+    perimeter = 2 * (capacitor["unit_w"] + capacitor["unit_l"])
+    values = (("Cwire_in", "in", (per_c1[0] + per_c1[1] * perimeter) * capacitor["c1_units"]),
+              ("Cwire_out", "out", (per_c2[0] + per_c2[1] * perimeter) * capacitor["c2_units"]),
               ("Cwire_vss", "0", dummies), ("Cwire_vloc", "xdut.vloc", vloc))
     return ("* fg's couplings in the extracted floor plan (sizing rules of the kit)",) + tuple(
         f"{name} fg {node} {value:.4g}" for name, node, value in values)

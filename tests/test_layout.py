@@ -357,3 +357,30 @@ def test_spans_keep_their_space(span, kept):
 def test_sky130_m1_drain_line_beside_the_fg_line(sized, length, refused):
     sized["device"]["M1"]["l"] = length
     assert ("lines out" in plan_message(sized) and "and fg" in plan_message(sized)) == refused
+
+
+# ---------------------------------------------------------------------------
+# Centred shapes off the grid
+# ---------------------------------------------------------------------------
+
+# The centre of a 4.555 um unit's column lies at 2.8775 um, between two 5 nm
+# grid points; a 1.64 um TopMetal1 stub there came out 1.635 um wide (TM1.a).
+@pytest.mark.parametrize("centre", [2.8775, 2.8725, 2.875, 0.0025])
+def test_centred_line_keeps_its_width_off_the_grid(centre):
+    drawing = Drawing(sg13g2.PART)
+    drawing.vline("metal6", centre, 0.0, 1.0, 1.64)
+    drawing.hline("metal6", 0.0, 1.0, centre, 1.64)
+    drawing.square("metal6", centre, centre, 1.64)
+    vertical, horizontal, square = drawing.shapes
+    assert vertical[3] - vertical[1] == pytest.approx(1.64)
+    assert horizontal[4] - horizontal[2] == pytest.approx(1.64)
+    assert (square[3] - square[1], square[4] - square[2]) == (pytest.approx(1.64), pytest.approx(1.64))
+    assert abs((vertical[1] + vertical[3]) / 2 - centre) <= 0.0025 + 1e-9
+
+
+def test_sg13g2_array_of_4555_units_draws_whole_top_metal():
+    design = load(ROOT / "designs" / "sg13g2" / "autozero_amp.toml")
+    design["capacitor"].update(unit_w=4.555, unit_l=4.555, c1_units=32, c2_units=3)
+    narrow = [shape for shape in plan(design).shapes if shape[0] == sg13g2.PART.TOP_METAL
+              and min(shape[3] - shape[1], shape[4] - shape[2]) < 1.64 - 1e-9]
+    assert narrow == []

@@ -36,6 +36,18 @@ def test_c2_from_the_corner(sky130):
     assert sizing.mim_capacitance(sky130, side - sky130.grid) < 95.493e-15 / 2
 
 
+def test_unit_side_takes_an_even_number_of_grid_steps():
+    from talus_gate import kits
+    sg13g2 = kits.get_kit("sg13g2")
+    # three units of 31.83 fF: 1.5 fF/um2 * 4.555^2 + 0.04 fF/um * 4 * 4.555 = 31.85 fF already holds,
+    # but 4.555 um is 911 steps of 5 nm, so the unit is 4.56 um
+    assert sizing.mim_capacitance(sg13g2, 4.555) >= 95.493e-15 / 3
+    assert sizing.mim_capacitance(sg13g2, 4.55) < 95.493e-15 / 3
+    assert sizing.unit_side(sg13g2, 95.493e-15 / 3) == 4.56
+    # four units: 3.94 um is 788 steps and stands
+    assert sizing.unit_side(sg13g2, 95.493e-15 / 4) == 3.94
+
+
 def test_c2_units_from_the_gain_step():
     # 20 dB: one C2 unit gives 20*log10(1 + 0.5/10) = 0.42 dB a C1 unit, two give 0.21 dB
     assert sizing.c2_units_for_gain(20.0, 1.0) == 2
@@ -398,15 +410,27 @@ def sg13g2_design():
 
 def test_fg_couplings_follow_the_unit_counts():
     design = sg13g2_design()
-    design["capacitor"].update(c1_units=43, c2_units=4)
+    # the two extractions that the rule's lines pass through
+    design["capacitor"].update(unit_w=3.94, unit_l=3.94, c1_units=43, c2_units=4)
     lines = sizing.wiring_lines(design, sizing.RULES["sg13g2"])
-    # the extraction of 43 and 4 units: 83.3 fF to in, 5.0 fF to out
-    assert lines[1:] == ("Cwire_in fg in 8.33e-14", "Cwire_out fg out 5e-15", "Cwire_vss fg 0 2.37e-14",
+    assert lines[1:] == ("Cwire_in fg in 8.332e-14", "Cwire_out fg out 5e-15", "Cwire_vss fg 0 2.23e-14",
                          "Cwire_vloc fg xdut.vloc 6.1e-15")
-    design["capacitor"].update(c1_units=86, c2_units=8)
-    assert sizing.wiring_lines(design, sizing.RULES["sg13g2"])[1:3] == ("Cwire_in fg in 1.666e-13",
-                                                                        "Cwire_out fg out 1e-14")
+    design["capacitor"].update(unit_w=4.56, unit_l=4.56, c1_units=31, c2_units=3)
+    assert sizing.wiring_lines(design, sizing.RULES["sg13g2"])[1:3] == ("Cwire_in fg in 6.332e-14",
+                                                                        "Cwire_out fg out 4.38e-15")
+    # twice the units, twice the coupling
+    design["capacitor"].update(c1_units=62, c2_units=6)
+    assert sizing.wiring_lines(design, sizing.RULES["sg13g2"])[1:3] == ("Cwire_in fg in 1.266e-13",
+                                                                        "Cwire_out fg out 8.76e-15")
     assert sizing.wiring_lines(design, sizing.RULES["sky130"]) == ()
+
+
+def test_line_through_two_points():
+    # y = 1 + 2x through (1, 3) and (3, 7), in both orders
+    assert sizing.line_through((1.0, 3.0), (3.0, 7.0)) == (pytest.approx(1.0), pytest.approx(2.0))
+    assert sizing.line_through((3.0, 7.0), (1.0, 3.0)) == (pytest.approx(1.0), pytest.approx(2.0))
+    with pytest.raises(ZeroDivisionError):
+        sizing.line_through((1.0, 3.0), (1.0, 7.0))
 
 
 def test_fg_couplings_without_unit_counts_fail():

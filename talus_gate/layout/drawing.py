@@ -117,14 +117,25 @@ class Drawing:
             raise LayoutError(f"empty {layer} shape at ({x1}, {y1})")
         self.shapes.append((layer, x1, y1, x2, y2))
 
+    # A centred shape keeps its width on the grid: its low edge is snapped and
+    # its high edge lies one width further. Snapping both edges of a shape
+    # whose centre lies between two grid points rounds both inward (1.64 um
+    # drawn as 1.635 um at the column centre 2.8775 um of a 4.555 um unit).
+    def _span(self, centre, width):
+        low = self.snap(centre - width / 2)
+        return low, low + self.snap(width)
+
     def square(self, layer, x, y, size):
-        self.rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+        (x1, x2), (y1, y2) = self._span(x, size), self._span(y, size)
+        self.rect(layer, x1, y1, x2, y2)
 
     def hline(self, layer, x1, x2, y, width):
-        self.rect(layer, x1, y - width / 2, x2, y + width / 2)
+        low, high = self._span(y, width)
+        self.rect(layer, x1, low, x2, high)
 
     def vline(self, layer, x, y1, y2, width):
-        self.rect(layer, x - width / 2, y1, x + width / 2, y2)
+        low, high = self._span(x, width)
+        self.rect(layer, low, y1, high, y2)
 
     def line(self, net, x, y1, y2):
         """A line of one net on line metal, kept in a list so that crossings can be found."""

@@ -75,10 +75,10 @@ count = 1
 # ---------------------------------------------------------------------------
 
 [capacitor]
-unit_w   = 3.94
-unit_l   = 3.94
-c1_units = 41
-c2_units = 4
+unit_w   = 4.56
+unit_l   = 4.56
+c1_units = 31
+c2_units = 3
 bypass_w = 12.0
 bypass_l = 12.0
 

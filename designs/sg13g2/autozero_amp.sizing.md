@@ -15,8 +15,8 @@ Each step of the first cut and the loop is listed below with its reason.
 | M2c | 8/8 | Taken with Nw from rail attempt 1 (studies/rail), whose schematic runs keep out off the cascode floor at the hot corners with Ibias -20 %; the tables give M2 0.048 V at worst, less than the runs |
 | Nw | 1/10 | rail attempt 1 (studies/rail): the cascode gate lowered for the output's range at hot (ncg 0.348 V cold, 0.224 V hot by the tables); the loop holds M2's drain-source voltage on the schematic runs |
 | Psh | 2/2 | highest vloc at hot (0.614 V at Ibias -20 %) among the shunts that keep gm/Id at 45% of its value at 10 nA/um and leave Ps 0.160 V at the cold corners with Ibias +20 % |
-| C2 | 4 units of 3.94 x 3.94 um (95.7 fF) | Itun0/(2*pi*C2*Vinj) at a third of 1 Hz needs 95.5 fF; 4 units keep one C1 unit within 12.5% of the gain window |
-| C1 | 40 units | C1/C2 = 10.081 for 20 dB with M1's 64.1 dB of open-loop gain at tt and Cfg taken as its gate oxide (179 fF) |
+| C2 | 3 units of 4.56 x 4.56 um (95.8 fF) | Itun0/(2*pi*C2*Vinj) at a third of 1 Hz needs 95.5 fF; 3 units keep one C1 unit within 15% of the gain window |
+| C1 | 30 units | C1/C2 = 10.081 for 20 dB with M1's 64.1 dB of open-loop gain at tt and Cfg taken as its gate oxide (179 fF) |
 | Model | Vfg0 0.1839 V, Vsd0 0.22 V, n 1.78 | Vfg0 and n are first estimates from the tables at tt (vloc less M1's Vsg; n = 1/(UT*gm/Id)); Vsd0 is rail attempt 1's, because the tables' centring at tt (0.335 V) puts out on the cascode floor at the hot corners, where the runs give no swing to centre from; the loop takes Vfg0 and Vsd0 from its runs |
 | Loop | 4 iterations | every row holds with its margin at every run but psrr_10k_db, swing_up_mv, swing_down_mv, open_loop_db, vds_m2_v, vsd_ps_v, which signoff/pending lists |
 
@@ -24,9 +24,9 @@ The loop made the following changes.
 
 | Iteration | Rows short of limit and margin | Changes |
 |-----------|------|---------|
-| 1 | gain_db at ff_hot, psrr_10k_db at ss_cold bias 1.2, swing_up_mv at ff_hot, swing_down_mv at ff_hot, open_loop_db at ff_hot, vds_m2_v at sf_cold, vsd_ps_v at ss_cold bias 1.2 | Vfg0 0.1839 -> 0.1897 V (V(fg) at tt); C1 40 -> 42 units (gain window) |
-| 2 | gain_db at ss_cold, psrr_10k_db at ss_cold bias 1.2, swing_up_mv at ff_hot, swing_down_mv at ff_hot bias 0.8, open_loop_db at ff_hot, vds_m2_v at sf_cold, vsd_ps_v at ss_cold bias 1.2 | Vsd0 0.22 -> 0.255 V (narrowest swings evened) |
-| 3 | gain_db at ss_cold, psrr_10k_db at ss_cold bias 1.2, swing_up_mv at ff_hot, swing_down_mv at ff_hot bias 0.8, open_loop_db at ff_hot bias 0.8, vds_m2_v at sf_cold, vsd_ps_v at ss_cold bias 1.2 | C1 42 -> 41 units (gain window) |
+| 1 | gain_db at ff_hot, psrr_10k_db at ss_cold bias 1.2, swing_up_mv at ff_hot, swing_down_mv at ff_hot, open_loop_db at ff_hot, vds_m2_v at sf_cold, vsd_ps_v at ss_cold bias 1.2 | Vfg0 0.1839 -> 0.1897 V (V(fg) at tt); C1 30 -> 31 units (gain window) |
+| 2 | gain_db at ff_hot, psrr_10k_db at ss_cold bias 1.2, swing_up_mv at ff_hot, swing_down_mv at ff_hot bias 0.8, open_loop_db at ff_hot, vds_m2_v at sf_cold, vsd_ps_v at ss_cold bias 1.2 | C1 31 -> 32 units (gain window); Vsd0 0.22 -> 0.255 V (narrowest swings evened) |
+| 3 | gain_db at ss_cold, psrr_10k_db at ss_cold bias 1.2, swing_up_mv at ff_hot, swing_down_mv at ff_hot bias 0.8, open_loop_db at ff_hot bias 0.8, vds_m2_v at sf_cold, vsd_ps_v at ss_cold bias 1.2 | C1 32 -> 31 units (gain window) |
 | 4 | psrr_10k_db at ss_cold bias 1.2, swing_up_mv at ff_hot, swing_down_mv at ff_hot bias 0.8, open_loop_db at ff_hot bias 0.8, vds_m2_v at sf_cold, vsd_ps_v at ss_cold bias 1.2 | none |
 
 ## 2. Figures at each run
@@ -35,17 +35,17 @@ The schematic figures of the last iteration are listed below, one run a line.
 
 | Run | gain (dB) | corner (Hz) | bandwidth (kHz) | PSRR 10 kHz (dB) | current (uA) | open loop (dB) | up (mV) | down (mV) | M2 (V) | Ps (V) | ibias (V) | vloc (V) |
 |-----|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 20.13 | 0.303 | 26.6 | 38.2 | 1.26 | 52.8 | 122 | 346 | 0.127 | 0.399 | 0.501 | 0.801 |
-| tt bias 0.8 | 20.13 | 0.3 | 22.6 | 39 | 1.02 | 53 | 171.1 | 283.9 | 0.12 | 0.42 | 0.514 | 0.78 |
-| tt bias 1.2 | 20.1 | 0.305 | 30.3 | 37.7 | 1.5 | 52 | 81.21 | 396.4 | 0.133 | 0.381 | 0.49 | 0.819 |
-| ss_cold | 20.22 | 0.296 | 24.7 | 35.5 | 0.941 | 56.8 | 194 | 439.3 | 0.109 | 0.192 | 0.271 | 0.888 |
-| ss_cold bias 1.2 | 20.19 | 0.3 | 33.1 | 33.4 | 1.4 | 55.2 | 104 | 547.6 | 0.119 | 0.159 | 0.251 | 0.921 |
-| ff_hot | 19.82 | 0.302 | 26.9 | 39.1 | 1.58 | 45.6 | 37.15 | 159.9 | 0.152 | 0.658 | 0.783 | 0.662 |
-| ff_hot bias 0.8 | 19.81 | 0.294 | 20.6 | 39.4 | 1.08 | 45.3 | 120.4 | 35.8 | 0.134 | 0.706 | 0.813 | 0.614 |
-| sf_cold | 20.21 | 0.294 | 26 | 37 | 0.969 | 56.5 | 192.9 | 361.6 | 0.105 | 0.272 | 0.348 | 0.808 |
-| sf_cold bias 1.2 | 20.18 | 0.298 | 34.8 | 35.6 | 1.43 | 55.1 | 103.1 | 469.3 | 0.116 | 0.239 | 0.328 | 0.841 |
-| fs_hot | 19.88 | 0.309 | 25.7 | 38.7 | 1.56 | 46.4 | 42.45 | 239.1 | 0.158 | 0.576 | 0.709 | 0.744 |
-| fs_hot bias 0.8 | 19.92 | 0.303 | 19.4 | 39.2 | 1.07 | 47.2 | 128.2 | 115.8 | 0.14 | 0.625 | 0.74 | 0.695 |
+| tt | 20.11 | 0.305 | 26.6 | 38.2 | 1.26 | 52.8 | 121.5 | 345.5 | 0.127 | 0.399 | 0.501 | 0.801 |
+| tt bias 0.8 | 20.12 | 0.302 | 22.7 | 39 | 1.02 | 53 | 170.7 | 283.4 | 0.12 | 0.42 | 0.514 | 0.78 |
+| tt bias 1.2 | 20.09 | 0.307 | 30.3 | 37.7 | 1.5 | 52 | 80.79 | 395.9 | 0.133 | 0.381 | 0.49 | 0.819 |
+| ss_cold | 20.2 | 0.297 | 24.8 | 35.5 | 0.941 | 56.8 | 193.7 | 438.9 | 0.109 | 0.192 | 0.271 | 0.888 |
+| ss_cold bias 1.2 | 20.17 | 0.301 | 33.2 | 33.5 | 1.4 | 55.2 | 103.7 | 547.2 | 0.119 | 0.159 | 0.251 | 0.921 |
+| ff_hot | 19.81 | 0.304 | 27 | 39.2 | 1.58 | 45.6 | 36.37 | 159.2 | 0.152 | 0.658 | 0.783 | 0.662 |
+| ff_hot bias 0.8 | 19.8 | 0.296 | 20.6 | 39.4 | 1.08 | 45.3 | 119.5 | 35.06 | 0.134 | 0.706 | 0.813 | 0.614 |
+| sf_cold | 20.19 | 0.295 | 26.1 | 37 | 0.969 | 56.5 | 192.6 | 361.2 | 0.105 | 0.272 | 0.348 | 0.808 |
+| sf_cold bias 1.2 | 20.17 | 0.299 | 34.9 | 35.6 | 1.43 | 55.1 | 102.8 | 468.9 | 0.116 | 0.239 | 0.328 | 0.841 |
+| fs_hot | 19.86 | 0.31 | 25.7 | 38.7 | 1.56 | 46.4 | 41.74 | 238.4 | 0.158 | 0.576 | 0.709 | 0.744 |
+| fs_hot bias 0.8 | 19.91 | 0.304 | 19.4 | 39.2 | 1.07 | 47.2 | 127.5 | 115.1 | 0.14 | 0.625 | 0.74 | 0.695 |
 
 ## 3. Margins
 
@@ -53,19 +53,19 @@ Each row is listed below with its limit, the margin that the loop holds, and the
 
 | Row | Source | Limit | Margin | Worst | At | Slack |
 |-----|--------|-------|--------|-------|----|-------|
-| gain_db | specification | 19.5 to 20.5 dB | 0.15 | 20.22 | ss_cold | 0.132 |
-| corner_hz | specification | at most 1 Hz | 0.3 | 0.3086 | fs_hot | 0.391 |
-| psrr_10k_db | specification | at least 30 dB | 10 | 33.45 | ss_cold bias 1.2 | -6.55 (unmet, pending) |
+| gain_db | specification | 19.5 to 20.5 dB | 0.15 | 20.2 | ss_cold | 0.145 |
+| corner_hz | specification | at most 1 Hz | 0.3 | 0.3103 | fs_hot | 0.39 |
+| psrr_10k_db | specification | at least 30 dB | 10 | 33.46 | ss_cold bias 1.2 | -6.54 (unmet, pending) |
 | supply_current_ua | specification | at most 2 uA | 0.2 | 1.581 | ff_hot | 0.219 |
-| area_um2 | specification | at most 10000 um2 | 1000 | 8112 | layout | 888 |
-| hold_pct | locked limits | at most 1 % | 0.5 | 0.000625 | sf_cold | 0.499 |
+| area_um2 | specification | at most 10000 um2 | 1000 | 7687 | layout | 1.31e+03 |
+| hold_pct | locked limits | at most 1 % | 0.5 | 0.0006604 | sf_cold bias 1.2 | 0.499 |
 | vsd_shift_mv_corners | project | at most 60 mV | 20 | 12.81 | fs_hot | 27.2 |
 | vsd_shift_mv | project | at most 60 mV | 20 | 12.81 | fs_hot | 27.2 |
-| swing_up_mv | project | at least 100 mV | 20 | 37.15 | ff_hot | -82.8 (unmet, pending) |
-| swing_down_mv | project | at least 100 mV | 20 | 35.8 | ff_hot bias 0.8 | -84.2 (unmet, pending) |
+| swing_up_mv | project | at least 100 mV | 20 | 36.37 | ff_hot | -83.6 (unmet, pending) |
+| swing_down_mv | project | at least 100 mV | 20 | 35.06 | ff_hot bias 0.8 | -84.9 (unmet, pending) |
 | ibias_compliance_v | project | at least 0.2 V | 0.05 | 0.2505 | ss_cold bias 1.2 | 0.000512 |
 | fg_low_recovery_fa | project | at least 0 fA | 5 | 19.82 | fs_hot | 14.8 |
 | open_loop_db | plan budget | at least 45 dB | 3 | 45.26 | ff_hot bias 0.8 | -2.74 (unmet, pending) |
-| bandwidth_hz | plan budget | at least 10000 Hz | 2000 | 1.939e+04 | fs_hot bias 0.8 | 7.39e+03 |
+| bandwidth_hz | plan budget | at least 10000 Hz | 2000 | 1.944e+04 | fs_hot bias 0.8 | 7.44e+03 |
 | vds_m2_v | plan budget | at least 0.1 V | 0.01 | 0.1052 | sf_cold | -0.00479 (unmet, pending) |
 | vsd_ps_v | plan budget | at least 0.15 V | 0.02 | 0.1586 | ss_cold bias 1.2 | -0.0114 (unmet, pending) |

@@ -15,7 +15,7 @@ Each step of the first cut and the loop is listed below with its reason.
 | M2c | 10/1 | shortest length with 30 dB of intrinsic gain at hot; width keeps gm/Id at 95% of its value at 10 nA/um (6.5 um), widened by steps of 1.5 until a tabulated Nw gives M2 its drain-source voltage |
 | Nw | 1/16 | shortest length that leaves M2 at least 0.18 V by the tables (source on the bulk, so 0.05 V is added for M2c's body effect) at every corner and both bias ends (worst 0.186 V), which keeps the cascode gate lowest at hot (ncg 0.744 V cold, 0.677 V hot) |
 | Psh | 8/4 | highest vloc at hot (0.854 V at Ibias -20 %) among the shunts that keep gm/Id at 90% of its value at 10 nA/um and leave Ps 0.387 V at the cold corners with Ibias +20 % |
-| C2 | 4 units of 3.275 x 3.275 um (95.8 fF) | Itun0/(2*pi*C2*Vinj) at a third of 1 Hz needs 95.5 fF; 4 units keep one C1 unit within 25% of the gain window |
+| C2 | 4 units of 3.28 x 3.28 um (96.0 fF) | Itun0/(2*pi*C2*Vinj) at a third of 1 Hz needs 95.5 fF; 4 units keep one C1 unit within 25% of the gain window |
 | C1 | 20 units | C1/C2 = 5.077 for 14 dB with M1's 54.4 dB of open-loop gain at tt and Cfg taken as its gate oxide (65 fF) |
 | Model | Vfg0 0.0497 V, Vsd0 0.42 V, n 2.26 | first estimates from the tables at tt (vloc less M1's Vsg; the output centred between the cascode floor and M1's saturation; n = 1/(UT*gm/Id)); the loop takes Vfg0 and Vsd0 from its runs |
 | Floor plan | M1 4/3 | the floor plan cannot draw M1 at 2 um under the fg spine (its drain line meets the fg line) |
@@ -34,17 +34,17 @@ The schematic figures of the last iteration are listed below, one run a line.
 
 | Run | gain (dB) | corner (Hz) | bandwidth (kHz) | PSRR 10 kHz (dB) | current (uA) | open loop (dB) | up (mV) | down (mV) | M2 (V) | Ps (V) | ibias (V) | vloc (V) |
 |-----|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 14.28 | 0.333 | 47.9 | 72.3 | 1.21 | 56.2 | 253.7 | 489.9 | 0.193 | 0.725 | 0.656 | 1.08 |
-| tt bias 0.8 | 14.29 | 0.334 | 39.3 | 70.2 | 0.968 | 57.4 | 310.3 | 429.6 | 0.185 | 0.739 | 0.675 | 1.06 |
-| tt bias 1.2 | 14.26 | 0.332 | 56.2 | 74.7 | 1.44 | 54.8 | 207 | 539.3 | 0.202 | 0.713 | 0.639 | 1.09 |
-| ss_cold | 14.31 | 0.334 | 46.6 | 79.6 | 0.932 | 59.1 | 326.6 | 574.2 | 0.159 | 0.436 | 0.39 | 1.18 |
-| ss_cold bias 1.2 | 14.28 | 0.332 | 66.3 | 67.6 | 1.4 | 56.8 | 223.8 | 678.4 | 0.174 | 0.416 | 0.359 | 1.2 |
-| ff_hot | 14.22 | 0.331 | 47.2 | 73.2 | 1.48 | 52.1 | 183.5 | 334.3 | 0.246 | 1.06 | 0.966 | 0.916 |
-| ff_hot bias 0.8 | 14.27 | 0.334 | 33.1 | 70.8 | 0.996 | 54.9 | 287.8 | 218.8 | 0.228 | 1.1 | 1.01 | 0.885 |
-| sf_cold | 14.31 | 0.333 | 46.8 | 73.8 | 0.933 | 59 | 326.4 | 604.3 | 0.151 | 0.409 | 0.361 | 1.21 |
-| sf_cold bias 1.2 | 14.28 | 0.331 | 66.5 | 63.6 | 1.4 | 56.8 | 223.6 | 707.8 | 0.166 | 0.388 | 0.331 | 1.23 |
-| fs_hot | 14.22 | 0.332 | 47 | 72.5 | 1.48 | 52.1 | 183.7 | 305.2 | 0.256 | 1.09 | 0.995 | 0.888 |
-| fs_hot bias 0.8 | 14.26 | 0.334 | 32.9 | 70.4 | 0.994 | 54.8 | 287.8 | 188.5 | 0.236 | 1.12 | 1.04 | 0.857 |
+| tt | 14.28 | 0.332 | 47.9 | 72.4 | 1.21 | 56.2 | 253.7 | 490 | 0.193 | 0.725 | 0.656 | 1.08 |
+| tt bias 0.8 | 14.29 | 0.333 | 39.3 | 70.2 | 0.968 | 57.4 | 310.3 | 429.7 | 0.185 | 0.739 | 0.675 | 1.06 |
+| tt bias 1.2 | 14.26 | 0.331 | 56.2 | 74.8 | 1.44 | 54.8 | 207 | 539.4 | 0.202 | 0.713 | 0.639 | 1.09 |
+| ss_cold | 14.31 | 0.333 | 46.6 | 79.6 | 0.932 | 59.1 | 326.6 | 574.2 | 0.159 | 0.436 | 0.39 | 1.18 |
+| ss_cold bias 1.2 | 14.28 | 0.331 | 66.3 | 67.6 | 1.4 | 56.8 | 223.9 | 678.4 | 0.174 | 0.416 | 0.359 | 1.2 |
+| ff_hot | 14.22 | 0.33 | 47.2 | 73.2 | 1.48 | 52.1 | 183.6 | 334.3 | 0.246 | 1.06 | 0.966 | 0.916 |
+| ff_hot bias 0.8 | 14.27 | 0.333 | 33 | 70.8 | 0.996 | 54.9 | 287.8 | 218.8 | 0.228 | 1.1 | 1.01 | 0.885 |
+| sf_cold | 14.31 | 0.332 | 46.8 | 73.7 | 0.933 | 59 | 326.4 | 604.3 | 0.151 | 0.409 | 0.361 | 1.21 |
+| sf_cold bias 1.2 | 14.28 | 0.331 | 66.5 | 63.6 | 1.4 | 56.8 | 223.7 | 707.8 | 0.166 | 0.388 | 0.331 | 1.23 |
+| fs_hot | 14.22 | 0.331 | 47 | 72.6 | 1.48 | 52.1 | 183.7 | 305.2 | 0.256 | 1.09 | 0.995 | 0.888 |
+| fs_hot bias 0.8 | 14.26 | 0.333 | 32.9 | 70.4 | 0.994 | 54.8 | 287.9 | 188.5 | 0.236 | 1.12 | 1.04 | 0.857 |
 
 ## 3. Margins
 
@@ -52,15 +52,15 @@ Each row is listed below with its limit, the margin that the loop holds, and the
 
 | Row | Source | Limit | Margin | Worst | At | Slack |
 |-----|--------|-------|--------|-------|----|-------|
-| gain_db | specification | 13.5 to 14.5 dB | 0.15 | 14.31 | ss_cold | 0.0429 |
-| corner_hz | specification | at most 1 Hz | 0.3 | 0.3339 | fs_hot bias 0.8 | 0.366 |
-| psrr_10k_db | specification | at least 30 dB | 10 | 63.59 | sf_cold bias 1.2 | 23.6 |
+| gain_db | specification | 13.5 to 14.5 dB | 0.15 | 14.31 | ss_cold | 0.0428 |
+| corner_hz | specification | at most 1 Hz | 0.3 | 0.3329 | fs_hot bias 0.8 | 0.367 |
+| psrr_10k_db | specification | at least 30 dB | 10 | 63.57 | sf_cold bias 1.2 | 23.6 |
 | supply_current_ua | specification | at most 2 uA | 0.2 | 1.482 | ff_hot | 0.318 |
-| area_um2 | specification | at most 10000 um2 | 1000 | 3180 | layout | 5.82e+03 |
+| area_um2 | specification | at most 10000 um2 | 1000 | 3183 | layout | 5.82e+03 |
 | hold_pct | locked limits | at most 1 % | 0.5 | 0.0002893 | fs_hot bias 0.8 | 0.5 |
 | vsd_shift_mv_corners | project | at most 60 mV | 20 | 0.9973 | sf_cold | 39 |
 | vsd_shift_mv | project | at most 60 mV | 20 | 0.9973 | sf_cold | 39 |
-| swing_up_mv | project | at least 100 mV | 20 | 183.5 | ff_hot | 63.5 |
+| swing_up_mv | project | at least 100 mV | 20 | 183.6 | ff_hot | 63.6 |
 | swing_down_mv | project | at least 100 mV | 20 | 188.5 | fs_hot bias 0.8 | 68.5 |
 | ibias_compliance_v | project | at least 0.2 V | 0.05 | 0.3311 | sf_cold bias 1.2 | 0.0811 |
 | fg_low_recovery_fa | project | at least 0 fA | 5 | 25.69 | sf_cold bias 1.2 | 20.7 |
@@ -75,5 +75,5 @@ The hand-sized cell is the one signed off before the sizing tool (sign-off at 1a
 
 | Figure | Hand-sized | Sized |
 |--------|-----------|-------|
-| area (um2) | 3527.6 | 3179.5 |
+| area (um2) | 3527.6 | 3183.2 |
 | largest supply current (uA) | 1.42 | 1.48 (ff_hot) |

@@ -760,10 +760,12 @@ and a copy of the locked files beside the clone, pinned to two cores with
 of ``cb7ed78`` ran on cores 4 and 5 at the same time as other work on this
 machine, and fails the lock check, because the locked limits have gained the
 two bias-end rows since, so its sign-off verdict is SIGNOFF FAIL although
-every check ran. The clones of ``079de84`` (the first commit with the SG13G2
-sizing in CI) and of FINALHEAD ran on cores 0 and 1 while other runs of this
-session used the other cores, and both exited with status 0. The times they
-printed are listed below.
+every check ran. The clone of ``079de84`` (the first commit with the SG13G2
+sizing in CI) ran on cores 0 and 1 while sign-off and sizing runs of this
+session used the other cores; the clone of ``d413a6b`` (the three-unit C2)
+ran on cores 0 and 1 with the rest of the machine idle. Both exited with
+status 0, with both kits at SIGNOFF OPEN. The times they printed are listed
+below.
 
 .. list-table::
    :header-rows: 1
@@ -772,47 +774,47 @@ printed are listed below.
      - ``cb7ed78``, two cores
      - ``4a726b1``, two cores
      - ``079de84``, two cores
-     - FINALHEAD
+     - ``d413a6b``, two cores
    * - pytest
      - 388 s (391 tests)
      - 124 s (444 tests)
      - 108 s (457 tests)
-     - FINALPYTEST
+     - 131 s (464 tests)
    * - sizing of the SKY130 cell
      - 157 s
      - 37 s
      - 37 s
-     - FINALSKYSIZE
+     - 44 s
    * - sizing of the SG13G2 cell
      - not run (written by hand)
      - not run (written by hand)
      - 100 s
-     - FINALSGSIZE
+     - 87 s
    * - SKY130 spec check
      - 704 s
      - 56 s
      - 52 s
-     - FINALSKYSPEC
+     - 53 s
    * - SKY130 faults check
      - 863 s
      - 63 s
      - 62 s
-     - FINALSKYFAULT
+     - 72 s
    * - SG13G2 spec check
      - 1344 s
      - 122 s
      - 132 s
-     - FINALSGSPEC
+     - 128 s
    * - SG13G2 faults check
      - 840 s
      - 15 s
      - 16 s
-     - FINALSGFAULT
+     - 16 s
    * - ``.ci/run`` in all
      - 1 h 11 min 57 s with the installs
      - 441 s (``make test``), 7 min 21 s with the installs
      - 527 s (``make test``), 528 s with the installs
-     - FINALALL
+     - 555 s (``make test``), 556 s with the installs
 
 On eight cores, ``cb7ed78`` took 52 min 15 s, on a shared machine of an
 earlier session, and ``4a726b1`` took 3 min 57 s on this machine, alone, of

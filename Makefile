@@ -51,7 +51,7 @@ build: $(VENV) $(SIZED)
 views: build
 	$(foreach kit,$(SIZED_KITS),cp build/$(kit)/autozero_amp.toml build/$(kit)/autozero_amp.sizing.md designs/$(kit)/ &&) true
 	$(foreach kit,$(KITS),mkdir -p cells/$(kit) benches/$(kit) && \
-	    cp build/$(kit)/autozero_amp.spice cells/$(kit)/ && cp build/$(kit)/ac.spice build/$(kit)/swing.spice benches/$(kit)/ &&) true
+	    cp build/$(kit)/autozero_amp.spice cells/$(kit)/ && cp build/$(kit)/ac.spice build/$(kit)/swing.spice build/$(kit)/step.spice benches/$(kit)/ &&) true
 
 # Sizes the specification variants of the tests into tests/cases and records
 # the digest of every file that a sizing reads, which the tests compare.

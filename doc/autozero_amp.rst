@@ -168,9 +168,10 @@ top plates and metal4.
 4. Testbenches
 ==============
 
-Two benches are rendered from ``templates/bench.spice.j2``, the ac bench
-(``benches/sky130/ac.spice``) and the swing bench
-(``benches/sky130/swing.spice``). Both feed the cell from an ideal supply
+Three benches are rendered from ``templates/bench.spice.j2``, the ac bench
+(``benches/sky130/ac.spice``), the swing bench
+(``benches/sky130/swing.spice``) and the step bench
+(``benches/sky130/step.spice``). All three feed the cell from an ideal supply
 through 0.5 ohm and 1 nH, shared with a static block of the kit's standard
 cells (four divide-by-two flip-flops, a buffer chain driving 200 fF and decap
 cells). Ibias comes from a 1:1 nFET mirror of an ideal current, scaled by the
@@ -295,6 +296,50 @@ of the sweep. Its two capacitor ratios are fitted to the gain measured at
 equilibrium and at the point of that side where A has halved, so the coupling
 from ``fg`` to ``out`` beyond the drawn C2 is counted. The swing ends where
 that gain leaves the window of the gain row.
+
+The step bench (``benches/KIT/step.spice``) runs at tt only, from the same
+operating point. There ``fg`` is held by a 1 S source that is on in every
+operating point and ramps off over the first millisecond of the transient,
+because the choke of the other benches must not stay on a free ``fg``. A
+charge of 0.5 fC is put on ``fg`` at 2 ms and taken off at 5 ms, and the
+move of ``out`` it causes gives C2eff. An input step of +10 mV at 10 ms and
+one back to zero follow, each held for six drawn time constants
+(C2*Vinj/Itun0). The transient runs with an absolute current tolerance of
+1e-18 A and a relative one of 1e-5, far below the tens of fA that balance on
+``fg``. On the SKY130 schematic at tt, ngspice's defaults (1e-12 A, 1e-3)
+gave the same fitted tau to 0.1 %, so the tighter values are a margin. The post script ``talus_gate/stepfit.py`` reads the waveform, fits
+tau to each relaxation as the slope of ln|exp(d/Vinj) - 1| against time,
+which is straight under equation (11), over three model time constants from
+200 us after each edge, and compares the waveform with (11). The model's tau
+is C1*Vinj/(|Av|*Itun_q), with Itun_q the tunnelling current at the
+operating point and C1/|Av| the C2eff of the charge step. That C1 is the
+whole capacitance from ``in`` to ``fg`` and holds the extracted coupling
+beside the drawn capacitors (79 fF on SKY130, 8 % of C1), which a drawn C1
+would leave out.
+
+The step bench prints the figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - tau_s, tau_up_s, tau_down_s
+     - fitted time constant of the worse direction, after the step up and
+       after the step down
+   * - tau_model_s, tau_drawn_s
+     - C2eff*Vinj/Itun_q, and C2*Vinj/Itun0 from the drawn C2
+   * - tau_error_pct
+     - the larger difference of the fitted and the model's tau, as a share of
+       the model's
+   * - step_error_pct, step_error_up_pct, step_error_down_pct
+     - the largest difference of ``out`` from equation (11) with the model's
+       tau, over three time constants, as a share of the jump
+   * - step_c1_f, step_c2_eff_f, gain_db
+     - C1 as C2eff*|Av|, C2eff from the charge step, and |Av| from the jump
+       of the step up
+   * - vout_min_v, vout_max_v
+     - the range of ``out`` over the run
 
 The model parameter Vsd0 = 0.415 V sets where the output rests. The sizing
 loop takes it from its schematic runs at every corner and both ends of the
@@ -432,6 +477,38 @@ of the specification.
      - 52.0
      - 99.9 and 100.4
 
+The step bench runs at tt on the extracted layout. Its rows are met, and
+the sign-off of the step bench's commit (run of 2026-12-25 on eight cores,
+before the commit; CI repeats it on every clone) printed the figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - At tt
+   * - tau, fitted against the model's
+     - 10 % or less
+     - 1.90 % (0.5290 s after the step down against 0.5191 s)
+   * - step response against equation (11)
+     - 5 % or less
+     - 0.45 % (after the step down)
+   * - tau after the step up
+     - -
+     - 0.5224 s
+   * - C2eff from the charge step, and C1 as C2eff*|Av|
+     - -
+     - 103.8 fF and 1.070 pF (drawn 95.5 fF and 1.003 pF)
+   * - tau from the drawn C2 and Itun0
+     - -
+     - 0.478 s
+
+C2eff stands 8.7 % above the drawn C2, and C1 6.7 % above the drawn C1,
+because the extraction couples ``fg`` to ``out`` by 7.4 fF and to ``in`` by
+79 fF beside the capacitors. With the drawn C1 in place of C2eff*|Av|, the
+model's tau came to 0.487 s and the error to 8.5 % on the same extracted
+cell, so the drawn C1 is not used.
+
 The antenna ratio of ``fg`` from ``make antenna`` in the same CI run is 61.1
 against the kit's limit of 400, on metal4.
 
@@ -543,6 +620,17 @@ check passed. The three rows of the supply and step benches are not measured,
 and the two swing rows are missed at the hot corners. PSRR at 1 MHz, a
 stretch row that gates nothing, is missed as well.
 
+The step bench is built for SG13G2 but does not run in its sign-off. The
+kit's ``cap_cmim`` puts 55 mOhm in series with each plate, and a free ``fg``
+picks up the rounding of the currents through them. On the schematic at tt
+the bench ran 74 s and left no relaxation that the post script could fit,
+and a run on the extracted cell was stopped after 15 min. The same bench on
+the schematic with ``cap_cmim_plain``, a copy of the kit's subcircuit without
+the resistor (``studies/step/standin.py``, outside sign-off), ran in 4 s and
+gave a fitted tau 1.66 % from the model's (0.516 against 0.507 s) and a step
+response within 0.48 % of equation (11). Both rows stay in
+``signoff/pending`` with a reason that names the capacitor model.
+
 .. list-table::
    :header-rows: 1
 
@@ -651,9 +739,11 @@ unit was extracted as 4.56 um.
 ==============
 
 The supply bench (PSRR with the logic block toggling, rejection from ``vss``),
-the step bench (tau and equation (11)), the startup study, noise, capacitor
-corners, resistance extraction and mismatch away from tt have not been run on
-the SKY130 cell. On the SG13G2 cell, mismatch away from tt was run once
-outside CI (section 6), and the rest of this list was not run either. Every FET card of the kit's combined library sets igcmod and
+the study of the largest steps and the regions of equation (12) that the
+cell reaches, the startup study, noise, capacitor corners, resistance
+extraction and mismatch away from tt have not been run on the SKY130 cell.
+The same holds for the SG13G2 cell, except that mismatch away from tt was run
+once outside CI (section 6) and its step bench runs only outside sign-off.
+Every FET card of the kit's combined library sets igcmod and
 igbmod to 0, so gate leakage onto ``fg`` is not modelled, and the datasheet
 cannot say how large it is.

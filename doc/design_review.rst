@@ -1335,3 +1335,69 @@ steps (``tests/test_sizing.py::test_unit_side_takes_an_even_number_of_grid_steps
 PSRR at 1 MHz on SG13G2 is 29.2 dB at ff_hot, missed as a stretch row. No
 thin-oxide device is in the built cell, so no new generator was needed. The
 swing rows stay unmet at ff_hot (section 12.1 holds the three attempts).
+
+13. Step bench
+==============
+
+The step bench checks tau and equation (11) of "An Autozeroing Amplifier
+Using pFET Hot-Electron Injection" (section 5) on the extracted cell at tt.
+Its findings, and the test or run that covers each, are listed below. The
+runs named here were made on 2026-12-25.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 36 34
+
+   * - Finding
+     - What was done
+     - Test or run
+   * - A choke must not stay on a free ``fg`` in a transient
+     - The step deck holds ``fg`` by a 1 S source that is on in every
+       operating point and ramps off over the first 1 ms of the transient.
+       The other benches keep the choke.
+     - The schematic run at tt on SKY130: before the step down, 5.9 model
+       time constants after the step up, ``out`` stood 0.23 mV from its
+       starting level, the rest of the relaxation that (11) gives
+       (0.226 mV). ``tests/test_step_bench.py``.
+   * - Tolerances for a free ``fg``
+     - abstol 1e-18 A, reltol 1e-5 and chgtol 1e-22 in the transient.
+     - On the SKY130 schematic at tt the defaults (1e-12 A, 1e-3, 1e-14)
+       gave the same fitted tau to 0.1 %, and 1e-17 to 1e-19 A gave the same
+       to 0.01 %, so the values are a margin, not a repair.
+   * - C1 of the model's tau
+     - A drawn C1 leaves out the extracted coupling from ``in`` to ``fg``
+       (79 fF on SKY130). The bench puts 0.5 fC on ``fg`` and reads C2eff
+       from the move of ``out``; C1 = C2eff*|Av| with |Av| from the jump of
+       the step up.
+     - ``signoff sim signoff/autozero_sky130.toml step``: 8.5 % tau error
+       with the drawn C1, 1.90 % with C2eff*|Av|.
+       ``tests/test_step_bench.py::test_charge_pulses_carry_the_set_charge``
+       holds the charge of the pulses.
+   * - The fit and the comparison with (11)
+     - ``talus_gate/stepfit.py`` fits ln|exp(d/Vinj) - 1| against time over
+       three model time constants from 200 us after each edge, and takes
+       the worse direction of each figure.
+     - ``tests/test_stepfit.py``: a synthetic relaxation with a known tau
+       (the fit within 0.1 %), the hand calculation of tau_model and
+       tau_drawn, cases just past 10 % and 5 %, the worse direction in both
+       orders, and missing or garbled files and log values, which exit 1
+       with no figure.
+   * - A fault the bench must catch
+     - The patch ``tests/faults/sky130_injection_vinj.patch`` reads the
+       injection source's drain term with twice Vinj.
+     - The SKY130 faults check: caught by ``spec:tau_error_pct`` at
+       114.4 %.
+   * - SG13G2 ``cap_cmim`` and a free ``fg``
+     - The bench is built and held equal to the committed one, but is not
+       run in sign-off. Both rows stay pending with a reason that starts
+       with 'tool:'.
+     - ``studies/step/standin.py``: with the kit's model the schematic run
+       took 74 s and left no relaxation to fit; with the resistor-free copy
+       it took 4 s, 1.66 % tau error and 0.48 % step error. A run on the
+       extracted cell was stopped after 15 min.
+
+The SKY130 step run took 6 s on the extracted cell (``signoff sim``, one
+core), and the new fault adds one more run of it to the faults check. The
+study of the largest steps and the regions of (12) and the startup study
+were not run. The locked pending list holds no key for the first, so it is
+not in ``signoff/pending``.

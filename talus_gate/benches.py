@@ -65,11 +65,59 @@ SWING = {
 
 RECOVERY_V = 0.3
 
+# Step bench: +10 mV, then back to zero, each followed for six drawn time
+# constants (C2*Vinj/Itun0), about 5.5 of the model's, whose C2 is C1/|Av|.
+# The relaxation is fitted from 200 us after each edge, 25 time constants of
+# a 20 kHz amplifier. Before the steps, a charge of 0.5 fC is put on fg for
+# 3 ms and taken off again (out moves by about 5 mV), which gives C2eff.
+STEP = {
+    "size":   0.01,
+    "charge": 5e-16,
+    "charge_on": 2e-3,
+    "charge_off": 5e-3,
+    "lead":   0.01,
+    "edge":   1e-5,
+    "hold":   6.0,
+    "settle": 2e-4,
+    "tstep":  1e-3,
+    "points": 400,
+    "abstol": 1e-18,
+    "reltol": 1e-5,
+    "chgtol": 1e-22,
+}
+
 # Parts of the control script in each deck, with the banner's description
 DECKS = {
     "ac":    (("ac",), "operating point, gain and supply rejection"),
     "swing": (("swing", "recovery"), "output swing in the gain window, recovery from a low fg"),
+    "step":  (("step",), "input steps of +/-10 mV and the relaxation of out"),
 }
+
+
+def unit_capacitance(kit, side):
+    return kit.mim_area_cap * side * side + kit.mim_perimeter_cap * 4 * side
+
+
+def step_window(design, kit, params):
+    """Times and sizes of the step bench, from the drawn C2."""
+    capacitor = design["capacitor"]
+    unit = unit_capacitance(kit, capacitor["unit_w"])
+    c1, c2 = capacitor["c1_units"] * unit, capacitor["c2_units"] * unit
+    hold = STEP["hold"] * model.tau(c2, params.vinj, params.itun0)
+    up = STEP["lead"]
+    down = round(up + hold, 4)
+    end = round(down + hold, 4)
+    pulse = STEP["edge"]
+    current = STEP["charge"] / pulse
+    knots = [(0.0, 0.0)]
+    for start, sign in ((STEP["charge_on"], 1), (STEP["charge_off"], -1)):
+        knots += [(start, 0.0), (start + 1e-6, sign * current), (start + pulse, sign * current),
+                  (start + pulse + 1e-6, 0.0)]
+    charge_pwl = " ".join(f"{t:.7g} {i:.6g}" for t, i in knots)
+    return dict(STEP, c1=c1, c2=c2, up=up, up_end=round(up + STEP["edge"], 6), down=down,
+                down_end=round(down + STEP["edge"], 6), end=end, tmax=round(hold / STEP["points"], 6),
+                measured=round(up + STEP["edge"] + STEP["settle"], 6), charge_pwl=charge_pwl,
+                charged=round(STEP["charge_on"] + pulse + 1e-6 + STEP["settle"], 7))
 
 
 def search_window(kit, params, first=None):
@@ -111,6 +159,7 @@ def deck(root, design, kit, source, name, gain_window=None, probes=False, parts=
         recovery=RECOVERY_V,
         swing=swing_window(root, design, kit, gain_window),
         probes=probes,
+        step=step_window(design, kit, params) if name == "step" else None,
     )
 
 
@@ -120,6 +169,10 @@ def ac_deck(root, design, kit, source, gain_window=None):
 
 def swing_deck(root, design, kit, source, gain_window=None):
     return deck(root, design, kit, source, "swing", gain_window)
+
+
+def step_deck(root, design, kit, source):
+    return deck(root, design, kit, source, "step")
 
 
 def sizing_deck(root, design, kit, source, gain_window=None):

@@ -44,6 +44,7 @@ def render_views(root, kit_name, design_file=None):
         f"{CELL}.spice": benches.cell_netlist(root, sized, kit, source),
         "ac.spice": benches.ac_deck(root, sized, kit, source),
         "swing.spice": benches.swing_deck(root, sized, kit, source),
+        "step.spice": benches.step_deck(root, sized, kit, source),
     }
     return kit, sized, views
 

@@ -30,7 +30,7 @@ LOG_NAMES = (
 )
 COLUMNS = ("time", "v(out)", "v(in)")
 
-SETTLED_SHARE = 0.01     # of the interval before an edge, averaged for equilibrium
+SETTLED_SHARE = 0.01     # of the interval before an edge, twice back, averaged for equilibrium
 WINDOW_TAUS   = 3.0      # fit window length in units of tau_model
 FIT_FLOOR     = 0.05     # of |J|, below which a sample leaves the fit
 MIN_SAMPLES   = 10
@@ -127,12 +127,17 @@ def interpolate(times, values, t):
 
 
 def equilibrium(times, values, start, edge):
-    """Mean output over the settled end of the interval before an edge."""
-    begin = edge - SETTLED_SHARE * (edge - start)
-    settled = [value for time, value in zip(times, values) if begin <= time < edge]
-    if not settled:
-        raise StepFitError(f"no samples in the {SETTLED_SHARE:.0%} before the edge at {edge:g} s")
-    return sum(settled) / len(settled)
+    """Time average of the output, taken as straight lines between samples, over
+    a settled stretch just before an edge. The solver's steps are long there, so
+    the stretch may hold no sample of its own, and it stops short of the edge,
+    whose own sample may already carry the jump."""
+    width = SETTLED_SHARE * (edge - start)
+    begin, end = edge - 2 * width, edge - width
+    knots = [(begin, interpolate(times, values, begin))]
+    knots += [(time, value) for time, value in zip(times, values) if begin < time < end]
+    knots.append((end, interpolate(times, values, end)))
+    area = sum((t2 - t1) * (v1 + v2) / 2 for (t1, v1), (t2, v2) in zip(knots, knots[1:]))
+    return area / (end - begin)
 
 
 def fit_tau(times, departures, t0, jump, vinj):

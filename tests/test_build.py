@@ -28,6 +28,7 @@ def test_committed_views_match_the_design(root):
     assert views["autozero_amp.spice"] == (root / "cells/sky130/autozero_amp.spice").read_text()
     assert views["ac.spice"] == (root / "benches/sky130/ac.spice").read_text()
     assert views["swing.spice"] == (root / "benches/sky130/swing.spice").read_text()
+    assert views["step.spice"] == (root / "benches/sky130/step.spice").read_text()
 
 
 def test_netlist_repeats_instances(root):
@@ -219,13 +220,14 @@ def edit_design(root, old, new):
 def test_text_views_remove_the_layout_of_an_earlier_design(project_copy):
     folder = project_copy / "build/sky130"
     assert run_build(project_copy, "--kit", "sky130").returncode == 0
-    assert {path.name for path in folder.iterdir()} == {"ac.spice", "swing.spice", "autozero_amp.spice",
-                                                       "autozero_amp.tcl", "autozero_amp.gds",
+    assert {path.name for path in folder.iterdir()} == {"ac.spice", "swing.spice", "step.spice",
+                                                       "autozero_amp.spice", "autozero_amp.tcl", "autozero_amp.gds",
                                                        "autozero_amp.magic.log"}
     edit_design(project_copy, "c1_units = 21", "c1_units = 20")
     result = run_build(project_copy, "--kit", "sky130", "--no-layout")
     assert result.returncode == 0, result.stderr
-    assert {path.name for path in folder.iterdir()} == {"ac.spice", "swing.spice", "autozero_amp.spice"}
+    assert {path.name for path in folder.iterdir()} == {"ac.spice", "swing.spice", "step.spice",
+                                                       "autozero_amp.spice"}
     assert (folder / "autozero_amp.spice").read_text().count(" fg in sky130_fd_pr__cap_mim_m3_1") == 20
 
 
@@ -255,5 +257,6 @@ def test_other_design_in_the_root_gets_its_own_folder(project_copy):
     assert result.returncode == 0, result.stderr
     assert result.stdout.splitlines() == ["wrote build/designs/sky130/trial/autozero_amp.spice",
                                           "wrote build/designs/sky130/trial/ac.spice",
-                                          "wrote build/designs/sky130/trial/swing.spice"]
+                                          "wrote build/designs/sky130/trial/swing.spice",
+                                          "wrote build/designs/sky130/trial/step.spice"]
     assert not (project_copy / "build/sky130").exists()

@@ -509,6 +509,54 @@ because the extraction couples ``fg`` to ``out`` by 7.4 fF and to ``in`` by
 model's tau came to 0.487 s and the error to 8.5 % on the same extracted
 cell, so the drawn C1 is not used.
 
+Equation (12) divides the step response into three regions by X(0+) =
+exp(J/Vinj): a linear decay above 10, an exponential one between 0.1 and 10,
+and a logarithmic one below 0.1. With Vinj = 0.25 V the outer regions need a
+jump of more than 576 mV, which neither cell's output range allows, so both
+cells reach only the exponential region. Input steps of up to 50 mV at tt on
+the schematic (``studies/step/regions.py``, outside sign-off, SG13G2 with the
+resistor-free capacitor copy) are listed below, with the largest departure
+from (11) over three model time constants as a share of the jump.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input step
+     - SKY130 jump, X(0+), departure
+     - SG13G2 jump, X(0+), departure
+   * - +10 mV
+     - -102.8 mV, 0.66, 0.14 %
+     - -97.6 mV, 0.68, 0.26 %
+   * - -10 mV
+     - +102.2 mV, 1.50, 0.37 %
+     - +97.0 mV, 1.47, 0.48 %
+   * - +20 mV
+     - -206.0 mV, 0.44, 0.08 %
+     - -195.1 mV, 0.46, 0.26 %
+   * - -20 mV
+     - +202.1 mV, 2.24, 1.03 %
+     - +174.4 mV, 2.01, 8.80 %
+   * - +30 mV
+     - -309.2 mV, 0.29, 0.05 %
+     - -292.6 mV, 0.31, 0.28 %
+   * - -30 mV
+     - +289.8 mV, 3.19, 4.44 %
+     - +204.4 mV, 2.26, 29.4 %
+   * - +50 mV
+     - -506.4 mV, 0.13, 1.38 %
+     - -440.1 mV, 0.17, 7.74 %
+   * - -50 mV
+     - +355.0 mV, 4.14, 32.4 %
+     - +226.6 mV, 2.48, 60.2 %
+
+Downward jumps follow (11) within 1.4 % on SKY130 down to 0.15 V at ``out``,
+and within 0.3 % on SG13G2 to 0.25 V. Upward jumps end where M1 leaves
+saturation (``out`` near 1.01 V on SKY130 and 0.77 V on SG13G2 at tt), and
+there the jump falls short of ten times the input and the relaxation is slower
+than (11): a fitted tau of 0.654 s against 0.481 s on SKY130 at -50 mV, and
+1.654 s against 0.507 s on SG13G2. Both kits stay within the 5 % of the step
+row up to about 290 mV up on SKY130 and 100 mV up on SG13G2.
+
 The antenna ratio of ``fg`` from ``make antenna`` in the same CI run is 61.1
 against the kit's limit of 400, on metal4.
 
@@ -739,8 +787,7 @@ unit was extracted as 4.56 um.
 ==============
 
 The supply bench (PSRR with the logic block toggling, rejection from ``vss``),
-the study of the largest steps and the regions of equation (12) that the
-cell reaches, the startup study, noise, capacitor corners, resistance
+the startup study, noise, capacitor corners, resistance
 extraction and mismatch away from tt have not been run on the SKY130 cell.
 The same holds for the SG13G2 cell, except that mismatch away from tt was run
 once outside CI (section 6) and its step bench runs only outside sign-off.

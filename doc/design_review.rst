@@ -1398,6 +1398,8 @@ runs named here were made on 2026-12-25.
 
 The SKY130 step run took 6 s on the extracted cell (``signoff sim``, one
 core), and the new fault adds one more run of it to the faults check. The
-study of the largest steps and the regions of (12) and the startup study
-were not run. The locked pending list holds no key for the first, so it is
-not in ``signoff/pending``.
+study of the largest steps (``studies/step/regions.py``, schematic at tt,
+27 s for both kits) found only the exponential region of (12) within reach
+of either output range, and its figures are in section 5 of the datasheet.
+It runs on the schematic, without the extracted couplings. The startup study
+was not run and stays in ``signoff/pending``.

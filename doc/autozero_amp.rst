@@ -783,12 +783,88 @@ section 12.5): centred TopMetal1 lines came out 5 nm narrow where a unit of
 4.555 um put the column centres between grid points (rule TM1.a), and such a
 unit was extracted as 4.56 um.
 
-7. Not covered
+7. Power-up
+===========
+
+At power-up ``fg`` holds the charge it had when the supply went down, and the
+loop must bring the output back to its equilibrium by tunnelling and
+injection alone. The startup study (``studies/startup/startup.py``, on the
+schematic at tt, ss_cold and ff_hot, outside sign-off, SG13G2 with the
+resistor-free capacitor copy of the step study) first powers each cell down
+from its equilibrium with ``fg`` free, then powers it up from every node at
+0 V and ``fg`` at that unpowered voltage plus an offset of -0.3 to +0.3 V. The
+supply ramps over 0.1 ms at 1 ms and the bias over 0.1 s, either at once or
+up to 5 s later. The edges were narrowed by three halvings between the grid's
+last recovery and first latch. The results are listed below, with the time
+from the start of the run after which ``out`` stays within 5 mV of its
+equilibrium.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kit, corner
+     - Offsets that recover
+     - First offset that latches
+     - Recovery from -0.3 V
+     - Longest bias delay that recovers
+     - First delay that latches
+   * - SKY130 tt
+     - -0.3 to +0.1875 V
+     - +0.200 V
+     - 9.74 s
+     - 4.125 s (settled at 11.82 s)
+     - 4.25 s
+   * - SKY130 ss_cold
+     - -0.3 to +0.1875 V
+     - +0.200 V
+     - 9.88 s
+     - 4.125 s (settled at 9.66 s)
+     - 4.25 s
+   * - SKY130 ff_hot
+     - -0.3 to +0.200 V
+     - +0.2125 V
+     - 10.48 s
+     - 4.125 s (settled at 11.15 s)
+     - 4.25 s
+   * - SG13G2 tt
+     - -0.3 to +0.200 V
+     - +0.2125 V
+     - 14.26 s
+     - 4.25 s (settled at 10.03 s)
+     - 4.375 s
+   * - SG13G2 ss_cold
+     - -0.3 to +0.175 V
+     - +0.1875 V
+     - 14.20 s
+     - 4.0 s (settled at 8.12 s)
+     - 4.125 s
+   * - SG13G2 ff_hot
+     - -0.3 to +0.200 V
+     - +0.2125 V
+     - 14.47 s
+     - 4.375 s (settled at 20.89 s)
+     - 4.5 s
+
+Every latch holds ``out`` at 0 V. With ``fg`` too high, M1 carries too little
+current to inject, and tunnelling keeps raising ``fg``. Below equilibrium
+every offset tried recovers, so at every corner run the capture range
+reaches at least 0.3 V down and 175 mV up (the least, SG13G2 at ss_cold). With the bias absent, tunnelling
+raises ``fg`` in the same way, so a bias more than 4.0 s after the supply can
+latch the output on SG13G2 at ss_cold, and more than 4.125 s on SKY130. The
+bias must therefore arrive within 4 s of the supply. Tunnelling is on from the
+start in every run, and no run brought it up after the bias. Because the
+latch comes from tunnelling acting without a bias, a tunnelling voltage
+that comes up after the bias should remove the delay limit, but that order
+was not simulated. The runs of each table row, their figures and the
+runs that the solver stopped are in ``studies/startup/startup.results.md``.
+
+8. Not covered
 ==============
 
 The supply bench (PSRR with the logic block toggling, rejection from ``vss``),
-the startup study, noise, capacitor corners, resistance
-extraction and mismatch away from tt have not been run on the SKY130 cell.
+noise, capacitor corners, resistance
+extraction and mismatch away from tt have not been run on the SKY130 cell,
+and the startup study ran on the schematic only.
 The same holds for the SG13G2 cell, except that mismatch away from tt was run
 once outside CI (section 6) and its step bench runs only outside sign-off.
 Every FET card of the kit's combined library sets igcmod and

@@ -97,7 +97,7 @@ The findings of the first review are listed below.
        the output latches at a rail.
      - moderate
      - A startup study bench and a datasheet statement of the capture range.
-     - Not run yet. Pending row ``study:startup``.
+     - ``studies/startup/startup.py`` (section 14), datasheet section 7.
 
 3. Second review
 ================
@@ -131,7 +131,7 @@ shortest simulation that shows it, on SKY130 at one corner of the schematic.
        ``test_uncapped_source_term_latches``. The sign-off row
        ``fg_low_recovery_fa`` holds the net current into fg, with fg 0.3 V
        below equilibrium, positive at every corner. The capture range itself
-       belongs to the startup study (pending row ``study:startup``).
+       belongs to the startup study (section 14).
    * - 2
      - No bench prints V(ibias), and the corner that leaves the least
        compliance (slow, cold, lowest supply, Ibias +20 %) is not among the
@@ -289,7 +289,9 @@ pending row.
      - moderate
      - The startup study prints the longest bias delay that still recovers
        at each corner.
-     - Not run yet. Pending row ``study:startup``.
+     - ``studies/startup/startup.py`` (section 14). The capture range above
+       equilibrium came to 175 to 200 mV and the longest delay that recovers
+       to 4.0 to 4.375 s, against the plan's 135 to 150 mV and 3.5 s.
 
 5. CI time of the first SKY130 cell
 ====================================
@@ -763,9 +765,10 @@ two bias-end rows since, so its sign-off verdict is SIGNOFF FAIL although
 every check ran. The clone of ``079de84`` (the first commit with the SG13G2
 sizing in CI) ran on cores 0 and 1 while sign-off and sizing runs of this
 session used the other cores; the clone of ``d413a6b`` (the three-unit C2)
-ran on cores 0 and 1 with the rest of the machine idle. Both exited with
-status 0, with both kits at SIGNOFF OPEN. The times they printed are listed
-below.
+ran on cores 0 and 1 with the rest of the machine idle. The clone of
+``367199d`` (the step bench in sign-off) ran on cores 0 and 1 while the
+startup study ran on cores 2 to 7. All three exited with status 0, with both
+kits at SIGNOFF OPEN. The times they printed are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -775,46 +778,55 @@ below.
      - ``4a726b1``, two cores
      - ``079de84``, two cores
      - ``d413a6b``, two cores
+     - ``367199d``, two cores
    * - pytest
      - 388 s (391 tests)
      - 124 s (444 tests)
      - 108 s (457 tests)
      - 131 s (464 tests)
+     - 145 s (485 tests, 2 listed misses)
    * - sizing of the SKY130 cell
      - 157 s
      - 37 s
      - 37 s
      - 44 s
+     - 41 s
    * - sizing of the SG13G2 cell
      - not run (written by hand)
      - not run (written by hand)
      - 100 s
      - 87 s
+     - 110 s
    * - SKY130 spec check
      - 704 s
      - 56 s
      - 52 s
      - 53 s
+     - 72 s
    * - SKY130 faults check
      - 863 s
      - 63 s
      - 62 s
      - 72 s
+     - 86 s
    * - SG13G2 spec check
      - 1344 s
      - 122 s
      - 132 s
      - 128 s
+     - 168 s
    * - SG13G2 faults check
      - 840 s
      - 15 s
      - 16 s
      - 16 s
+     - 19 s
    * - ``.ci/run`` in all
      - 1 h 11 min 57 s with the installs
      - 441 s (``make test``), 7 min 21 s with the installs
      - 527 s (``make test``), 528 s with the installs
      - 555 s (``make test``), 556 s with the installs
+     - 664 s (``make test``), 664 s with the installs
 
 On eight cores, ``cb7ed78`` took 52 min 15 s, on a shared machine of an
 earlier session, and ``4a726b1`` took 3 min 57 s on this machine, alone, of
@@ -1402,4 +1414,51 @@ study of the largest steps (``studies/step/regions.py``, schematic at tt,
 27 s for both kits) found only the exponential region of (12) within reach
 of either output range, and its figures are in section 5 of the datasheet.
 It runs on the schematic, without the extracted couplings. The startup study
-was not run and stays in ``signoff/pending``.
+is in section 14.
+
+14. Startup study
+=================
+
+The startup study (``studies/startup/startup.py``) powers each cell up on the
+schematic with ``fg`` offset from its unpowered equilibrium voltage and with
+the bias late, at tt, ss_cold and ff_hot on both kits. Its figures are in
+section 7 of the datasheet and its runs in
+``studies/startup/startup.results.md``. The whole study took 5 min 27 s on
+six cores on 2026-12-25 (114 power-up runs and six power-down runs). Its
+findings, and what was done with each, are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Finding
+     - What was done
+     - Run
+   * - The step deck's operating-point search stopped at SG13G2 ss_cold with
+       "the search did not reach 1e-06 V in 40 rounds". At a held ``fg`` of
+       0.1647 V the operating point settled with ``fg`` at 8.2e7 V, where the
+       written tunnelling term overflows and outweighs the 1 S hold. The
+       search took that point as a net current of 5e85 A and could not narrow
+       the bracket afterwards.
+     - The study's power-down deck caps the tunnelling exponent 2 V above
+       Vfg0, which no valid point comes near. The step bench in sign-off
+       runs at tt on SKY130 only and was not changed, so the false point
+       remains possible there at other corners, where the search fails
+       rather than passing.
+     - A copy of the failing deck printed ``v(fg)`` = 8.153e7 V at 0.1647 V
+       held and 0.1649 V at 0.1649 V held. With the cap, the power-down run
+       at SG13G2 ss_cold found its equilibrium.
+   * - In a latched run the written tunnelling term, which rises with
+       V(fg), runs ``fg`` away (to 7.5e4 V at 17 s), and the solver stops
+       with timestep too small.
+     - Each run is judged only up to where ``fg`` passes 2 V, and a stop
+       after that point is listed with its time.
+     - Every latched run of the results file.
+   * - Some runs stopped with timestep too small where the bias starts (for
+       example SKY130 ss_cold with a 2 s delay, at 2.001 s, with a largest
+       step of 5 ms and bias ramps of 0.03, 0.1 and 0.3 s).
+     - Each run is tried with a largest step of 5 ms, then 1 ms, then other
+       bias ramps, and the results file names the setting that ran. A 1 pA
+       floor on the bias and Gear integration did not cure that run.
+     - Thirteen runs of the results file ran with a 1 ms step, none needed
+       another ramp, and no run failed with every setting.

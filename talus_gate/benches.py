@@ -94,14 +94,10 @@ DECKS = {
 }
 
 
-def unit_capacitance(kit, side):
-    return kit.mim_area_cap * side * side + kit.mim_perimeter_cap * 4 * side
-
-
 def step_window(design, kit, params):
     """Times and sizes of the step bench, from the drawn C2."""
     capacitor = design["capacitor"]
-    unit = unit_capacitance(kit, capacitor["unit_w"])
+    unit = kit.mim_capacitance(capacitor["unit_w"])
     c1, c2 = capacitor["c1_units"] * unit, capacitor["c2_units"] * unit
     hold = STEP["hold"] * model.tau(c2, params.vinj, params.itun0)
     up = STEP["lead"]

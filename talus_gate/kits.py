@@ -36,6 +36,10 @@ class Kit:
     def osdi_files(self):
         return sorted(self.path(self.osdi).glob("*.osdi")) if self.osdi else []
 
+    def mim_capacitance(self, side):
+        """Typical capacitance of a square MIM unit of the given side in um."""
+        return self.mim_area_cap * side * side + self.mim_perimeter_cap * 4 * side
+
 
 KITS = {
     "sky130": Kit(

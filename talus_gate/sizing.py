@@ -334,10 +334,6 @@ def judge_cell(row, value):
 # First-cut rules
 # ---------------------------------------------------------------------------
 
-def mim_capacitance(kit, side):
-    return kit.mim_area_cap * side * side + kit.mim_perimeter_cap * 4 * side
-
-
 def c2_for_corner(itun0, vinj, corner_max_hz):
     """Smallest C2 that puts Itun0/(2*pi*C2*Vinj) at a third of the limit."""
     return CORNER_MARGIN * itun0 / (2 * math.pi * corner_max_hz * vinj)
@@ -360,7 +356,7 @@ def unit_side(kit, capacitance):
     side = (-b + math.sqrt(b * b + 4 * a * capacitance)) / (2 * a)
     side = max(side, kit.mim_min_side)
     steps = math.ceil(side / kit.grid - 1e-6)
-    if mim_capacitance(kit, steps * kit.grid) < capacitance * (1 - 1e-9):
+    if kit.mim_capacitance(steps * kit.grid) < capacitance * (1 - 1e-9):
         steps += 1
     steps += steps % 2
     return round(steps * kit.grid, 3)
@@ -673,7 +669,7 @@ def first_cut(spec, kit, corners, tables):
     c2_min = c2_for_corner(model_values["itun0"], model_values["vinj"], spec.row("corner_hz").max)
     c2_units = c2_units_for_gain(gain, width, rules.gain_quantum)
     side = unit_side(kit, c2_min / c2_units)
-    unit = mim_capacitance(kit, side)
+    unit = kit.mim_capacitance(side)
     choices.append(Choice("C2", f"{c2_units} units of {side:g} x {side:g} um ({c2_units * unit * 1e15:.1f} fF)",
                           f"Itun0/(2*pi*C2*Vinj) at a third of {spec.row('corner_hz').max:g} Hz needs "
                           f"{c2_min * 1e15:.1f} fF; {c2_units} units keep one C1 unit within "

@@ -32,8 +32,8 @@ def test_c2_from_the_corner(sky130):
     # two units of 47.75 fF: 2.00 fF/um2 * 4.70^2 + 0.19 fF/um * 4 * 4.70 = 47.75 fF
     side = sizing.unit_side(sky130, 95.493e-15 / 2)
     assert side == pytest.approx(4.70, abs=0.005)
-    assert sizing.mim_capacitance(sky130, side) >= 95.493e-15 / 2
-    assert sizing.mim_capacitance(sky130, side - sky130.grid) < 95.493e-15 / 2
+    assert sky130.mim_capacitance(side) >= 95.493e-15 / 2
+    assert sky130.mim_capacitance(side - sky130.grid) < 95.493e-15 / 2
 
 
 def test_unit_side_takes_an_even_number_of_grid_steps():
@@ -41,8 +41,8 @@ def test_unit_side_takes_an_even_number_of_grid_steps():
     sg13g2 = kits.get_kit("sg13g2")
     # three units of 31.83 fF: 1.5 fF/um2 * 4.555^2 + 0.04 fF/um * 4 * 4.555 = 31.85 fF already holds,
     # but 4.555 um is 911 steps of 5 nm, so the unit is 4.56 um
-    assert sizing.mim_capacitance(sg13g2, 4.555) >= 95.493e-15 / 3
-    assert sizing.mim_capacitance(sg13g2, 4.55) < 95.493e-15 / 3
+    assert sg13g2.mim_capacitance(4.555) >= 95.493e-15 / 3
+    assert sg13g2.mim_capacitance(4.55) < 95.493e-15 / 3
     assert sizing.unit_side(sg13g2, 95.493e-15 / 3) == 4.56
     # four units: 3.94 um is 788 steps and stands
     assert sizing.unit_side(sg13g2, 95.493e-15 / 4) == 3.94

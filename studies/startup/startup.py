@@ -20,7 +20,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "studies" / "step"))
 
 from talus_gate import benches, design, kits, limits, ngspice  # noqa: E402
-from standin import PLAIN  # noqa: E402
+from standin import PLAIN, write_netlist  # noqa: E402
 
 OFFSETS = (-0.3, -0.2, -0.1, 0.0, 0.1, 0.2, 0.3)
 DELAYS = (0.5, 1.0, 2.0, 3.0, 4.0, 5.0)
@@ -43,18 +43,16 @@ ATTEMPTS = ((0.1, 5e-3), (0.1, 1e-3), (0.03, 1e-3), (0.3, 1e-3))
 KEEP_AFTER = 1.0        # s
 
 
-def netlist(kit, sized, folder):
-    text = benches.cell_netlist(ROOT, sized, kit, "designs")
-    if kit.name == "sg13g2":
-        text = text.replace(f" {kit.mim} ", " cap_cmim_plain ")
-    path = folder / "autozero_amp.spice"
-    path.write_text(text)
-    return path
+def edit(pattern, new, text):
+    """The deck with its one line that matches pattern replaced; the study stops if it finds none or more."""
+    text, count = re.subn(pattern, new, text, flags=re.M)
+    if count != 1:
+        raise SystemExit(f"{count} lines of the step deck match {pattern!r}")
+    return text
 
 
 def simulate(kit, sized, corner, folder, text):
-    folder.mkdir(parents=True, exist_ok=True)
-    cell = netlist(kit, sized, folder)
+    cell = write_netlist(kit, sized, folder, kit.name == "sg13g2")
     if kit.name == "sg13g2":
         text = text.replace("\n.control\n", "\n" + "\n".join(PLAIN) + "\n\n.control\n", 1)
     head = ngspice.header(kit, cell, text, corner=corner["process"], temp=corner["temp"], vdd=corner["vdd"])
@@ -64,20 +62,18 @@ def simulate(kit, sized, corner, folder, text):
 def power_down(kit, sized, corner, folder):
     """Equilibrium, then the supply and the bias ramp to zero with fg free."""
     text = benches.step_deck(ROOT, sized, kit, "designs")
-    text = re.sub(r"^Vin in 0 .*$", "Vin in 0 dc 0", text, flags=re.M)
-    text = re.sub(r"^Iq 0 fg .*$", "", text, flags=re.M)
-    text = re.sub(r"^Vsupply vsupply 0 dc \{vdd\} ac 0$",
-                  "Vsupply vsupply 0 dc {vdd} pwl(0 {vdd} 2m {vdd} 2.1m 0)", text, flags=re.M)
-    text = re.sub(r"^Iref vsupply nref dc \{(.*)\}$", r"Iref vsupply nref dc {\1} pwl(0 {\1} 2m {\1} 2.1m 0)",
-                  text, flags=re.M)
+    text = edit(r"^Vin in 0 .*$", "Vin in 0 dc 0", text)
+    text = edit(r"^Iq 0 fg .*$", "", text)
+    text = edit(r"^Vsupply vsupply 0 dc \{vdd\} ac 0$",
+                "Vsupply vsupply 0 dc {vdd} pwl(0 {vdd} 2m {vdd} 2.1m 0)", text)
+    text = edit(r"^Iref vsupply nref dc \{(.*)\}$", r"Iref vsupply nref dc {\1} pwl(0 {\1} 2m {\1} 2.1m 0)",
+                text)
     # The step deck's 1 S hold admits a false operating point with fg near
     # 1e8 V, where the written tunnelling term overflows; the search at
     # SG13G2 ss_cold landed on it and stopped. Here the tunnelling exponent is
     # capped 2 V above Vfg0, which no valid point of this run comes near.
-    text, count = re.subn(r"^(Btun 0 fg I = \S+?\*)exp\(\(v\(fg\)-(\S+?)\)/(\S+?)\)$",
-                          r"\1exp(min(v(fg)-\2, 2)/\3)", text, flags=re.M)
-    if count != 1:
-        raise SystemExit("the tunnelling source of the step deck has changed; cap not applied")
+    text = edit(r"^(Btun 0 fg I = \S+?\*)exp\(\(v\(fg\)-(\S+?)\)/(\S+?)\)$",
+                r"\1exp(min(v(fg)-\2, 2)/\3)", text)
     control = text[text.index(".control\n"):text.index(".endc")]
     keep = control[:control.index("* input steps from the held point")]
     run = keep + "\n".join([
@@ -114,15 +110,15 @@ def power_up_once(task, ramp, tmax):
     folder = ROOT / "build" / "studies" / "startup" / kit_name / corner["name"] / label
     text = benches.step_deck(ROOT, sized, kit, "designs")
     for element in ("Bhold", "Vholdon", "Vhold", "Iq"):
-        text = re.sub(rf"^{element} .*$", "", text, flags=re.M)
-    text = re.sub(r"^Vin in 0 .*$", "Vin in 0 dc 0", text, flags=re.M)
+        text = edit(rf"^{element} .*$", "", text)
+    text = edit(r"^Vin in 0 .*$", "Vin in 0 dc 0", text)
     on, arrive = SUPPLY_ON, SUPPLY_ON + delay
-    text = re.sub(r"^Vsupply vsupply 0 dc \{vdd\} ac 0$",
-                  f"Vsupply vsupply 0 dc 0 pwl(0 0 {on} 0 {on + RAMP} {{vdd}})", text, flags=re.M)
-    text = re.sub(r"^Iref vsupply nref dc \{(.*)\}$",
-                  rf"Iref vsupply nref dc 0 pwl(0 0 {arrive} 0 {arrive + ramp} {{\1}})", text, flags=re.M)
-    text = re.sub(r"^Vkexp kexp 0 dc 0$", "Vkexp kexp 0 dc 1", text, flags=re.M)
-    text = re.sub(r"^Vsgq sgq 0 dc 0$", f"Vsgq sgq 0 dc {start['vsg_q_v']:.6g}", text, flags=re.M)
+    text = edit(r"^Vsupply vsupply 0 dc \{vdd\} ac 0$",
+                f"Vsupply vsupply 0 dc 0 pwl(0 0 {on} 0 {on + RAMP} {{vdd}})", text)
+    text = edit(r"^Iref vsupply nref dc \{(.*)\}$",
+                rf"Iref vsupply nref dc 0 pwl(0 0 {arrive} 0 {arrive + ramp} {{\1}})", text)
+    text = edit(r"^Vkexp kexp 0 dc 0$", "Vkexp kexp 0 dc 1", text)
+    text = edit(r"^Vsgq sgq 0 dc 0$", f"Vsgq sgq 0 dc {start['vsg_q_v']:.6g}", text)
     end = arrive + AFTER
     control = text[text.index(".control\n"):text.index(".endc")]
     run = "\n".join([

@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from talus_gate import benches, design, kits, model, stepfit  # noqa: E402
-from standin import PLAIN  # noqa: E402
+from standin import PLAIN, write_netlist  # noqa: E402
 
 SIZES = (0.01, 0.02, 0.03, 0.05)
 
@@ -30,13 +30,8 @@ def region(start):
 def run(kit_name, size, folder):
     kit = kits.get_kit(kit_name)
     sized = design.load(ROOT / "designs" / kit_name / "autozero_amp.toml")
-    folder.mkdir(parents=True, exist_ok=True)
-    netlist = folder / "autozero_amp.spice"
-    text = benches.cell_netlist(ROOT, sized, kit, "designs")
     plain = kit_name == "sg13g2"
-    if plain:
-        text = text.replace(f" {kit.mim} ", " cap_cmim_plain ")
-    netlist.write_text(text)
+    netlist = write_netlist(kit, sized, folder, plain)
     benches.STEP["size"] = size
     benches.simulate(ROOT, sized, kit, folder, corner="tt", temp=27.0, vdd=kit.vdd, bench="step",
                      netlist=netlist, extra_lines=PLAIN if plain else ())
@@ -51,8 +46,9 @@ def run(kit_name, size, folder):
         rest = stepfit.equilibrium(times, vout, start, edge)
         t0 = edge + log["step_settle_s"]
         jump = stepfit.interpolate(times, vout, t0) - rest
-        window = [(t, v - rest) for t, v in zip(times, vout) if t0 <= t <= t0 + 3 * tau_model]
-        departure = max(abs(d - model.step_response(t - t0, jump, vinj, tau_model)) for t, d in window)
+        window = [(t, v - rest) for t, v in zip(times, vout) if t0 <= t <= t0 + stepfit.WINDOW_TAUS * tau_model]
+        departure = stepfit.step_error_pct([t for t, _ in window], [d for _, d in window], t0, jump, vinj,
+                                           tau_model)
         try:
             fitted = stepfit.relaxation(times, vout, start, edge, following, log["step_settle_s"], vinj,
                                         tau_model)
@@ -60,7 +56,7 @@ def run(kit_name, size, folder):
         except stepfit.StepFitError as error:
             tau = f"no fit ({error})"
         rows.append((f"{sign}{size * 1e3:g}", f"{jump * 1e3:.1f}", f"{math.exp(jump / vinj):.3g}",
-                     region(math.exp(jump / vinj)), f"{100 * departure / abs(jump):.2f}", tau,
+                     region(math.exp(jump / vinj)), f"{departure:.2f}", tau,
                      f"{min(vout):.3f} to {max(vout):.3f}"))
     return tau_model, rows
 

@@ -26,16 +26,25 @@ PLAIN = [
 ]
 
 
+def write_netlist(kit, sized, folder, plain):
+    """The committed cell's netlist in the folder, its MIM units swapped for cap_cmim_plain if asked."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    text = benches.cell_netlist(ROOT, sized, kit, "designs")
+    if plain:
+        count = text.count(f" {kit.mim} ")
+        if count == 0:
+            raise SystemExit(f"no {kit.mim} instance in the cell netlist")
+        text = text.replace(f" {kit.mim} ", " cap_cmim_plain ")
+    netlist = folder / "autozero_amp.spice"
+    netlist.write_text(text)
+    return netlist
+
+
 def run(kit_name, folder, plain):
     kit = kits.get_kit(kit_name)
     sized = design.load(ROOT / "designs" / kit_name / "autozero_amp.toml")
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    netlist = folder / "autozero_amp.spice"
-    text = benches.cell_netlist(ROOT, sized, kit, "designs")
-    if plain:
-        text = text.replace(f" {kit.mim} ", " cap_cmim_plain ")
-    netlist.write_text(text)
+    netlist = write_netlist(kit, sized, folder, plain)
     started = time.monotonic()
     benches.simulate(ROOT, sized, kit, folder, corner="tt", temp=27.0, vdd=kit.vdd, bench="step",
                      netlist=netlist, extra_lines=PLAIN if plain else ())

@@ -1126,9 +1126,9 @@ in ``signoff/pending`` with their figures.
 12.2 Review of the cascoded bias input
 --------------------------------------
 
-Attempt 3 adds devices and nodes, so it was reviewed once before being built,
-by a reviewer who had only the specification, the locked limits and the plan,
-and who worked by hand calculation and single-transistor runs of the kit
+Attempt 3 adds devices and nodes, so it was given one review before being
+built. The review was worked from the specification, the locked limits and
+the plan alone, by hand calculation and single-transistor runs of the kit
 models. The findings are listed below. None is covered yet, because the
 bias input is not built. Each names the run that must cover it when it is.
 
@@ -1207,7 +1207,7 @@ bias input is not built. Each names the run that must cover it when it is.
      - A larger ``vloc`` bypass, or the stretch row left missed.
      - PSRR at 1 MHz at every corner.
 
-The reviewer found sound that Vsg(P0) at ss_cold with the bias high is
+The review found sound that Vsg(P0) at ss_cold with the bias high is
 0.727 V, that the bias loop has no zero-current state (loop gain 6.6 to 115
 from 0.1 pA to 30 nA), that Pst stays off in normal operation, that the
 path from the supply through the reference is cut by 30 to 38 dB, and that

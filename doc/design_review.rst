@@ -767,8 +767,9 @@ sizing in CI) ran on cores 0 and 1 while sign-off and sizing runs of this
 session used the other cores; the clone of ``d413a6b`` (the three-unit C2)
 ran on cores 0 and 1 with the rest of the machine idle. The clone of
 ``367199d`` (the step bench in sign-off) ran on cores 0 and 1 while the
-startup study ran on cores 2 to 7. All three exited with status 0, with both
-kits at SIGNOFF OPEN. The times they printed are listed below.
+startup study ran on cores 2 to 7, and the clone of ``d0d2a02`` (the startup
+study added, outside CI) ran on cores 0 and 1 with the rest of the machine
+idle. All four exited with status 0, with both kits at SIGNOFF OPEN. The times they printed are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -779,54 +780,63 @@ kits at SIGNOFF OPEN. The times they printed are listed below.
      - ``079de84``, two cores
      - ``d413a6b``, two cores
      - ``367199d``, two cores
+     - ``d0d2a02``, two cores
    * - pytest
      - 388 s (391 tests)
      - 124 s (444 tests)
      - 108 s (457 tests)
      - 131 s (464 tests)
      - 145 s (485 tests, 2 listed misses)
+     - 120 s (485 tests, 2 listed misses)
    * - sizing of the SKY130 cell
      - 157 s
      - 37 s
      - 37 s
      - 44 s
      - 41 s
+     - 42 s
    * - sizing of the SG13G2 cell
      - not run (written by hand)
      - not run (written by hand)
      - 100 s
      - 87 s
      - 110 s
+     - 118 s
    * - SKY130 spec check
      - 704 s
      - 56 s
      - 52 s
      - 53 s
      - 72 s
+     - 64 s
    * - SKY130 faults check
      - 863 s
      - 63 s
      - 62 s
      - 72 s
      - 86 s
+     - 78 s
    * - SG13G2 spec check
      - 1344 s
      - 122 s
      - 132 s
      - 128 s
      - 168 s
+     - 138 s
    * - SG13G2 faults check
      - 840 s
      - 15 s
      - 16 s
      - 16 s
      - 19 s
+     - 18 s
    * - ``.ci/run`` in all
      - 1 h 11 min 57 s with the installs
      - 441 s (``make test``), 7 min 21 s with the installs
      - 527 s (``make test``), 528 s with the installs
      - 555 s (``make test``), 556 s with the installs
      - 664 s (``make test``), 664 s with the installs
+     - 598 s (``make test``), 598 s with the installs
 
 On eight cores, ``cb7ed78`` took 52 min 15 s, on a shared machine of an
 earlier session, and ``4a726b1`` took 3 min 57 s on this machine, alone, of

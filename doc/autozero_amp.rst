@@ -60,7 +60,7 @@ The ports are listed below in the order of the subcircuit.
      - ground and substrate
    * - in
      - input
-     - signal input, coupled through C1
+     - signal input, coupled through C1, at 0 V DC in every testbench
    * - out
      - output
      - amplifier output, 1 pF load in every testbench
@@ -786,11 +786,12 @@ unit was extracted as 4.56 um.
 7. Power-up
 ===========
 
-At power-up ``fg`` holds the charge it had when the supply went down, and the
-loop must bring the output back to its equilibrium by tunnelling and
-injection alone. The startup study (``studies/startup/startup.py``, on the
-schematic at tt, ss_cold and ff_hot, outside sign-off, SG13G2 with the
-resistor-free capacitor copy of the step study) first powers each cell down
+At every power-up after the first, ``fg`` holds the charge it had when the
+supply went down, and the loop must bring the output back to its equilibrium
+by tunnelling and injection alone. The startup study
+(``studies/startup/startup.py``, on the schematic at tt, ss_cold and ff_hot
+with the bias at 200 nA, outside sign-off, SG13G2 with the resistor-free
+capacitor copy of the step study) first powers each cell down
 from its equilibrium with ``fg`` free, then powers it up from every node at
 0 V and ``fg`` at that unpowered voltage plus an offset of -0.3 to +0.3 V. The
 supply ramps over 0.1 ms at 1 ms and the bias over 0.1 s, either at once or
@@ -857,6 +858,26 @@ latch comes from tunnelling acting without a bias, a tunnelling voltage
 that comes up after the bias should remove the delay limit, but that order
 was not simulated. The runs of each table row, their figures and the
 runs that the solver stopped are in ``studies/startup/startup.results.md``.
+
+The table holds for the charge kept from an earlier equilibrium. The same
+study also ran at all five corners, each with its own bias_scale, from a
+neutral ``fg`` (every node at 0 V) with the supply, the bias and the DC level
+of ``in`` ramped together over 1 us or 10 ms. A neutral ``fg``, as at the
+first power-up of a new part, settles with ``in`` at 0 V at every corner,
+within 1.74 to 1.91 s of the start of the run on SKY130 and 3.57 to 8.48 s on
+SG13G2. With ``in`` at 0.9 V, C1 lifts ``fg`` to about 0.83 V on SKY130 and
+0.82 V on SG13G2 (tt, 10 ms ramp, 20 ms into the run), which turns M1 off, and
+``out`` latches at 0 V at every corner on both kits. On SG13G2 the 1 us ramp
+with ``in`` at 0.9 V could not be simulated at sf_cold and fs_hot (timestep
+too small as the logic block powers up), and the 10 ms ramp latched there.
+
+A lasting rise of the DC level of ``in`` from the equilibrium settles at every
+corner up to +0.244 V on SKY130 and +0.175 V on SG13G2. A larger rise can
+latch ``out`` at 0 V for good, and the first one that latches is +0.25 V at
+ss_cold on SKY130 and +0.181 V at sf_cold on SG13G2. A lasting fall of 0.5 V
+settles within 18.6 s on SKY130 and within 23.6 s on SG13G2 at tt, ss_cold
+and sf_cold. At ff_hot and fs_hot on SG13G2, ``out`` was still 41 mV and
+13 mV from its equilibrium 25 s after the fall, where the run ended.
 
 8. Not covered
 ==============

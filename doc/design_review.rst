@@ -1431,11 +1431,14 @@ is in section 14.
 
 The startup study (``studies/startup/startup.py``) powers each cell up on the
 schematic with ``fg`` offset from its unpowered equilibrium voltage and with
-the bias late, at tt, ss_cold and ff_hot on both kits. Its figures are in
-section 7 of the datasheet and its runs in
-``studies/startup/startup.results.md``. The whole study took 5 min 27 s on
-six cores on 2026-12-25 (114 power-up runs and six power-down runs). Its
-findings, and what was done with each, are listed below.
+the bias late, at tt, ss_cold and ff_hot on both kits with the bias at
+200 nA. At all five corners, each with its own bias_scale, it also powers
+each cell up from a neutral ``fg`` and steps the DC level of ``in`` from the
+equilibrium. Its figures are in section 7 of the datasheet and its runs in
+``studies/startup/startup.results.md``. The whole study took 8 min 47 s on
+six cores on 2026-12-25 (14 power-down runs, 114 offset and delay runs, 40
+neutral runs and 117 input steps, counted without the settings retried).
+Its findings, and what was done with each, are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -1470,5 +1473,9 @@ findings, and what was done with each, are listed below.
      - Each run is tried with a largest step of 5 ms, then 1 ms, then other
        bias ramps, and the results file names the setting that ran. A 1 pA
        floor on the bias and Gear integration did not cure that run.
-     - Thirteen runs of the results file ran with a 1 ms step, none needed
-       another ramp, and no run failed with every setting.
+     - Thirteen offset and delay runs ran with a 1 ms step, none needed
+       another ramp, and none failed with every setting.
+   * - A neutral ``fg`` with ``in`` at 0.9 V, and a lasting rise of ``in``
+       above 0.244 V (SKY130) or 0.175 V (SG13G2), can latch ``out``.
+     - Stated in datasheet sections 2 and 7.
+     - Its neutral and step runs.

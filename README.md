@@ -4,7 +4,7 @@ talus-gate generates `autozero_amp`, the autozeroing floating-gate amplifier of 
 
 ## 1. Status
 
-Both cells are sized from the specification `specs/autozero_amp.toml` by `talus-gate size`, laid out by the project's own Magic Tcl writer and judged by sign-off with three benches: the ac bench (gain, corner, PSRR, current, operating point) at every corner, at both ends of the bias range and on 30 mismatch samples, the swing bench (output swing inside the gain window, recovery from a low floating gate) at both ends of the bias range at every corner, and the step bench (tau and the step response of equation (11) of the paper, its post script `talus_gate/stepfit.py`) at tt. On SKY130 every row that these benches judge is met on the extracted layout, and `doc/autozero_amp.rst` gives the figures with the run that made them. The SG13G2 cell has the same topology and floor plan, with thick-oxide pFETs and 1.2 V nFETs, and goes through the same sign-off in CI. Its sizing loop takes the cascode of the first rail attempt (`doc/design_review.rst` section 12) and ends with six of the loop's own margins short, which `signoff/pending` lists. On the extracted layout the cell meets the rows of the ac bench but the stretch row at 1 MHz, at every corner and at both ends of the bias range, and misses both swing rows at ff_hot; three rail designs tried for them are recorded in section 12 of the design review. Its step bench is built but runs only outside sign-off, because the kit's MIM model puts a resistor in series with each plate and a free floating gate picks up the rounding of the currents through them (design review section 13). Neither kit is signed off: the verdict of both is SIGNOFF OPEN, because the supply bench is not built yet. The SG13G2 rule script and the study at the crossings of the specification's ranges are not built either. The startup study (capture range and bias delay, datasheet section 7) ran outside CI. Every open item is listed in `signoff/pending`, which CI prints.
+Both cells are sized from the specification `specs/autozero_amp.toml` by `talus-gate size`, laid out by the project's own Magic Tcl writer and judged by sign-off with three benches: the ac bench (gain, corner, PSRR, current, operating point) at every corner, at both ends of the bias range and on 30 mismatch samples, the swing bench (output swing inside the gain window, recovery from a low floating gate) at both ends of the bias range at every corner, and the step bench (tau and the step response of equation (11) of the paper, its post script `talus_gate/stepfit.py`) at tt. On SKY130 every row that these benches judge is met on the extracted layout, and `doc/autozero_amp.rst` gives the figures with the run that made them. The SG13G2 cell has the same topology and floor plan, with thick-oxide pFETs and 1.2 V nFETs, and goes through the same sign-off in CI. Its sizing loop takes the cascode of the first rail attempt (`doc/design_review.rst` section 12) and ends with six of the loop's own margins short, which `signoff/pending` lists. On the extracted layout the cell meets the rows of the ac bench but the stretch row at 1 MHz, at every corner and at both ends of the bias range, and misses both swing rows at ff_hot; three rail designs tried for them are recorded in section 12 of the design review. Its step bench is built but runs only outside sign-off, because the kit's MIM model puts a resistor in series with each plate and a free floating gate picks up the rounding of the currents through them (design review section 13). Neither kit is signed off: the verdict of both is SIGNOFF OPEN, because the supply bench is not built yet. The SG13G2 rule script and the study at the crossings of the specification's ranges are not built either. The startup study (capture range, bias delay, first power-up from a neutral floating gate and lasting steps of the input's DC level, datasheet section 7) ran outside CI. Every open item is listed in `signoff/pending`, which CI prints.
 
 ## 2. Commands
 

@@ -292,9 +292,13 @@ def ending(result, since=0.0):
     return f"{result['out']:.4f} | {result['fg']:.3f} | {result['end'] - since:.3f} |"
 
 
+def failed(error):
+    return f"- | failed with every setting, the last {error} | - | - | - |"
+
+
 def describe(task, result, error):
     if result is None:
-        return f"| {task[3]:+.4f} | {task[4]:g} | - | failed with every setting, the last {error} | - | - | - |"
+        return f"| {task[3]:+.4f} | {task[4]:g} | " + failed(error)
     return (f"| {task[3]:+.4f} | {task[4]:g} | {result['ramp']:g} s, {1e3 * result['tmax']:g} ms | "
             f"{state(result)} | {ending(result)}")
 
@@ -302,14 +306,14 @@ def describe(task, result, error):
 def describe_neutral(task, result, error):
     first = f"| {task[1]['name']} | {task[3]:g} | {task[4] * 1e3:g} ms | "
     if result is None:
-        return first + f"- | failed with every setting, the last {error} | - | - | - |"
+        return first + failed(error)
     return first + f"{1e3 * result['tmax']:g} ms, {result['reltol']:g} | {state(result)} | {ending(result)}"
 
 
 def describe_step(task, result, error):
     first = f"| {task[1]['name']} | {task[3]:+.4f} | "
     if result is None:
-        return first + f"- | failed with every setting, the last {error} | - | - | - |"
+        return first + failed(error)
     return (first + f"{1e3 * result['tmax']:g} ms, {result['reltol']:g} | {state(result, STEP_AT)} | "
             f"{ending(result, STEP_AT)}")
 
@@ -405,7 +409,7 @@ def main():
              "from the step deck's operating point, in a power-down run that caps the tunnelling exponent 2 V",
              "above Vfg0 (see the script).", "",
              "# Offset of fg and a late bias", "",
-             f"At tt, ss_cold and ff_hot with the bias at 200 nA (bias_scale 1 at every corner). The cell is",
+             "At tt, ss_cold and ff_hot with the bias at 200 nA (bias_scale 1 at every corner). The cell is",
              "powered up with fg at its unpowered voltage with the equilibrium charge plus the offset given.",
              f"The supply ramps at 1 ms over {1e3 * RAMP:g} ms, the bias after the delay over the ramp given.",
              "Settled times are from the start of the run.",
